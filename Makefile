@@ -1,0 +1,60 @@
+# pennant build, views and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= 2
+LIMITS := signoff/pga.limits.toml
+SIZING := build/pga/unit.json
+
+.PHONY: install gmid size views layout signoff pga test update-views clean
+
+# Python package and its dependencies
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# gm/ID tables of the four devices at the five corners
+gmid: build/gmid/done
+
+build/gmid/done: $(VENV)/installed $(LIMITS)
+	$(BIN)/pennant gmid --spec $(LIMITS) --out build/gmid --jobs $(JOBS)
+	touch $@
+
+# Unit cell sizing from the tables
+size: $(SIZING)
+
+$(SIZING): build/gmid/done specs/pga.toml
+	$(BIN)/pennant size unit --spec specs/pga.toml --tables build/gmid --out $(SIZING)
+
+# Schematics, symbols and netlists
+views: $(SIZING)
+	$(BIN)/pennant views --sizing $(SIZING) --out build/views
+
+# Copy rebuilt views over the committed ones after a sizing change
+update-views: views
+	cp build/views/xschem/* xschem/
+	cp build/views/netlist/* netlist/
+
+# Device generation and placement
+layout: $(SIZING)
+	$(BIN)/pennant layout --sizing $(SIZING) --out build/gds
+
+# Sign-off on what was just built
+signoff: views layout
+	signoff run signoff/pga.toml
+
+# Main job
+pga: install gmid size views layout signoff
+
+# Unit tests, then the main job
+test: install
+	$(BIN)/pytest -q tests
+	$(MAKE) pga
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+"""Pennant analog generator."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,5 @@
+"""Module entry point."""
+
+from pennant.cli import main
+
+raise SystemExit(main())

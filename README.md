@@ -1,0 +1,65 @@
+# pennant
+
+`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The plan of the design is in `doc/design_review.rst` and the specification is `signoff/pga.limits.toml`.
+
+## What is built
+
+| Part | State |
+|---|---|
+| gm/ID tables of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt` at the five corners | built by `pennant gmid` |
+| Array finger sizing (`pennant size unit`) | built |
+| `pga_array1_unit` and `pga_array2_unit` (pair, tail, tail switches, dummies) | schematic, netlist and layout, signed off in DRC, LVS and extraction |
+| Full PGA, benches, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
+
+## Set-up on a fresh machine
+
+You need the tools of the sky130 analog flow on `PATH` and the PDK under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with `venv` | the `pennant` package, installed into `.venv` with numpy and klayout |
+| ngspice | gm/ID sweeps and benches |
+| xschem | netlisting the emitted schematics |
+| Magic | drawing devices with the kit's generators |
+| KLayout (Python module `klayout.db`) | placement and wiring |
+| netgen | LVS, run by `signoff` |
+| `signoff` | the project's sign-off |
+| make, git, patch | the build and the fault patches |
+
+Two commands cover the project:
+
+```sh
+make pga     # the main job: tables, sizing, views, layout and signoff run
+make test    # the unit tests, then make pga; this is what CI runs
+```
+
+`make pga` ends with the verdict of `signoff run signoff/pga.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off.
+
+Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for example `make pga JOBS=4`.
+
+## Targets
+
+| Target | Produces |
+|---|---|
+| `make install` | `.venv` with the `pennant` package and its dependencies |
+| `make gmid` | gm/ID tables in `build/gmid/` |
+| `make size` | `build/pga/unit.json`, the unit cell sizing, and its report |
+| `make views` | xschem schematics, symbols and SPICE netlists in `build/views/` |
+| `make update-views` | copies the rebuilt views over the committed ones in `xschem/` and `netlist/` |
+| `make layout` | `build/gds/pga_array1_unit.gds`, `build/gds/pga_array2_unit.gds` and the device cells |
+| `make signoff` | `signoff run signoff/pga.toml` on what was just built |
+
+Schematics, symbols and netlists are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| `src/pennant/` | the tool |
+| `specs/` | design targets that the tool reads |
+| `xschem/` | emitted schematics and symbols |
+| `netlist/` | xschem netlists of the schematics |
+| `layout/` | Magic Tcl for the device generators |
+| `signoff/` | `pga.toml`, the copy of the locked limits, and `pending` |
+| `doc/` | the review table and short reports |
+| `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
