@@ -1,0 +1,144 @@
+"""Unit cell sizing."""
+
+import json
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from pennant import size
+from pennant.kit import KitError
+
+DESIGN = {
+    "limits": "signoff/pga.limits.toml",
+    "lsb_bits": 4,
+    "fixed_units": 6,
+    "finger_ratio": [22, 6],
+    "unit_gm_us": 100.0,
+    "array_conductance_share": 0.5,
+    "load_pf": 0.5,
+    "bandwidth_mhz": 20.0,
+    "vcm": 1.2,
+}
+
+THERMAL_VOLTAGE = 0.0259
+SLOPE = 1.3
+
+
+class ModelTable:
+    """Square-law to weak-inversion model standing in for a gm/ID table."""
+
+    def __init__(self, early_per_length=0.1, threshold=0.5, specific=0.5e-6):
+        self.lengths = [0.5, 1.0, 2.0, 4.0]
+        self.early_per_length = early_per_length
+        self.threshold = threshold
+        self.specific = specific
+
+    def lookup(self, gm_id, length, vds, vsb=0.0):
+        # Invert the EKV interpolation gm/ID = 2 / (n UT (1 + sqrt(1 + 4 ic)))
+        peak = 1.0 / (SLOPE * THERMAL_VOLTAGE)
+        if not 0 < gm_id < peak:
+            raise KitError(f"gm/ID {gm_id} is above what the model reaches")
+        if length not in self.lengths or not 0 <= vds <= 1.8 or not 0 <= vsb <= 0.6:
+            raise KitError("outside the model table")
+        root = 2.0 * peak / gm_id - 1.0
+        inversion = (root * root - 1.0) / 4.0
+        overdrive = 2 * SLOPE * THERMAL_VOLTAGE * math.log(math.exp(math.sqrt(inversion)) - 1.0 + 1e-12)
+        return SimpleNamespace(
+            vgs=self.threshold + 0.2 * vsb + overdrive,
+            id_w=self.specific * inversion / length,
+            gds_id=self.early_per_length / length,
+            vdsat=max(2.0 / gm_id, 4 * THERMAL_VOLTAGE),
+            cdrain_w=1e-15,
+            cgg_w=8e-15 * length,
+        )
+
+
+def tables(hot_first=False):
+    # Build three corners, the hot one with the highest output conductance
+    corners = {"tt": ModelTable(), "cold": ModelTable(0.08, 0.6), "hot": ModelTable(0.14, 0.45)}
+    if hot_first:
+        corners = {"tt": corners["tt"], "hot": corners["hot"], "cold": corners["cold"]}
+    return corners
+
+
+def test_conducting_units_of_the_plan():
+    # Check 21 array 1 units of 22/6 plus 6 array 2 units
+    assert size.conducting_units(DESIGN) == pytest.approx(21 * 22 / 6 + 6)
+
+
+def test_sizing_meets_the_share_at_every_corner():
+    print("sizing against three model corners")
+    result = size.size_unit(DESIGN, tables(), "tt")
+    shares = [row["array_conductance_share"] for row in result["prediction"].values()]
+    assert max(shares) <= DESIGN["array_conductance_share"]
+    assert result["prediction"]["hot"]["array_conductance_share"] == max(shares)
+    cells = result["cells"]
+    assert [device["nf"] for device in cells["pga_array1_unit"]["devices"] if device["role"] == "pair"] == [11] * 4
+    assert [device["nf"] for device in cells["pga_array2_unit"]["devices"] if device["role"] == "pair"] == [3] * 4
+
+
+def test_worst_corner_in_both_orders():
+    # Give the corners in two orders and expect the same choice
+    first = size.size_unit(DESIGN, tables(), "tt")
+    second = size.size_unit(DESIGN, tables(hot_first=True), "tt")
+    assert first["choice"] == second["choice"]
+
+
+def test_share_just_past_the_best_fails():
+    # Find the least share the model allows, then ask for slightly less
+    candidates = size.finger_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    best = min(max(candidate[4].values()) for candidate in candidates)
+    print(f"least share of the model: {best:.4f}")
+    tight = dict(DESIGN, array_conductance_share=best * 0.99)
+    with pytest.raises(KitError, match="binding constraint: array output conductance"):
+        size.size_unit(tight, tables(), "tt")
+    loose = dict(DESIGN, array_conductance_share=best * 1.01)
+    result = size.size_unit(loose, tables(), "tt")
+    assert max(row["array_conductance_share"] for row in result["prediction"].values()) <= best * 1.01
+
+
+def test_choice_takes_the_least_gate_area():
+    result = size.size_unit(DESIGN, tables(), "tt")
+    chosen = result["choice"]["gate_area_per_gm"]
+    candidates = size.finger_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    feasible = [candidate for candidate in candidates if max(candidate[4].values()) <= DESIGN["array_conductance_share"]]
+    assert len(feasible) > 1
+    assert chosen == min(candidate[0] for candidate in feasible)
+
+
+def test_design_file_missing_key_fails(tmp_path):
+    path = tmp_path / "pga.toml"
+    path.write_text('limits = "signoff/pga.limits.toml"\nlsb_bits = 4\n')
+    with pytest.raises(KitError, match="has no 'fixed_units'"):
+        size.load_design(path)
+
+
+def test_design_file_garbled_fails(tmp_path):
+    path = tmp_path / "pga.toml"
+    path.write_text("lsb_bits = = 4\n")
+    with pytest.raises(KitError, match="cannot be read"):
+        size.load_design(path)
+
+
+def test_odd_finger_ratio_fails(tmp_path):
+    text = "\n".join(f"{key} = {json.dumps(value)}" for key, value in dict(DESIGN, finger_ratio=[21, 5]).items())
+    path = tmp_path / "pga.toml"
+    path.write_text(text + "\n")
+    with pytest.raises(KitError, match="even finger counts"):
+        size.load_design(path)
+
+
+def test_committed_design_loads():
+    design = size.load_design("specs/pga.toml")
+    assert design["finger_ratio"] == [22, 6]
+
+
+def test_missing_tables_leave_no_sizing(tmp_path):
+    # Fail on an empty table folder and leave no sizing file behind
+    out = tmp_path / "unit.json"
+    out.write_text("{}")
+    args = SimpleNamespace(spec="specs/pga.toml", tables=str(tmp_path / "none"), out=str(out))
+    with pytest.raises(KitError):
+        size.run_unit(args)
+    assert not out.exists()
