@@ -16,8 +16,10 @@ DESIGN = {
     "finger_ratio": [22, 6],
     "unit_gm_us": 100.0,
     "array_conductance_share": 0.5,
+    "array_current_ma": 1.2,
     "load_pf": 0.5,
     "bandwidth_mhz": 20.0,
+    "bandwidth_margin": 1.5,
     "vcm": 1.2,
 }
 
@@ -28,7 +30,7 @@ SLOPE = 1.3
 class ModelTable:
     """Square-law to weak-inversion model standing in for a gm/ID table."""
 
-    def __init__(self, early_per_length=0.1, threshold=0.5, specific=0.5e-6):
+    def __init__(self, early_per_length=0.05, threshold=0.5, specific=0.5e-6):
         self.lengths = [0.5, 1.0, 2.0, 4.0]
         self.early_per_length = early_per_length
         self.threshold = threshold
@@ -56,7 +58,7 @@ class ModelTable:
 
 def tables(hot_first=False):
     # Build three corners, the hot one with the highest output conductance
-    corners = {"tt": ModelTable(), "cold": ModelTable(0.08, 0.6), "hot": ModelTable(0.14, 0.45)}
+    corners = {"tt": ModelTable(), "cold": ModelTable(0.04, 0.6), "hot": ModelTable(0.07, 0.45)}
     if hot_first:
         corners = {"tt": corners["tt"], "hot": corners["hot"], "cold": corners["cold"]}
     return corners
@@ -87,7 +89,7 @@ def test_worst_corner_in_both_orders():
 
 def test_share_just_past_the_best_fails():
     # Find the least share the model allows, then ask for slightly less
-    candidates = size.finger_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    candidates = size.screened_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
     best = min(max(candidate[4].values()) for candidate in candidates)
     print(f"least share of the model: {best:.4f}")
     tight = dict(DESIGN, array_conductance_share=best * 0.99)
@@ -101,7 +103,7 @@ def test_share_just_past_the_best_fails():
 def test_choice_takes_the_least_gate_area():
     result = size.size_unit(DESIGN, tables(), "tt")
     chosen = result["choice"]["gate_area_per_gm"]
-    candidates = size.finger_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    candidates = size.screened_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
     feasible = [candidate for candidate in candidates if max(candidate[4].values()) <= DESIGN["array_conductance_share"]]
     assert len(feasible) > 1
     assert chosen == min(candidate[0] for candidate in feasible)
@@ -142,3 +144,33 @@ def test_missing_tables_leave_no_sizing(tmp_path):
     with pytest.raises(KitError):
         size.run_unit(args)
     assert not out.exists()
+
+
+def test_array_current_just_past_fails():
+    # Ask for a little less current than the least candidate draws
+    candidates = size.finger_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    least = min(size.array_current(DESIGN, candidate[2]) for candidate in candidates) * 1e3
+    print(f"least array current of the model: {least:.4f} mA")
+    with pytest.raises(KitError, match="binding constraint: array current"):
+        size.screened_candidates(tables(), "tt", dict(DESIGN, array_current_ma=least * 0.99), [0.5, 1.0, 2.0, 4.0])
+    assert size.screened_candidates(tables(), "tt", dict(DESIGN, array_current_ma=least * 1.01), [0.5, 1.0, 2.0, 4.0])
+
+
+def test_bandwidth_margin_out_of_reach_fails():
+    with pytest.raises(KitError, match="binding constraint: code-31 bandwidth"):
+        size.screened_candidates(tables(), "tt", dict(DESIGN, bandwidth_margin=100.0), [0.5, 1.0, 2.0, 4.0])
+
+
+def test_bandwidth_against_hand_value():
+    # Six units of 60 uS into 1 pF, 72 fF of gates and 588 fF of drains give 34.52 MHz
+    point = SimpleNamespace(gm_id=10.0, id_per_um=1e-6, cdd_per_um=1e-15, cgg_per_um=2e-15)
+    value = size.code31_bandwidth(DESIGN, point, 6.0)
+    assert value == pytest.approx(360e-6 / (2 * math.pi * 1.66e-12), rel=1e-9)
+    assert value / 1e6 == pytest.approx(34.52, abs=0.01)
+
+
+def test_tail_without_headroom_fails():
+    # Put the pair source at 0.1 V, under every tail saturation voltage of the model
+    low = {corner: SimpleNamespace(vsb=0.1) for corner in ("tt", "cold", "hot")}
+    with pytest.raises(KitError, match="binding constraint: tail headroom"):
+        size.choose_tail(tables(), "tt", low, 1.0, 20e-6, 6)

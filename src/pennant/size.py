@@ -1,6 +1,7 @@
 """Unit cell sizing from gm/ID tables."""
 
 import json
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -37,8 +38,10 @@ DESIGN_KEYS = {
     "finger_ratio": list,
     "unit_gm_us": float,
     "array_conductance_share": float,
+    "array_current_ma": float,
     "load_pf": float,
     "bandwidth_mhz": float,
+    "bandwidth_margin": float,
     "vcm": float,
 }
 
@@ -83,7 +86,8 @@ def load_design(path):
     ratio = design["finger_ratio"]
     if len(ratio) != 2 or not all(isinstance(count, int) and count > 0 and count % 2 == 0 for count in ratio):
         raise KitError(f"design file {path}: finger_ratio {ratio!r} must be two even finger counts")
-    for key in ("unit_gm_us", "array_conductance_share", "load_pf", "bandwidth_mhz", "vcm"):
+    for key in ("unit_gm_us", "array_conductance_share", "array_current_ma", "load_pf", "bandwidth_mhz",
+                "bandwidth_margin", "vcm"):
         if design[key] <= 0:
             raise KitError(f"design file {path}: '{key}' must be positive")
     return design
@@ -201,12 +205,55 @@ def finger_candidates(tables, nominal, design, lengths):
     return found
 
 
-def choose_finger(tables, nominal, design, lengths):
-    # Keep candidates that hold the conductance share, then take the least gate area per gm
-    share_limit = design["array_conductance_share"]
+def array_current(design, gm_id):
+    # Sum both sides of every unit conducting at code 31, in amperes
+    unit_current = design["unit_gm_us"] * 1e-6 / gm_id
+    return 2 * conducting_units(design) * unit_current
+
+
+def code31_bandwidth(design, point, side_width):
+    # Load one output with the load, the diode-side gates and every array drain
+    array1_fingers, array2_fingers = design["finger_ratio"]
+    array_units = design["fixed_units"] + 2 ** design["lsb_bits"] - 1
+    load_units = design["fixed_units"]
+    drains = array_units * (array1_fingers / array2_fingers + 1) * side_width * point.cdd_per_um
+    gates = load_units * side_width * point.cgg_per_um
+    capacitance = 2 * design["load_pf"] * 1e-12 + gates + drains
+    transconductance = load_units * point.gm_id * point.id_per_um * side_width
+    return transconductance / (2 * math.pi * capacitance)
+
+
+def bandwidth_holds(design, points, nominal):
+    # Hold the screened bandwidth above the row times the margin at every corner
+    side_width = finger_width(design, points[nominal]) * design["finger_ratio"][1]
+    target = design["bandwidth_mhz"] * 1e6 * design["bandwidth_margin"]
+    return all(code31_bandwidth(design, point, side_width) >= target for point in points.values())
+
+
+def screened_candidates(tables, nominal, design, lengths):
+    # Keep drawable candidates within the array current and the screened bandwidth
+    current_limit = design["array_current_ma"] * 1e-3
     candidates = finger_candidates(tables, nominal, design, lengths)
     if not candidates:
         raise KitError("no gm/ID and length of the tables gives a pair bias point with a drawable finger")
+    candidates = [candidate for candidate in candidates if array_current(design, candidate[2]) <= current_limit]
+    if not candidates:
+        raise KitError(
+            f"binding constraint: array current at code 31; no candidate gm/ID keeps it under {design['array_current_ma']} mA"
+        )
+    candidates = [candidate for candidate in candidates if bandwidth_holds(design, candidate[3], nominal)]
+    if not candidates:
+        raise KitError(
+            "binding constraint: code-31 bandwidth; no candidate keeps "
+            f"{design['bandwidth_margin']} times {design['bandwidth_mhz']} MHz at every corner"
+        )
+    return candidates
+
+
+def choose_finger(tables, nominal, design, lengths):
+    # Take the least gate area per gm among the candidates that hold the share
+    share_limit = design["array_conductance_share"]
+    candidates = screened_candidates(tables, nominal, design, lengths)
     feasible = [candidate for candidate in candidates if max(candidate[4].values()) <= share_limit]
     if not feasible:
         closest = min(candidates, key=lambda candidate: max(candidate[4].values()))
@@ -217,26 +264,28 @@ def choose_finger(tables, nominal, design, lengths):
     return min(feasible, key=lambda candidate: candidate[0])
 
 
-def choose_tail(tables, nominal, pair_points, length):
-    # Take the lowest gm/ID whose saturation voltage fits under the pair source at every corner
+def choose_tail(tables, nominal, pair_points, length, tail_current, fingers):
+    # Take the lowest gm/ID that fits under the pair source at every corner with a drawable finger
     for gm_id in TAIL_GM_ID:
         points = {}
-        fits = True
         for corner, table in tables.items():
             source = pair_points[corner].vsb
             try:
                 result = table.lookup(gm_id, length, vds=source, vsb=0.0)
             except KitError:
-                fits = False
                 break
             point = to_point(corner, gm_id, result, vds=source, vsb=0.0)
             if point.vdsat + TAIL_MARGIN > source:
-                fits = False
                 break
             points[corner] = point
-        if fits:
-            return gm_id, points
-    raise KitError("binding constraint: tail headroom; no tail gm/ID fits under the pair source at every corner")
+        else:
+            width = snap(tail_current / points[nominal].id_per_um / fingers)
+            if width >= MIN_WIDTH:
+                return gm_id, width, points
+    raise KitError(
+        "binding constraint: tail headroom; no tail gm/ID fits under the pair source at every corner "
+        f"with a finger of at least {MIN_WIDTH} um"
+    )
 
 
 def snap(value):
@@ -277,11 +326,8 @@ def size_unit(design, tables, nominal):
     width = finger_width(design, reference)
 
     # Size the tail for twice the side current on the same finger count
-    tail_gm_id, tail_points = choose_tail(tables, nominal, points, length)
     side_current = width * array2_fingers * reference.id_per_um
-    tail_width = snap(2 * side_current / tail_points[nominal].id_per_um / array2_fingers)
-    if tail_width < MIN_WIDTH:
-        raise KitError(f"binding constraint: tail finger width {tail_width} um is under {MIN_WIDTH} um")
+    tail_gm_id, tail_width, tail_points = choose_tail(tables, nominal, points, length, 2 * side_current, array2_fingers)
 
     pair = {"w": width, "l": length}
     tail = {"w": tail_width, "l": length}
@@ -304,6 +350,8 @@ def size_unit(design, tables, nominal):
             "gm_gds": round(point.gm_id / point.gds_id, 2),
             "array_conductance_share": round(shares[corner], 4),
             "array2_side_drain_ff": round(point.cdd_per_um * side_width * 1e15, 3),
+            "array2_side_gate_ff": round(point.cgg_per_um * side_width * 1e15, 3),
+            "code31_bandwidth_mhz": round(code31_bandwidth(design, point, side_width) / 1e6, 2),
             "tail_vdsat": round(tail_points[corner].vdsat, 4),
             "tail_margin": round(point.vsb - tail_points[corner].vdsat, 4),
         }
@@ -315,6 +363,7 @@ def size_unit(design, tables, nominal):
             "tail_gm_id": tail_gm_id,
             "tail_finger_width_um": tail_width,
             "conducting_units_at_code_31": round(conducting_units(design), 4),
+            "array_current_ma": round(array_current(design, gm_id) * 1e3, 4),
             "gate_area_per_gm": area,
         },
         "cells": cells,
@@ -331,17 +380,21 @@ def report_text(result, design):
         f"Tail: L = {choice['pair_length_um']} um, gm/ID = {choice['tail_gm_id']} at tt, w = {choice['tail_finger_width_um']} um",
         f"Array 2 units conducting at code 31 (array 1 counted in array 2 units): {choice['conducting_units_at_code_31']}",
         f"Limit on the array output conductance at code 31: {design['array_conductance_share']} of one array 2 unit gm",
+        f"Array current at code 31: {choice['array_current_ma']} mA against {design['array_current_ma']} mA",
         "",
-        f"{'corner':8} {'gm/ID':>6} {'VGS':>6} {'VSB':>6} {'ID uA':>7} {'gm uS':>7} {'gm/gds':>7} {'share':>6} {'Cdd fF':>7} {'tail margin':>11}",
+        f"Screened code-31 bandwidth (load, diode-side gates, array drains only) must exceed {design['bandwidth_margin']} x {design['bandwidth_mhz']} MHz",
+        "",
+        f"{'corner':8} {'gm/ID':>6} {'VGS':>6} {'VSB':>6} {'ID uA':>7} {'gm uS':>7} {'gm/gds':>7} {'share':>6} {'Cdd fF':>7} {'Cgg fF':>7} {'BW MHz':>7} {'tail margin':>11}",
     ]
     for corner, row in result["prediction"].items():
         lines.append(
             f"{corner:8} {row['gm_id']:6.2f} {row['vgs']:6.3f} {row['vsb']:6.3f} {row['array2_side_current_ua']:7.3f} "
             f"{row['array2_unit_gm_us']:7.2f} {row['gm_gds']:7.1f} {row['array_conductance_share']:6.3f} "
-            f"{row['array2_side_drain_ff']:7.2f} {row['tail_margin']:11.3f}"
+            f"{row['array2_side_drain_ff']:7.2f} {row['array2_side_gate_ff']:7.2f} {row['code31_bandwidth_mhz']:7.1f} "
+            f"{row['tail_margin']:11.3f}"
         )
     lines.append("")
-    lines.append("ID, gm and Cdd are per side of one array 2 unit; Cdd is the intrinsic and junction drain capacitance.")
+    lines.append("ID, gm, Cdd and Cgg are per side of one array 2 unit. Cdd is the intrinsic and junction drain capacitance.")
     return "\n".join(lines) + "\n"
 
 
