@@ -7,7 +7,7 @@ JOBS ?= 2
 LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
 
-.PHONY: install gmid size views layout signoff pga test update-views clean
+.PHONY: install gmid size views layout signoff pga test update-views drain-cap clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -29,7 +29,7 @@ build/gmid/done: $(VENV)/installed $(LIMITS)
 size: $(SIZING)
 
 $(SIZING): build/gmid/done specs/pga.toml
-	$(BIN)/pennant size unit --spec specs/pga.toml --tables build/gmid --out $(SIZING)
+	$(BIN)/pennant size unit --spec specs/pga.toml --tables build/gmid --out $(SIZING) --jobs $(JOBS)
 
 # Schematics, symbols and netlists
 views: $(SIZING)
@@ -58,3 +58,18 @@ test: install
 
 clean:
 	rm -rf build
+
+# Drain capacitance of one array 2 unit, schematic and extracted, at tt
+drain-cap: layout
+	signoff extract signoff/pga.toml pga_array2_unit
+	mkdir -p build/checks/schematic build/checks/extracted
+	for view in schematic extracted; do \
+	  printf '.lib "%s" tt\n' "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > build/checks/$$view/models.spice; \
+	  cp "$(PDK_ROOT)/sky130A/libs.tech/combined/spinit" build/checks/$$view/.spiceinit; \
+	done
+	cp netlist/pga_array2_unit.spice build/checks/schematic/unit.spice
+	cp build/extracted/pga_array2_unit.spice build/checks/extracted/unit.spice
+	for view in schematic extracted; do \
+	  echo "drain-cap: $$view"; \
+	  (cd build/checks/$$view && ngspice -b ../../../benches/checks/drain_cap.sp) | grep -E "^(capacitance|side_current)"; \
+	done

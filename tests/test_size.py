@@ -174,3 +174,26 @@ def test_tail_without_headroom_fails():
     low = {corner: SimpleNamespace(vsb=0.1) for corner in ("tt", "cold", "hot")}
     with pytest.raises(KitError, match="binding constraint: tail headroom"):
         size.choose_tail(tables(), "tt", low, 1.0, 20e-6, 6)
+
+
+def test_rejected_candidate_moves_to_the_next():
+    # Refuse the first ranked finger and expect the second
+    ranked = size.ranked_fingers(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    assert len(ranked) > 1
+    first = (ranked[0][1], ranked[0][2])
+    seen = []
+
+    def accept(cells):
+        finger = cells["pga_array2_unit"]["devices"][1]
+        seen.append(finger["l"])
+        return [(("model", finger["l"], 1.0, 3), ["tt"])] if len(seen) == 1 else []
+
+    result = size.size_unit(DESIGN, tables(), "tt", accept=accept)
+    chosen = (result["choice"]["pair_length_um"], result["choice"]["pair_gm_id"])
+    assert chosen == (ranked[1][1], ranked[1][2]) and chosen != first
+    assert len(result["rejected"]) == 1
+
+
+def test_every_candidate_rejected_fails():
+    with pytest.raises(KitError, match="binding constraint: model bins"):
+        size.size_unit(DESIGN, tables(), "tt", accept=lambda cells: [(("model", 1.0, 1.0, 3), ["tt"])])

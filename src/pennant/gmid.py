@@ -23,7 +23,7 @@ DEVICES = (
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_lvt",
 )
-LENGTHS = (0.15, 0.5, 1.0, 2.0, 3.0, 4.0)
+LENGTHS = (0.15, 0.5, 1.0, 2.0, 2.5, 3.0, 4.0)
 VSB_VALUES = (0.0, 0.2, 0.4, 0.6)
 VGS_STEP = 0.01
 VDS_STEP = 0.1
@@ -348,6 +348,7 @@ class Runner:
     def __init__(self, ngspice, library):
         self.ngspice = ngspice
         self.library = library
+        self.spice_init = library.parent.joinpath("spinit").read_text()
         self.processes = set()
         self.lock = threading.Lock()
         self.stopping = False
@@ -358,7 +359,7 @@ class Runner:
         if run.folder.exists():
             shutil.rmtree(run.folder)
         run.folder.mkdir(parents=True)
-        (run.folder / ".spiceinit").write_text(self.library.parent.joinpath("spinit").read_text())
+        (run.folder / ".spiceinit").write_text(self.spice_init)
         (run.folder / "gmid.sp").write_text(sweep_deck(run.device, run.length, run.corner, self.library))
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         log_path = run.folder / "ngspice.log"

@@ -46,6 +46,14 @@ def model_library(kit):
     return path
 
 
+def spice_init(kit):
+    # Read the kit's ngspice start-up lines, which bin multi-finger devices by finger width
+    path = model_library(kit).parent / "spinit"
+    if not path.is_file():
+        raise KitError(f"ngspice start-up file {path} is missing")
+    return path.read_text()
+
+
 def load_limits(path):
     # Read a limits or specification file
     path = Path(path)

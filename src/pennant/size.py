@@ -8,12 +8,13 @@ from pathlib import Path
 
 from pennant.gmid import load_tables
 from pennant.kit import KitError, load_corners, load_limits
+from pennant.modelcheck import failing_variants
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 TABLE_DEVICE = "nfet_01v8"
 
 # Candidate operating points of the array finger and the tail
-PAIR_GM_ID = tuple(range(8, 21))
+PAIR_GM_ID = tuple(step / 2 for step in range(16, 41))
 TAIL_GM_ID = tuple(range(5, 17))
 
 # Search range of gm/ID when a corner is matched to the nominal current density
@@ -67,6 +68,7 @@ def register(subparsers):
     unit.add_argument("--spec", default="specs/pga.toml", help="design targets")
     unit.add_argument("--tables", default="build/gmid", help="folder of gm/ID tables")
     unit.add_argument("--out", default="build/pga/unit.json", help="sizing file to write")
+    unit.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs of the model bin check")
     unit.set_defaults(run=run_unit)
 
 
@@ -250,8 +252,8 @@ def screened_candidates(tables, nominal, design, lengths):
     return candidates
 
 
-def choose_finger(tables, nominal, design, lengths):
-    # Take the least gate area per gm among the candidates that hold the share
+def ranked_fingers(tables, nominal, design, lengths):
+    # Rank the candidates that hold the share by gate area per gm, least first
     share_limit = design["array_conductance_share"]
     candidates = screened_candidates(tables, nominal, design, lengths)
     feasible = [candidate for candidate in candidates if max(candidate[4].values()) <= share_limit]
@@ -261,7 +263,7 @@ def choose_finger(tables, nominal, design, lengths):
             "binding constraint: array output conductance at code 31; the least share of an array 2 unit gm "
             f"is {max(closest[4].values()):.3f} (L {closest[1]} um, gm/ID {closest[2]}) against {share_limit}"
         )
-    return min(feasible, key=lambda candidate: candidate[0])
+    return sorted(feasible, key=lambda candidate: (candidate[0], candidate[1], candidate[2]))
 
 
 def choose_tail(tables, nominal, pair_points, length, tail_current, fingers):
@@ -316,25 +318,41 @@ def unit_cell(name, prefix, source, pair, tail, side_fingers):
     return {"ports": ports, "devices": devices}
 
 
-def size_unit(design, tables, nominal):
+def size_unit(design, tables, nominal, accept=None):
     lengths = sorted(length for length in tables[nominal].lengths if length >= 0.5)
 
-    # Choose the array finger
-    area, length, gm_id, points, shares = choose_finger(tables, nominal, design, lengths)
-    reference = points[nominal]
-    array1_fingers, array2_fingers = design["finger_ratio"]
-    width = finger_width(design, reference)
+    # Take the best ranked finger whose devices all load in the models
+    rejected = []
+    for area, length, gm_id, points, shares in ranked_fingers(tables, nominal, design, lengths):
+        reference = points[nominal]
+        array1_fingers, array2_fingers = design["finger_ratio"]
+        width = finger_width(design, reference)
 
-    # Size the tail for twice the side current on the same finger count
-    side_current = width * array2_fingers * reference.id_per_um
-    tail_gm_id, tail_width, tail_points = choose_tail(tables, nominal, points, length, 2 * side_current, array2_fingers)
+        # Size the tail for twice the side current on the same finger count
+        side_current = width * array2_fingers * reference.id_per_um
+        try:
+            tail_gm_id, tail_width, tail_points = choose_tail(
+                tables, nominal, points, length, 2 * side_current, array2_fingers
+            )
+        except KitError as error:
+            rejected.append(f"L {length} um, gm/ID {gm_id}: {error}")
+            continue
 
-    pair = {"w": width, "l": length}
-    tail = {"w": tail_width, "l": length}
-    cells = {
-        "pga_array1_unit": unit_cell("pga_array1_unit", "g1", "s1", pair, tail, array1_fingers),
-        "pga_array2_unit": unit_cell("pga_array2_unit", "g2", "s2", pair, tail, array2_fingers),
-    }
+        pair = {"w": width, "l": length}
+        tail = {"w": tail_width, "l": length}
+        cells = {
+            "pga_array1_unit": unit_cell("pga_array1_unit", "g1", "s1", pair, tail, array1_fingers),
+            "pga_array2_unit": unit_cell("pga_array2_unit", "g2", "s2", pair, tail, array2_fingers),
+        }
+        failures = accept(cells) if accept else []
+        if not failures:
+            break
+        rejected += [
+            f"L {length} um, gm/ID {gm_id}: {model} L={l} W={w} nf={nf} has no valid model bin at {', '.join(corners)}"
+            for (model, l, w, nf), corners in failures
+        ]
+    else:
+        raise KitError("binding constraint: model bins; no ranked candidate loads in the models. " + "; ".join(rejected))
 
     # Predict each corner
     prediction = {}
@@ -366,6 +384,7 @@ def size_unit(design, tables, nominal):
             "array_current_ma": round(array_current(design, gm_id) * 1e3, 4),
             "gate_area_per_gm": area,
         },
+        "rejected": rejected,
         "cells": cells,
         "prediction": prediction,
     }
@@ -393,6 +412,10 @@ def report_text(result, design):
             f"{row['array2_side_drain_ff']:7.2f} {row['array2_side_gate_ff']:7.2f} {row['code31_bandwidth_mhz']:7.1f} "
             f"{row['tail_margin']:11.3f}"
         )
+    if result["rejected"]:
+        lines.append("")
+        lines.append("Better ranked candidates that were passed over:")
+        lines += [f"  {reason}" for reason in result["rejected"]]
     lines.append("")
     lines.append("ID, gm, Cdd and Cgg are per side of one array 2 unit. Cdd is the intrinsic and junction drain capacitance.")
     return "\n".join(lines) + "\n"
@@ -417,7 +440,7 @@ def run_unit(args):
 
     # Size, then write the sizing file and its report only when whole
     print(f"size unit: {len(corners)} corners, nominal {nominal}", flush=True)
-    result = size_unit(design, tables, nominal)
+    result = size_unit(design, tables, nominal, accept=lambda cells: failing_variants(cells, corners, "sky130", args.jobs))
     out.parent.mkdir(parents=True, exist_ok=True)
     data = {
         "generator": f"pennant size unit --spec {args.spec} --tables {args.tables}",
