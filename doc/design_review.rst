@@ -54,10 +54,13 @@ Findings of the first review
      - ``k = 6`` and ``beta = 22/6``. ``pennant size unit`` chooses gm/ID and L
        of the array finger so that the NMOS arrays' output conductance at code
        31 stays under half an array 2 unit gm at every corner.
-     - ``pennant size unit`` report (``build/pga/unit_report.txt``) and
-       ``tests/test_size.py``. The predicted against simulated gain per code
-       and the ``gain_error`` row with 30 samples belong to parts
-       ``pga_sizing``, ``bench_ac`` and ``mismatch``.
+     - ``pennant size unit`` and ``tests/test_size.py``. The sizing at commit
+       028d4fd chose L = 2.5 um and gm/ID 14, which holds the NMOS arrays at
+       0.415 to 0.424 of a unit gm over the five corners (``doc/unit_cells.rst``).
+       The PMOS loads add to this and are budgeted in part ``pga_sizing``. The
+       predicted against simulated gain per code and the ``gain_error`` row
+       with 30 samples belong to parts ``pga_sizing``, ``bench_ac`` and
+       ``mismatch``.
    * - R4
      - The diode-side role switch makes the load an active inductor. The
        response peaks 8 dB at codes 15 and 16 and 19 dB at code 0.

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -799,7 +799,7 @@ def run_slice(args):
     device = full_name(args.devices[0])
     table_path = Path(args.out) / table_name(device, args.corners[0])
     path = write_slice(table_path, args.slice, args.lengths, args.vds, 0.0, command_line(args))
-    print(f"wrote {path}")
+    print(f"wrote {path}", flush=True)
     return 0
 
 
@@ -859,7 +859,7 @@ def run(args):
     try:
         futures = {executor.submit(runner.run, item) for item in runs}
         while futures:
-            done, futures = wait(futures, return_when=FIRST_EXCEPTION)
+            done, futures = wait(futures, return_when=FIRST_COMPLETED)
             for future in done:
                 finished, result, seconds = future.result()
                 key = (finished.device, finished.corner.name)

@@ -1,10 +1,9 @@
 """Placement checks of the unit cells."""
 
-from pathlib import Path
-
 import klayout.db as db
 
 from pennant.kit import KitError
+from pennant.layout_devices import read_cell
 from pennant.layout_cell import DIFF, INSTANCE_NAME_PROPERTY, LABEL_PURPOSE, MET1, MET2, MET3, PIN_PURPOSE, POLY, VIA1, VIA2
 
 # Largest distance between the gate centroids of the pair halves
@@ -12,21 +11,6 @@ BALANCE_LIMIT_NM = 5.0
 
 # Metal layers that may carry a port label
 METALS = (67, 68, 69, 70, 71, 72)
-
-
-def read_cell(path, cell):
-    # Read a cell's GDS and find its top cell
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise KitError(f"layout {path} cannot be read: {error}") from error
-    if not layout.has_cell(cell):
-        raise KitError(f"layout {path} has no cell {cell}")
-    return layout, layout.cell(cell)
 
 
 def device_instances(path, cell, devices):

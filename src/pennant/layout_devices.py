@@ -127,18 +127,26 @@ def draw_devices(variants, folder, kit, magic="magic"):
     return folder
 
 
-def check_variant_gds(path, name):
-    # Require the cell with diffusion and poly in it
-    if not path.is_file() or path.stat().st_size == 0:
-        raise KitError(f"Magic wrote no GDS for device variant {name} ({path})")
+def read_cell(path, cell):
+    # Read a GDS file and find one cell in it
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"layout {path} does not exist")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise KitError(f"device GDS {path} cannot be read: {error}") from error
-    if not layout.has_cell(name):
-        raise KitError(f"device GDS {path} has no cell {name}")
-    cell = layout.cell(name)
+        raise KitError(f"layout {path} cannot be read: {error}") from error
+    if not layout.has_cell(cell):
+        raise KitError(f"layout {path} has no cell {cell}")
+    return layout, layout.cell(cell)
+
+
+def check_variant_gds(path, name):
+    # Require the cell with diffusion and poly in it
+    if not path.is_file() or path.stat().st_size == 0:
+        raise KitError(f"Magic wrote no GDS for device variant {name} ({path})")
+    layout, cell = read_cell(path, name)
     for layer, datatype in ((65, 20), (66, 20), (68, 20)):
         index = layout.find_layer(layer, datatype)
         if index is None or cell.shapes(index).is_empty():

@@ -452,6 +452,6 @@ def run_unit(args):
     temporary.write_text(json.dumps(data, indent=1) + "\n")
     report_path.write_text(report)
     os.replace(temporary, out)
-    print(report, end="")
+    print(report, end="", flush=True)
     print(f"size unit: wrote {out}", flush=True)
     return 0

@@ -1,6 +1,6 @@
 # pennant
 
-`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The plan of the design is in `doc/design_review.rst` and the specification is `signoff/pga.limits.toml`.
+`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the unit cells in `doc/unit_cells.rst`, and the specification is `signoff/pga.limits.toml`.
 
 ## What is built
 
@@ -8,7 +8,7 @@
 |---|---|
 | gm/ID tables of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt` at the five corners | built by `pennant gmid` |
 | Array finger sizing (`pennant size unit`) | built |
-| `pga_array1_unit` and `pga_array2_unit` (pair, tail, tail switches, dummies) | schematic, netlist and layout, signed off in DRC, LVS and extraction |
+| `pga_array1_unit` and `pga_array2_unit` (pair, tail, tail switches, dummies) | schematic, netlist and layout, with DRC, LVS and extraction passing in `signoff run` |
 | Full PGA, benches, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
@@ -48,6 +48,7 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make update-views` | copies the rebuilt views over the committed ones in `xschem/` and `netlist/` |
 | `make layout` | `build/gds/pga_array1_unit.gds`, `build/gds/pga_array2_unit.gds` and the device cells |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
+| `make drain-cap` | the drain capacitance check of `doc/drain_cap.rst` |
 
 Schematics, symbols and netlists are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
 
