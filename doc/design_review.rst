@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan of the PGA was reviewed before design work began. This table keeps
-each finding with its failing case, its severity, the fix that the design
-carries and the test or run that covers it. Where that test belongs to a part
+This table keeps the findings of the design review that the plan of the PGA
+went through before design work began. Each finding stands with its failing
+case, its severity, the fix that the design carries and the test or run that
+covers it. Where that test belongs to a part
 that is not built yet, the table names the part, and ``signoff/pending`` lists
 the part.
 
