@@ -21,14 +21,14 @@ $(VENV)/installed: pyproject.toml
 # gm/ID tables of the four devices at the five corners
 gmid: build/gmid/done
 
-build/gmid/done: $(VENV)/installed $(LIMITS)
+build/gmid/done: $(VENV)/installed $(LIMITS) src/pennant/gmid.py src/pennant/kit.py
 	$(BIN)/pennant gmid --spec $(LIMITS) --out build/gmid --jobs $(JOBS)
 	touch $@
 
 # Unit cell sizing from the tables
 size: $(SIZING)
 
-$(SIZING): build/gmid/done specs/pga.toml
+$(SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/modelcheck.py
 	$(BIN)/pennant size unit --spec specs/pga.toml --tables build/gmid --out $(SIZING) --jobs $(JOBS)
 
 # Schematics, symbols and netlists

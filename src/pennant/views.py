@@ -63,7 +63,7 @@ def schematic_text(cell, body, sizing_path):
 
     # Place ports in one column
     for index, port in enumerate(body["ports"]):
-        lines.append(f"C {{devices/iopin.sym}} -400 {-200 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}\n")
+        lines.append(f"C {{devices/iopin.sym}} -400 {-200 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}\n")
 
     # Place devices row by row with a label on each pin
     label = 0

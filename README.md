@@ -24,7 +24,7 @@ You need the tools of the sky130 analog flow on `PATH` and the PDK under `$PDK_R
 | KLayout (Python module `klayout.db`) | placement and wiring |
 | netgen | LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
-| make, git, patch | the build and the fault patches |
+| make | the build |
 
 Two commands cover the project:
 
