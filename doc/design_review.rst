@@ -56,7 +56,7 @@ Findings of the first review
        of the array finger so that the NMOS arrays' output conductance at code
        31 stays under half an array 2 unit gm at every corner.
      - ``pennant size unit`` and ``tests/test_size.py``. The sizing at commit
-       028d4fd chose L = 2.5 um and gm/ID 14, which holds the NMOS arrays at
+       2e693ee chose L = 2.5 um and gm/ID 14, which holds the NMOS arrays at
        0.415 to 0.424 of a unit gm over the five corners (``doc/unit_cells.rst``).
        The PMOS loads add to this and are budgeted in part ``pga_sizing``. The
        predicted against simulated gain per code and the ``gain_error`` row

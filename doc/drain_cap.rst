@@ -26,7 +26,7 @@ Results
 -------
 
 The figures come from ``pennant size unit`` and ``make drain-cap`` at commit
-028d4fd.
+2e693ee.
 
 .. list-table::
    :header-rows: 1

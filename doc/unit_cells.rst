@@ -75,7 +75,7 @@ VDS equals VGS. Last, every device size is loaded in ngspice at each corner,
 and a size without a valid model bin moves the choice to the next candidate.
 
 The figures below come from ``pennant size unit`` on the tables of
-``pennant gmid`` at commit 028d4fd of this repository.
+``pennant gmid`` at commit 2e693ee of this repository.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,8 @@ Layout
 
 ``pennant layout`` draws each device size once with Magic's sky130 generator
 (``layout/draw_devices.tcl``) and places and wires the cells with
-``klayout.db``. ``make pga`` at commit 028d4fd gave these results.
+``klayout.db``. ``pennant layout`` and ``signoff run signoff/pga.toml`` at commit
+2e693ee gave these results.
 
 .. list-table::
    :header-rows: 1
