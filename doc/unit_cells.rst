@@ -74,6 +74,16 @@ mirrored from a fixed reference. The pair's drain and gate sit at ``vcm``, so
 VDS equals VGS. Last, every device size is loaded in ngspice at each corner,
 and a size without a valid model bin moves the choice to the next candidate.
 
+The sweep adds lengths of 2.5, 3 and 4 um to the 0.15 to 2 um of the plan.
+At 2 um the best candidate holds the NMOS arrays at 0.508 of a unit gm, just
+over the limit, and 4 um misses the bandwidth screen at every gm/ID.
+
+Every ngspice run of the tool starts from the kit's ``spinit``, whose
+``ngbehavior=hsa`` bins a multi-finger device by its finger width, as
+``signoff`` does. Without it, ngspice bins by the total width, and three
+fingers of 1.7 to 2.1 um at L = 3 um select a bin with a negative ``Pclm`` and
+do not load.
+
 The figures below come from ``pennant size unit`` on the tables of
 ``pennant gmid`` at commit 2e693ee of this repository.
 
