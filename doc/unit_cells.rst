@@ -76,7 +76,8 @@ and a size without a valid model bin moves the choice to the next candidate.
 
 The sweep adds lengths of 2.5, 3 and 4 um to the 0.15 to 2 um of the plan.
 At 2 um the best candidate holds the NMOS arrays at 0.508 of a unit gm, just
-over the limit, and 4 um misses the bandwidth screen at every gm/ID.
+over the limit. At 4 um every gm/ID that keeps the array current within
+1.2 mA misses the bandwidth screen.
 
 Every ngspice run of the tool starts from the kit's ``spinit``, whose
 ``ngbehavior=hsa`` bins a multi-finger device by its finger width, as
