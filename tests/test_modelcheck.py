@@ -38,3 +38,13 @@ def test_good_variant_passes():
 def test_wrong_kit_fails():
     with pytest.raises(KitError, match="nokit"):
         failing_variants(cell(2.24, 3), CORNERS[:1], "nokit")
+
+
+def test_missing_start_up_file_fails(tmp_path, monkeypatch):
+    # Give a kit folder with the model library but no spinit beside it
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="start-up file"):
+        failing_variants(cell(2.24, 3), CORNERS[:1], "sky130")

@@ -197,3 +197,41 @@ def test_rejected_candidate_moves_to_the_next():
 def test_every_candidate_rejected_fails():
     with pytest.raises(KitError, match="binding constraint: model bins"):
         size.size_unit(DESIGN, tables(), "tt", accept=lambda cells: [(("model", 1.0, 1.0, 3), ["tt"])])
+
+
+def test_bandwidth_margin_just_past_fails():
+    # Find the best screened margin of the model, then ask for slightly more
+    candidates = size.finger_candidates(tables(), "tt", DESIGN, [0.5, 1.0, 2.0, 4.0])
+    affordable = [candidate for candidate in candidates if size.array_current(DESIGN, candidate[2]) <= 1.2e-3]
+    best = 0.0
+    for candidate in affordable:
+        points = candidate[3]
+        side_width = size.finger_width(DESIGN, points["tt"]) * DESIGN["finger_ratio"][1]
+        worst = min(size.code31_bandwidth(DESIGN, point, side_width) for point in points.values())
+        best = max(best, worst / (DESIGN["bandwidth_mhz"] * 1e6))
+    print(f"best screened bandwidth margin of the model: {best:.4f}")
+    with pytest.raises(KitError, match="binding constraint: code-31 bandwidth"):
+        size.screened_candidates(tables(), "tt", dict(DESIGN, bandwidth_margin=best * 1.01), [0.5, 1.0, 2.0, 4.0])
+    assert size.screened_candidates(tables(), "tt", dict(DESIGN, bandwidth_margin=best * 0.99), [0.5, 1.0, 2.0, 4.0])
+
+
+def test_tail_headroom_just_past():
+    # The highest tail gm/ID of 16 has a saturation voltage of 0.125 V in the model, and 50 mV of margin
+    limit = 2.0 / size.TAIL_GM_ID[-1] + size.TAIL_MARGIN
+    below = {corner: SimpleNamespace(vsb=limit - 0.001) for corner in ("tt", "cold", "hot")}
+    above = {corner: SimpleNamespace(vsb=limit + 0.001) for corner in ("tt", "cold", "hot")}
+    with pytest.raises(KitError, match="binding constraint: tail headroom"):
+        size.choose_tail(tables(), "tt", below, 1.0, 20e-6, 6)
+    gm_id, width, points = size.choose_tail(tables(), "tt", above, 1.0, 20e-6, 6)
+    assert gm_id == size.TAIL_GM_ID[-1] and width >= size.MIN_WIDTH
+
+
+def test_tail_headroom_worst_corner_in_both_orders():
+    # Starve one corner, first and last, and expect the same refusal
+    limit = 2.0 / size.TAIL_GM_ID[-1] + size.TAIL_MARGIN
+    for order in (("cold", "tt", "hot"), ("tt", "hot", "cold")):
+        sources = {corner: SimpleNamespace(vsb=limit + 0.1) for corner in order}
+        sources["cold"] = SimpleNamespace(vsb=limit - 0.001)
+        corners = {corner: tables()[corner] for corner in order}
+        with pytest.raises(KitError, match="binding constraint: tail headroom"):
+            size.choose_tail(corners, "tt", sources, 1.0, 20e-6, 6)

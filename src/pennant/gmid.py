@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pennant.kit import KitError, load_corners, model_library, spec_kit
+from pennant.kit import KitError, load_corners, model_library, spec_kit, spice_init
 
 # Devices and sweep grid
 DEVICE_PREFIX = "sky130_fd_pr__"
@@ -345,10 +345,10 @@ def first_error(log_path):
 class Runner:
     """Pool of one-threaded ngspice runs."""
 
-    def __init__(self, ngspice, library):
+    def __init__(self, ngspice, library, init_text):
         self.ngspice = ngspice
         self.library = library
-        self.spice_init = library.parent.joinpath("spinit").read_text()
+        self.spice_init = init_text
         self.processes = set()
         self.lock = threading.Lock()
         self.stopping = False
@@ -838,8 +838,7 @@ def run(args):
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise GmidError("ngspice is not on PATH")
-    if not library.parent.joinpath("spinit").is_file():
-        raise GmidError(f"kit '{kit}' has no ngspice init file beside {library}")
+    init_text = spice_init(kit)
 
     # List one run per device, length and corner
     runs = []
@@ -854,7 +853,7 @@ def run(args):
     first_line = f"{GENERATOR}: {command_line(args)}"
     print(f"pennant gmid: {plural(len(runs), 'ngspice run')} on {plural(args.jobs, 'worker')} into {out}", flush=True)
 
-    runner = Runner(ngspice, library)
+    runner = Runner(ngspice, library, init_text)
     executor = ThreadPoolExecutor(max_workers=args.jobs)
     try:
         futures = {executor.submit(runner.run, item) for item in runs}
