@@ -2,14 +2,17 @@
 
 import copy
 import json
+import time
 from pathlib import Path
 import pytest
 
+from pennant.cells import load_cells
 from pennant.kit import KitError
 from pennant.units import load_unit_sizing
-from pennant.views import clean_netlist, schematic_text, write_cell_views
+from pennant.views import check_netlist, clean_netlist, schematic_text, write_cell_views, write_views
 
 CASE = "tests/cases/unit_sizing.json"
+TWO_LEVEL = "tests/cases/two_level_cells.json"
 
 
 def write_case(tmp_path, change):
@@ -61,8 +64,9 @@ def test_bad_device_fails(tmp_path, change, message):
 
 def test_schematic_places_every_device_and_port():
     print("writing the array 2 unit schematic")
-    body = load_unit_sizing(CASE)["cells"]["pga_array2_unit"]
-    text = schematic_text("pga_array2_unit", body, Path(CASE))
+    cells = load_unit_sizing(CASE)["cells"]
+    body = cells["pga_array2_unit"]
+    text = schematic_text("pga_array2_unit", cells, Path(CASE))
     for device in body["devices"]:
         assert f"name={device['name']} " in text
     for port in body["ports"]:
@@ -83,8 +87,9 @@ def test_netlist_needs_subckt(tmp_path):
 def test_xschem_netlist_matches_devices(tmp_path):
     # Netlist the array 2 unit and compare device by device
     print("netlisting the array 2 unit with xschem")
-    body = load_unit_sizing(CASE)["cells"]["pga_array2_unit"]
-    write_cell_views("pga_array2_unit", body, tmp_path, "sky130", Path(CASE))
+    cells = load_unit_sizing(CASE)["cells"]
+    body = cells["pga_array2_unit"]
+    write_cell_views("pga_array2_unit", cells, tmp_path, "sky130", Path(CASE))
     text = (tmp_path / "netlist" / "pga_array2_unit.spice").read_text()
     assert ".subckt pga_array2_unit " + " ".join(body["ports"]) in text
     assert str(tmp_path) not in text
@@ -95,6 +100,196 @@ def test_xschem_netlist_matches_devices(tmp_path):
 
 
 def test_wrong_kit_fails(tmp_path):
-    body = copy.deepcopy(load_unit_sizing(CASE)["cells"]["pga_array2_unit"])
+    cells = copy.deepcopy(load_unit_sizing(CASE)["cells"])
     with pytest.raises(KitError, match="nokit"):
-        write_cell_views("pga_array2_unit", body, tmp_path, "nokit", Path(CASE))
+        write_cell_views("pga_array2_unit", cells, tmp_path, "nokit", Path(CASE))
+
+
+def leg_pins(output):
+    return {"out": output, "in": "in", "bias": "bias", "vdd": "vdd", "well": "vdd", "vss": "vss"}
+
+
+def test_two_level_netlist(tmp_path):
+    # Netlist the stage, three legs of one nfet and one pfet beside a bias nfet
+    print("netlisting the two-level case with xschem")
+    cells = load_cells(TWO_LEVEL)
+    write_views(cells, tmp_path, "sky130", Path(TWO_LEVEL))
+    text = (tmp_path / "netlist" / "stage.spice").read_text()
+    lines = text.splitlines()
+    assert str(tmp_path) not in text
+    assert [line.split()[1] for line in lines if line.startswith(".subckt")] == ["stage", "leg"]
+    assert "** sch_path: xschem/leg.sch" in lines
+    assert "** sym_path: xschem/leg.sym" in lines
+
+    print("checking the instance lines of the legs")
+    legs = [line for line in lines if line.endswith(" leg")]
+    assert legs == [f"XL{index} out{index} in bias vdd vdd vss leg" for index in (1, 2, 3)]
+    assert not any("m=" in line for line in legs)
+
+    print("checking the pfet terminals and the bias nfet")
+    assert any(line.startswith("XMP out bias vdd well sky130_fd_pr__pfet_01v8 L=0.5 W=3.78 nf=3 ") for line in lines)
+    assert any(line.startswith("XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.68 nf=2 ") for line in lines)
+    assert any(line.startswith("XMT bias bias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=2 ") for line in lines)
+
+    print("checking the leg netlist on its own")
+    leg = (tmp_path / "netlist" / "leg.spice").read_text()
+    assert [line.split()[1] for line in leg.splitlines() if line.startswith(".subckt")] == ["leg"]
+
+    print("rebuilding and comparing byte by byte")
+    again = tmp_path / "again"
+    write_views(cells, again, "sky130", Path(TWO_LEVEL))
+    for view in ("xschem/stage.sch", "xschem/stage.sym", "xschem/leg.sch", "xschem/leg.sym",
+                 "netlist/stage.spice", "netlist/leg.spice"):
+        assert (again / view).read_bytes() == (tmp_path / view).read_bytes(), view
+
+
+def test_pfet_labels_follow_kit_pins():
+    # Put the pfet drain label at the bottom pin and the source label at the top pin
+    cells = load_cells(TWO_LEVEL)
+    text = schematic_text("leg", cells, Path(TWO_LEVEL))
+    assert "C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP " in text
+    assert "C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=out}" in text
+    assert "C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}" in text
+    assert "C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=well}" in text
+
+
+def test_instance_labels_follow_symbol_pins(tmp_path):
+    # Label every pin of each leg on the left edge of its symbol, in port order
+    cells = load_cells(TWO_LEVEL)
+    text = schematic_text("stage", cells, Path(TWO_LEVEL))
+    assert "C {leg.sym} 400 300 0 0 {name=XL2}" in text
+    for position, net in enumerate(["out2", "in", "bias", "vdd", "vdd", "vss"]):
+        assert f"C {{devices/lab_pin.sym}} 320 {320 + 20 * position} 0 1 {{name=l{11 + position} lab={net}}}" in text
+    write_views({"leg": cells["leg"]}, tmp_path, "sky130", Path(TWO_LEVEL))
+    symbol = (tmp_path / "xschem" / "leg.sym").read_text()
+    assert "B 5 -82.5 117.5 -77.5 122.5 {name=vss dir=inout}" in symbol
+
+
+def test_cell_named_like_an_xschem_device(tmp_path):
+    # Name the leg res, as xschem's devices library has a res.sym that must not win
+    print("netlisting a subcell named res")
+    cells = json.loads(Path(TWO_LEVEL).read_text().replace('"leg"', '"res"'))["cells"]
+    write_views(cells, tmp_path, "sky130", Path(TWO_LEVEL))
+    text = (tmp_path / "netlist" / "stage.spice").read_text()
+    assert "XL1 out1 in bias vdd vdd vss res" in text.splitlines()
+    assert ".subckt res out in bias vdd well vss" in text
+
+
+def test_three_hundred_instances(tmp_path):
+    # Netlist a top of 294 legs, as many as the PGA has slices
+    print("netlisting 294 legs with xschem")
+    cells = load_cells(TWO_LEVEL)
+    count = 294
+    cells["array"] = {
+        "ports": ["in", "bias", "vdd", "vss"] + [f"out{index}" for index in range(count)],
+        "instances": [{"name": f"XL{index}", "cell": "leg", "pins": leg_pins(f"out{index}")} for index in range(count)],
+    }
+    started = time.monotonic()
+    write_views(cells, tmp_path, "sky130", Path(TWO_LEVEL))
+    print(f"netlisted in {time.monotonic() - started:.1f} s")
+    text = (tmp_path / "netlist" / "array.spice").read_text()
+    lines = text.splitlines()
+    assert sum(line.endswith(" leg") and line.startswith("XL") for line in lines) == count
+    assert [line.split()[1] for line in lines if line.startswith(".subckt")] == ["array", "leg"]
+
+
+def test_missing_subcell_views_fail(tmp_path):
+    # Netlist the stage before its leg has a symbol
+    cells = load_cells(TWO_LEVEL)
+    with pytest.raises(KitError, match="lacks symbols: XL1 -  leg  IS MISSING"):
+        write_cell_views("stage", cells, tmp_path, "sky130", Path(TWO_LEVEL))
+
+
+def test_missing_xschem_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitError, match="xschem is not on PATH"):
+        write_views(load_cells(TWO_LEVEL), tmp_path, "sky130", Path(TWO_LEVEL))
+
+
+GOOD_STAGE = """** stage: netlisted by xschem
+.subckt stage out1 out2 out3 in bias vdd vss
+*.PININFO out1:B out2:B out3:B in:B bias:B vdd:B vss:B
+XMT bias bias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ sa=0 mult=1 m=1
+XL1 out1 in bias vdd vdd vss leg
+XL2 out2 in bias vdd vdd vss leg
+XL3 out3 in bias
++ vdd vdd vss leg
+.ends
+
+** sch_path: xschem/leg.sch
+.subckt leg out in bias vdd well vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.68 nf=2 mult=1 m=1
+XMP out bias vdd well sky130_fd_pr__pfet_01v8 L=0.5 W=3.78 nf=3 mult=1 m=1
+.ends
+"""
+
+
+def test_good_netlist_passes():
+    check_netlist(GOOD_STAGE, "stage", load_cells(TWO_LEVEL))
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("XL2 out2 in bias vdd vdd vss leg", "XL2 out2 in bias vdd vdd vss leg m=1", "XL2 carries m=1"),
+        ("XL2 out2 in bias vdd vdd vss leg", "XL2 out2 in bias vdd vdd vss leg mult=2", "XL2 carries mult=2"),
+        ("XL2 out2 in bias vdd vdd vss leg", "XL2 out2 in bias vdd vss vdd leg", "instance line XL2 out2"),
+        ("XL2 out2 in bias vdd vdd vss leg\n", "", r"\['XL2'\] are missing"),
+        ("XL3 out3", "XL4 out3", r"lines \['XL4'\] are not in the cell"),
+        ("XL2 out2 in bias vdd vdd vss leg", "XL1 out1 in bias vdd vdd vss leg", "XL1 is written twice"),
+        ("** stage: netlisted", ".ends\n** stage: netlisted", ".ends without .subckt"),
+        ("XMP out bias vdd well", "XMP vdd bias out well", "device line XMP vdd bias out well"),
+        ("W=3.78 nf=3", "W=1.26 nf=3", "carry L=0.5 W=3.78 nf=3"),
+        ("sky130_fd_pr__pfet_01v8 ", "sky130_fd_pr__nfet_01v8 ", "device line XMP"),
+        (".subckt leg out in bias vdd well vss", ".subckt leg out in bias vdd vss well", "ports"),
+        (".subckt leg", ".subckt other", r"subcircuits \['leg'\] are missing and \['other'\]"),
+        ("\n.ends\n\n**", "\n\n**", ".subckt leg starts inside .subckt stage"),
+        ("XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.68 nf=2 mult=1 m=1\nXMP", "XMP", r"\['XMN'\] are missing"),
+    ],
+)
+def test_bad_netlist_fails(old, new, message):
+    assert old in GOOD_STAGE
+    with pytest.raises(KitError, match=message):
+        check_netlist(GOOD_STAGE.replace(old, new, 1), "stage", load_cells(TWO_LEVEL))
+
+
+def test_netlist_with_repeated_subcircuit_fails():
+    leg = GOOD_STAGE[GOOD_STAGE.index("** sch_path"):]
+    with pytest.raises(KitError, match=".subckt leg is written twice"):
+        check_netlist(GOOD_STAGE + leg, "stage", load_cells(TWO_LEVEL))
+
+
+def test_netlist_without_ends_fails():
+    with pytest.raises(KitError, match=".subckt leg has no .ends"):
+        check_netlist(GOOD_STAGE.rstrip().removesuffix(".ends"), "stage", load_cells(TWO_LEVEL))
+
+
+def test_netlist_line_outside_subcircuits_fails():
+    with pytest.raises(KitError, match="outside every subcircuit"):
+        check_netlist(GOOD_STAGE + ".include /nokit/models.spice\n", "stage", load_cells(TWO_LEVEL))
+
+
+def test_clean_netlist_names_subcell_files(tmp_path):
+    folder = tmp_path / "xschem"
+    text = (
+        f"** sch_path: {folder}/stage.sch\n.subckt stage a\n.ends\n"
+        f"** sym_path: {folder}/leg.sym\n** sch_path: {folder}/leg.sch\n.subckt leg a\n.ends\n"
+    )
+    cleaned = clean_netlist(text, folder / "stage.sch", "stage")
+    assert str(tmp_path) not in cleaned
+    assert "** sym_path: xschem/leg.sym\n** sch_path: xschem/leg.sch\n" in cleaned
+
+
+def test_clean_netlist_refuses_outside_path(tmp_path):
+    folder = tmp_path / "xschem"
+    text = f"** sch_path: {folder}/stage.sch\n.subckt stage a\n.ends\n** sym_path: {tmp_path}/other/leg.sym\n"
+    with pytest.raises(KitError, match="which is not in"):
+        clean_netlist(text, folder / "stage.sch", "stage")
+
+
+def test_clean_netlist_refuses_stray_absolute_path(tmp_path):
+    folder = tmp_path / "xschem"
+    text = f"** sch_path: {folder}/stage.sch\n.subckt stage a\n.include {folder}/leg.spice\n.ends\n"
+    with pytest.raises(KitError, match="carries the absolute path"):
+        clean_netlist(text, folder / "stage.sch", "stage")

@@ -670,6 +670,32 @@ class GmidTable:
             point[name] = (1.0 - fraction) * series[index] + fraction * series[index + 1]
         return point
 
+    def at_vgs(self, vgs, length, vds, vsb=0.0):
+        """Totals per unit width at a gate voltage, for devices that sit off or in triode."""
+        where = f"of {short_name(self.device)} at {self.corner}"
+        axes = (
+            bracket(self.lengths, length, "length", "um", where),
+            bracket(self.vsb, vsb, "VSB", "V", where),
+            bracket(self.vds, vds, "VDS", "V", where),
+            bracket(self.vgs, vgs, "VGS", "V", where),
+        )
+
+        # Blend the neighbouring grid points linearly in all four axes
+        total = {}
+        for length_index, length_weight in axes[0]:
+            for vsb_index, vsb_weight in axes[1]:
+                for vds_index, vds_weight in axes[2]:
+                    for vgs_index, vgs_weight in axes[3]:
+                        weight = length_weight * vsb_weight * vds_weight * vgs_weight
+                        place = (length_index, vsb_index, vds_index, vgs_index)
+                        for name, values in self.totals.items():
+                            if name != "gm_id":
+                                total[name] = total.get(name, 0.0) + weight * float(values[place])
+                        gm = float(self.values["gm"][place]) * SCALE["gm"]
+                        total["gm"] = total.get("gm", 0.0) + weight * gm
+        return {name: value / self.width if name not in ("vgs", "vth", "vdsat") else value
+                for name, value in total.items()}
+
     def lookup(self, gm_id, length, vds, vsb=0.0):
         """Operating point per unit width at a gm/ID, length, VDS and VSB."""
         where = f"of {short_name(self.device)} at {self.corner}"

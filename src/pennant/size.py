@@ -71,6 +71,10 @@ def register(subparsers):
     unit.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs of the model bin check")
     unit.set_defaults(run=run_unit)
 
+    # Register the whole-block sizing, which builds on this module
+    from pennant import pga
+    pga.register(kinds)
+
 
 def load_design(path):
     # Read the design targets and check every key

@@ -5,39 +5,55 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
+from pennant.cells import descendants, load_cells, order
 from pennant.kit import KitError, kit_root
-from pennant.units import load_unit_sizing
 
 XSCHEM_HEADER = "v {xschem version=3.4.5 file_version=1.2}\n"
 
-# Pin offsets of the kit's MOS symbols at rotation 0
-MOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+# Pin offsets of the kit's MOS symbols at rotation 0, with drain and source swapped on the pfets
+NFET_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+PFET_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
 
 DEVICE_PITCH = 200
 ROW_PITCH = 300
 ROW_ORDER = ("pair", "tail", "switch")
+DEVICES_PER_ROW = 16
+
+# Grid of subcell instances below the device rows
+INSTANCE_PITCH = 400
+INSTANCES_PER_ROW = 16
+INSTANCE_GAP = 100
+
+# Pins of the generated symbols, on the left edge
+PIN_X = -80
+PIN_STEP = 20
 
 
 def register(subparsers):
     parser = subparsers.add_parser("views", help="write xschem schematics and their SPICE netlists")
-    parser.add_argument("--sizing", default="build/pga/unit.json", help="sizing file of 'pennant size unit'")
+    parser.add_argument("--sizing", default="build/pga/unit.json", help="sizing file with a cell set")
     parser.add_argument("--out", default="build/views", help="folder for xschem/ and netlist/")
     parser.add_argument("--kit", default="sky130")
     parser.set_defaults(run=run)
 
 
 def run(args):
-    sizing = load_unit_sizing(args.sizing)
-    out = Path(args.out)
-    for cell, body in sizing["cells"].items():
-        print(f"views: {cell}", flush=True)
-        write_cell_views(cell, body, out, args.kit, Path(args.sizing))
+    cells = load_cells(args.sizing)
+    write_views(cells, Path(args.out), args.kit, Path(args.sizing))
     return 0
 
 
-def write_cell_views(cell, body, out, kit, sizing_path):
+def write_views(cells, out, kit, sizing_path):
+    # Write subcells before their parents, since xschem reads the subcell symbols and schematics
+    for cell in order(cells):
+        print(f"views: {cell}", flush=True)
+        write_cell_views(cell, cells, out, kit, sizing_path)
+
+
+def write_cell_views(cell, cells, out, kit, sizing_path):
     schematic_folder = out / "xschem"
     netlist_folder = out / "netlist"
     schematic_folder.mkdir(parents=True, exist_ok=True)
@@ -45,16 +61,20 @@ def write_cell_views(cell, body, out, kit, sizing_path):
 
     # Write schematic and symbol
     schematic = schematic_folder / f"{cell}.sch"
-    schematic.write_text(schematic_text(cell, body, sizing_path))
-    (schematic_folder / f"{cell}.sym").write_text(symbol_text(cell, body["ports"]))
+    schematic.write_text(schematic_text(cell, cells, sizing_path))
+    (schematic_folder / f"{cell}.sym").write_text(symbol_text(cell, cells[cell]["ports"]))
 
-    # Netlist with xschem
+    # Netlist with xschem and compare with the cell set
     netlist = netlist_folder / f"{cell}.spice"
-    netlist.write_text(netlist_with_xschem(schematic, cell, kit))
-    print(f"views: wrote {schematic} and {netlist}", flush=True)
+    started = time.monotonic()
+    text = netlist_with_xschem(schematic, cell, kit)
+    check_netlist(text, cell, cells)
+    netlist.write_text(text)
+    print(f"views: wrote {schematic} and {netlist} ({time.monotonic() - started:.1f} s in xschem)", flush=True)
 
 
-def schematic_text(cell, body, sizing_path):
+def schematic_text(cell, cells, sizing_path):
+    body = cells[cell]
     lines = [XSCHEM_HEADER]
     lines.append("G {}\nK {}\nV {}\nS {}\nE {}\n")
     lines.append(
@@ -67,38 +87,77 @@ def schematic_text(cell, body, sizing_path):
 
     # Place devices row by row with a label on each pin
     label = 0
-    for row_index, row in enumerate(ROW_ORDER):
-        devices = [device for device in body["devices"] if device["row"] == row]
+    rows = device_rows(body.get("devices", []))
+    for row_index, devices in enumerate(rows):
         for column, device in enumerate(devices):
             x = column * DEVICE_PITCH
             y = row_index * ROW_PITCH
             symbol = device["model"].removeprefix("sky130_fd_pr__")
+            pins = PFET_PINS if symbol.startswith("pfet") else NFET_PINS
             width = format_number(device["w"] * device["nf"])
             attributes = (
                 f"name={device['name']} L={format_number(device['l'])} W={width} nf={device['nf']} "
                 f"mult=1 model={symbol} spiceprefix=X"
             )
             lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}\n")
-            for terminal, (dx, dy) in MOS_PINS.items():
+            for terminal, (dx, dy) in pins.items():
                 label += 1
                 flip = "1" if terminal == "g" else "0"
                 lines.append(
                     f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={device[terminal]}}}\n"
                 )
+
+    # Place instances on a grid below the devices with a label on each pin
+    instances = body.get("instances", [])
+    if instances:
+        top = len(rows) * ROW_PITCH
+        pitch = max(symbol_height(cells[instance["cell"]]["ports"]) for instance in instances) + INSTANCE_GAP
+        for index, instance in enumerate(instances):
+            x = (index % INSTANCES_PER_ROW) * INSTANCE_PITCH
+            y = top + (index // INSTANCES_PER_ROW) * pitch
+            lines.append(f"C {{{instance['cell']}.sym}} {x} {y} 0 0 {{name={instance['name']}}}\n")
+            for position, port in enumerate(cells[instance["cell"]]["ports"]):
+                label += 1
+                lines.append(
+                    f"C {{devices/lab_pin.sym}} {x + PIN_X} {y + PIN_STEP * (position + 1)} 0 1 "
+                    f"{{name=l{label} lab={instance['pins'][port]}}}\n"
+                )
     return "".join(lines)
 
 
+def device_rows(devices):
+    # Order rows as the unit cells have them, then other rows, then devices without a row
+    names = list(ROW_ORDER)
+    for device in devices:
+        row = device.get("row")
+        if row is not None and row not in names:
+            names.append(row)
+    names.append(None)
+
+    # Wrap long rows
+    rows = []
+    for name in names:
+        members = [device for device in devices if device.get("row") == name]
+        for start in range(0, len(members), DEVICES_PER_ROW):
+            rows.append(members[start:start + DEVICES_PER_ROW])
+    return rows
+
+
+def symbol_height(ports):
+    return PIN_STEP * (len(ports) + 1)
+
+
 def symbol_text(cell, ports):
-    height = 20 * (len(ports) + 1)
+    height = symbol_height(ports)
     lines = [XSCHEM_HEADER]
     lines.append('G {}\nK {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\nV {}\nS {}\nE {}\n')
     lines.append(f"L 4 -60 0 60 0 {{}}\nL 4 60 0 60 {height} {{}}\nL 4 60 {height} -60 {height} {{}}\nL 4 -60 {height} -60 0 {{}}\n")
 
     # Pins on the left edge in port order
     for index, port in enumerate(ports):
-        y = 20 * (index + 1)
-        lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={port} dir=inout}}\n")
-        lines.append(f"L 4 -80 {y} -60 {y} {{}}\n")
+        y = PIN_STEP * (index + 1)
+        lines.append(f"B 5 {PIN_X - 2.5} {y - 2.5} {PIN_X + 2.5} {y + 2.5} {{name={port} dir=inout}}\n")
+        lines.append(f"L 4 {PIN_X} {y} -60 {y} {{}}\n")
         lines.append(f"T {{{port}}} -55 {y - 6} 0 0 0.2 0.2 {{}}\n")
     lines.append(f"T {{@symname}} -55 {height + 5} 0 0 0.25 0.25 {{}}\n")
     lines.append(f"T {{@name}} -55 -25 0 0 0.25 0.25 {{}}\n")
@@ -112,25 +171,36 @@ def netlist_with_xschem(schematic, cell, kit):
     rcfile = kit_root(kit) / "libs.tech" / "xschem" / "xschemrc"
     if not rcfile.is_file():
         raise KitError(f"xschem set-up {rcfile} is missing")
+    symbols = schematic.resolve().parent
+    if ":" in str(symbols):
+        raise KitError(f"xschem cannot search {symbols}, since its library path uses : as separator")
 
     # Run xschem in a folder of its own
     with tempfile.TemporaryDirectory(prefix="pennant-xschem-") as work:
         work = Path(work)
         home = work / "home"
         (home / ".xschem").mkdir(parents=True)
-        environment = dict(os.environ, HOME=str(home))
+        environment = dict(os.environ, HOME=str(home), PENNANT_SYMBOLS=str(symbols))
 
         # Keep undo in memory, since xschem runs started together otherwise collide on disk
+        # Search the own symbols first, since a cell named like a symbol of xschem's devices library would lose
+        # Pass the folder in the environment, which spares quoting it for Tcl
         command = [
             xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-            "--tcl", "set undo_type memory; set top_is_subckt 1",
+            "--tcl",
+            "set undo_type memory; set top_is_subckt 1; "
+            "set XSCHEM_LIBRARY_PATH \"$env(PENNANT_SYMBOLS):$XSCHEM_LIBRARY_PATH\"",
             "-o", str(work), str(schematic.resolve()),
         ]
         result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=300)
         output = work / f"{cell}.spice"
         if result.returncode != 0 or not output.is_file():
-            raise KitError(f"xschem could not netlist {schematic}: {result.stderr.strip() or result.stdout.strip()}")
+            message = result.stderr.strip() or result.stdout.strip() or f"exit status {result.returncode}"
+            raise KitError(f"xschem could not netlist {schematic}: {message}")
         text = output.read_text()
+    missing = [line.strip("* ") for line in text.splitlines() if "IS MISSING" in line]
+    if missing:
+        raise KitError(f"xschem netlist of {schematic} lacks symbols: {'; '.join(missing)}")
     return clean_netlist(text, schematic, cell)
 
 
@@ -144,7 +214,113 @@ def clean_netlist(text, schematic, cell):
     header = [
         f"** {cell}: netlisted by xschem from xschem/{schematic.name}, which pennant views generates",
     ]
-    return "\n".join(header + lines[1:]) + "\n"
+
+    # Name the subcell files by their place in the repository
+    folder = schematic.resolve().parent
+    cleaned = []
+    for line in lines[1:]:
+        match = re.match(r"\*\* (sch_path|sym_path): (.+)$", line)
+        if match:
+            path = Path(match.group(2).strip())
+            if path.parent.resolve() != folder:
+                raise KitError(f"xschem netlist of {schematic} names {path}, which is not in {folder}")
+            line = f"** {match.group(1)}: xschem/{path.name}"
+        if str(folder) in line:
+            raise KitError(f"xschem netlist of {schematic} carries the absolute path {folder}: {line}")
+        cleaned.append(line)
+    return "\n".join(header + cleaned) + "\n"
+
+
+def check_netlist(text, cell, cells):
+    where = f"xschem netlist of {cell}"
+
+    # Join continuation lines
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+
+    # Split the netlist into its subcircuits
+    sections = {}
+    current = None
+    for statement in statements:
+        words = statement.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise KitError(f"{where}: .subckt line {statement!r} has no name")
+            if current is not None:
+                raise KitError(f"{where}: .subckt {words[1]} starts inside .subckt {current}")
+            current = words[1]
+            if current in sections:
+                raise KitError(f"{where}: .subckt {current} is written twice")
+            sections[current] = {"ports": words[2:], "lines": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise KitError(f"{where}: .ends without .subckt")
+            current = None
+        elif current is None:
+            raise KitError(f"{where}: line {statement!r} is outside every subcircuit")
+        else:
+            sections[current]["lines"].append(words)
+    if current is not None:
+        raise KitError(f"{where}: .subckt {current} has no .ends")
+
+    # Expect the cell and each own cell below it exactly once
+    expected = [cell] + descendants(cells, cell)
+    missing = [name for name in expected if name not in sections]
+    extra = [name for name in sections if name not in expected]
+    if missing or extra:
+        raise KitError(f"{where}: subcircuits {missing} are missing and {extra} are not expected")
+    for name in expected:
+        check_section(sections[name], name, cells, f"{where}, .subckt {name}")
+
+
+def check_section(section, cell, cells, where):
+    body = cells[cell]
+    if section["ports"] != body["ports"]:
+        raise KitError(f"{where}: ports {section['ports']} differ from {body['ports']}")
+    found = {}
+    for words in section["lines"]:
+        if words[0] in found:
+            raise KitError(f"{where}: {words[0]} is written twice")
+        found[words[0]] = words
+
+    # Match lines to devices and instances by name
+    wanted = {}
+    for instance in body.get("instances", []):
+        nets = [instance["pins"][port] for port in cells[instance["cell"]]["ports"]]
+        wanted[instance["name"]] = [instance["name"], *nets, instance["cell"]]
+    names = list(wanted) + ["X" + device["name"] for device in body.get("devices", [])]
+    unexpected = [name for name in found if name not in names]
+    absent = [name for name in names if name not in found]
+    if unexpected or absent:
+        raise KitError(f"{where}: lines {unexpected} are not in the cell and {absent} are missing")
+
+    # Compare instance lines, which must carry no multiplier
+    for name, words in wanted.items():
+        multipliers = [word for word in found[name] if word.lower().startswith(("m=", "mult="))]
+        if multipliers:
+            raise KitError(f"{where}: instance {name} carries {' '.join(multipliers)}")
+        if found[name] != words:
+            raise KitError(f"{where}: instance line {' '.join(found[name])} should be {' '.join(words)}")
+
+    # Compare device terminals, model and size
+    for device in body.get("devices", []):
+        words = found["X" + device["name"]]
+        terminals = [device[terminal] for terminal in ("d", "g", "s", "b")] + [device["model"]]
+        sizes = {
+            f"L={format_number(device['l'])}",
+            f"W={format_number(device['w'] * device['nf'])}",
+            f"nf={device['nf']}",
+        }
+        if words[1:6] != terminals or not sizes <= set(words[6:]):
+            raise KitError(f"{where}: device line {' '.join(words[:9])} should start with X{device['name']} "
+                           f"{' '.join(terminals)} and carry {' '.join(sorted(sizes))}")
 
 
 def format_number(value):
