@@ -6,8 +6,9 @@ BIN := $(VENV)/bin
 JOBS ?= 2
 LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
+PGA_SIZING := build/pga/sizing.json
 
-.PHONY: install gmid size views layout signoff pga test update-views drain-cap clean
+.PHONY: install gmid size views layout operating signoff pga test update-views drain-cap clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -25,15 +26,24 @@ build/gmid/done: $(VENV)/installed $(LIMITS) src/pennant/gmid.py src/pennant/kit
 	$(BIN)/pennant gmid --spec $(LIMITS) --out build/gmid --jobs $(JOBS)
 	touch $@
 
-# Unit cell sizing from the tables
-size: $(SIZING)
+# Unit cell and whole-block sizing from the tables
+size: $(SIZING) $(PGA_SIZING)
 
 $(SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/modelcheck.py
 	$(BIN)/pennant size unit --spec specs/pga.toml --tables build/gmid --out $(SIZING) --jobs $(JOBS)
 
-# Schematics, symbols and netlists
-views: $(SIZING)
+$(PGA_SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/pga.py src/pennant/pga_cells.py src/pennant/switches.py src/pennant/law.py
+	$(BIN)/pennant size pga --spec specs/pga.toml --tables build/gmid --out $(PGA_SIZING) --jobs $(JOBS)
+
+# Schematics, symbols and netlists of the unit cells and of the whole block
+views: $(SIZING) $(PGA_SIZING)
+	rm -rf build/views
 	$(BIN)/pennant views --sizing $(SIZING) --out build/views
+	$(BIN)/pennant views --sizing $(PGA_SIZING) --out build/views
+
+# Operating point of every device at every code and corner, and the gain at tt
+operating: views
+	$(BIN)/pennant operating --sizing $(PGA_SIZING) --netlist build/views/netlist/pga.spice --out build/pga/operating --jobs $(JOBS)
 
 # Copy rebuilt views over the committed ones after a sizing change
 update-views: views
@@ -49,12 +59,13 @@ signoff: views layout
 	signoff run signoff/pga.toml
 
 # Main job
-pga: install gmid size views layout signoff
+pga: install gmid size views layout operating signoff
 
-# Unit tests, then the main job
+# Unit tests, the main job, then the tests that read what it built
 test: install
-	$(BIN)/pytest -q tests
+	$(BIN)/pytest -q tests --ignore=tests/build
 	$(MAKE) pga
+	$(BIN)/pytest -q tests/build
 
 clean:
 	rm -rf build

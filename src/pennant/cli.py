@@ -12,6 +12,7 @@ COMMANDS = {
     "size": "pennant.size",
     "views": "pennant.views",
     "layout": "pennant.layout",
+    "operating": "pennant.pga_operating",
     "law": "pennant.law",
 }
 

@@ -640,18 +640,22 @@ def headroom(tables, corner, choice, design, vcm):
     }
 
 
+def narrowest_window(rows):
+    return min(rows, key=lambda row: row["window"])
+
+
 def choose_vcm(tables, corners, choice, design):
     # Centre vcm in the narrowest window, repeating since the pair's body effect follows vcm
     vcm = choice.vcm
     for _ in range(6):
         rows = [headroom(tables, corner, choice, design, vcm) for corner in corners]
-        narrowest = min(rows, key=lambda row: row["window"])
+        narrowest = narrowest_window(rows)
         centre = 0.5 * (narrowest["low"] + narrowest["high"])
         if abs(centre - vcm) < 1e-4:
             break
         vcm = centre
     rows = [headroom(tables, corner, choice, design, vcm) for corner in corners]
-    narrowest = min(rows, key=lambda row: row["window"])
+    narrowest = narrowest_window(rows)
     need = design["pga"]["window_min_mv"] * 1e-3
     if narrowest["window"] < need:
         raise KitError(
@@ -730,7 +734,7 @@ def evaluate(choice, states, design):
             poles.append(input_pole(nodes, 10 ** (gain / 20)))
         summary = law.summary(gains)
         top_nodes = half_circuit(choice, state_, top, design)
-        worst_margin = min(margins, key=lambda item: item[0])
+        worst_margin = least_margin(margins)
         result[name] = {
             "gain_db": gains,
             "bandwidth_mhz": [value / 1e6 for value in bandwidths],
@@ -752,6 +756,11 @@ def evaluate(choice, states, design):
             "overshoot_pct": overshoot_pct(worst_margin[0]),
         }
     return result
+
+
+def least_margin(margins):
+    # Pick the code with the least phase margin, with its unity-gain and second-pole frequencies
+    return min(margins, key=lambda item: item[0])
 
 
 def cm_codes(law_):
@@ -828,7 +837,35 @@ def scaled(choice, base, factor):
                    switch_width=dict(choice.switch_width), cmfb=dict(choice.cmfb))
 
 
+def bandwidth_bound(design, law_):
+    """Code-31 bandwidth that all of the supply budget could reach into the load alone, in Hz."""
+    budget = supply_budget(design) * 1e-3
+    units = law_.units * law_.beta + law_.k
+    unit_current = budget / (2 * units)
+    gm_id = max(size.PAIR_GM_ID)
+    return law_.k * gm_id * unit_current / (2 * math.pi * 2 * design["load_pf"] * 1e-12)
+
+
+def screen(design):
+    # Stop before any table is read when the supply budget cannot reach the bandwidth
+    law_ = choose_law(design)
+    bound = bandwidth_bound(design, law_) / 1e6
+    target = design["pga"]["bandwidth_target_mhz"]
+    if bound < target:
+        raise KitError(
+            f"binding constraint: code-31 bandwidth; {supply_budget(design):.3f} mA at gm/ID {max(size.PAIR_GM_ID):g} "
+            f"reaches at most {bound:.1f} MHz into the load alone, against {target:g} MHz"
+        )
+    return law_
+
+
+def widest(candidates):
+    # Take the load length with the widest worst-corner bandwidth
+    return max(candidates, key=lambda item: item[0])[1]
+
+
 def size_pga(design, tables, corners, characterise_switches, log=print):
+    screen(design)
     nominal = corners[0]
     base = base_choice(design, tables, nominal.name, nominal.vdd)
     log(f"size pga: k = {base.law.k}, fingers {base.law.fingers[0]}:{base.law.fingers[1]}, "
@@ -861,7 +898,7 @@ def size_pga(design, tables, corners, characterise_switches, log=print):
     if not candidates:
         raise KitError("binding constraint: gain error; no PMOS load length keeps the predicted gain error within "
                        f"{design['pga']['gain_error_budget_db']} dB at every corner")
-    choice = max(candidates, key=lambda item: item[0])[1]
+    choice = widest(candidates)
 
     # Raise the unit current until the code-31 bandwidth holds at every corner
     budget = supply_budget(design)
@@ -1040,9 +1077,10 @@ def run(args):
     for stale in (out, report_path):
         stale.unlink(missing_ok=True)
 
-    # Read targets, corners and tables
+    # Read targets and corners, and screen the bandwidth against the supply budget
     design = load_pga_design(args.spec)
     corners = load_corners(design["limits"])
+    screen(design)
     tables = {}
     for device in (NFET, PFET, PFET_LVT):
         found = load_tables(args.tables, device)

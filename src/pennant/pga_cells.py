@@ -99,10 +99,11 @@ def arrays_cell(law_):
             "outp": "outp", "outn": "outn", "gp": f"g{array}p", "gn": f"g{array}n",
             "tg": tail_net(array, group), "vss": "vss"}})
     devices = []
+    # Pass vbn through an lvt nfet, since vbn sits near 0.9 V where a standard nfet's body effect at ss_cold leaves it weak
     for array in (1, 2):
         for bit in range(bits):
             net = tail_net(array, bit)
-            devices.append(device(f"MTON{array}_{bit}", NFET, NFET_LOGIC, LOGIC_LENGTH, 1, "vbn",
+            devices.append(device(f"MTON{array}_{bit}", NFET_LVT, NFET_LOGIC, LOGIC_LENGTH, 1, "vbn",
                                   on_signal(array, bit), net, "vss", "switch"))
             devices.append(device(f"MTOFF{array}_{bit}", NFET, NFET_LOGIC, LOGIC_LENGTH, 1, net,
                                   off_signal(array, bit), "vss", "vss", "switch"))
@@ -115,7 +116,8 @@ def loads_cell(choice):
     bits = law_.bits
     fingers = max(1, math.ceil(choice.load_width / 2.5 - 1e-9))
     finger = choice.load_width / fingers
-    ports = ["outp", "outn", "vbp"] + [f"a{bit}" for bit in range(bits)] + [f"ab{bit}" for bit in range(bits)] + ["vdd"]
+    ports = ["outp", "outn", "vbp"] + [f"a{bit}" for bit in range(bits)] + [f"ab{bit}" for bit in range(bits)]
+    ports += ["vdd", "vss"]
     devices = []
     for array, slices in ((1, law_.slices[0]), (2, law_.slices[1])):
         for group in groups(bits):
@@ -124,10 +126,11 @@ def loads_cell(choice):
             label = str(group).upper()
             devices.append(device(f"MP{array}{label}P", PFET, finger, choice.load_length, count, "outp", gate, "vdd", "vdd", "load"))
             devices.append(device(f"MP{array}{label}N", PFET, finger, choice.load_length, count, "outn", gate, "vdd", "vdd", "load"))
+        # Pass vbp through an nfet, since vbp sits near 0.36 V at ss_cold where a pfet with its gate at 0 V is off
         for bit in range(bits):
             gate = load_net(array, bit)
-            devices.append(device(f"MPON{array}_{bit}", PFET, PFET_LOGIC, LOGIC_LENGTH, 1, gate,
-                                  off_signal(array, bit), "vbp", "vdd", "switch"))
+            devices.append(device(f"MPON{array}_{bit}", NFET, NFET_LOGIC, LOGIC_LENGTH, 1, gate,
+                                  on_signal(array, bit), "vbp", "vss", "switch"))
             devices.append(device(f"MPOFF{array}_{bit}", PFET, PFET_LOGIC, LOGIC_LENGTH, 1, gate,
                                   on_signal(array, bit), "vdd", "vdd", "switch"))
     return {"ports": ports, "devices": devices, "instances": []}
@@ -250,7 +253,7 @@ def top_cell(bits, partner):
     cmfb_pins["vbn"] = "ibias"
     instances = [
         {"name": "XARRAYS", "cell": "pga_arrays", "pins": arrays_pins},
-        {"name": "XLOADS", "cell": "pga_loads", "pins": same(["outp", "outn", "vbp", *lsb, "vdd"])},
+        {"name": "XLOADS", "cell": "pga_loads", "pins": same(["outp", "outn", "vbp", *lsb, "vdd", "vss"])},
         {"name": "XCMFB", "cell": "pga_cmfb", "pins": cmfb_pins},
         {"name": "XBIAS", "cell": "pga_bias", "pins": same(["ibias", "vbp", "vdd", "vss"])},
         {"name": "XDECODER", "cell": "pga_decoder", "pins": same([f"g{bit}" for bit in range(bits + 1)] + lsb + ["s", "sb", "vdd", "vss"])},

@@ -1,0 +1,306 @@
+"""Whole-PGA sizing."""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pennant import cells, cli, law, pga, pga_cells, switches
+from pennant.kit import KitError
+
+SPEC = Path("specs/pga.toml")
+
+
+def spec_copy(tmp_path, change=None, drop=None):
+    # Write the design file with one line changed or dropped
+    text = SPEC.read_text().replace('limits = "signoff/pga.limits.toml"',
+                                    f'limits = "{Path("signoff/pga.limits.toml").resolve()}"')
+    lines = []
+    for line in text.splitlines():
+        key = line.split("=")[0].strip()
+        if drop and key == drop:
+            continue
+        if change and key in change:
+            line = f"{key} = {change[key]}"
+        lines.append(line)
+    path = tmp_path / "pga.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def fake_choice():
+    # A plausible choice, made up for the cell and model tests
+    law_ = pga.Law(bits=4, k=6, fingers=(22, 6), codes=32)
+    return pga.Choice(
+        law=law_, length=2.5, gm_id=14.0, width=1.9, tail_gm_id=6, tail_width=0.64, scale=1.0, vcm=1.26,
+        load_length=2.0, load_width=4.5, nominal_vdd=1.8,
+        nominal={"pair_density": 0.7e-6, "tail_density": 4.2e-6, "load_density": 0.54e-6,
+                 "trim_density": 0.58e-6, "cmfb_density": 1.1e-6},
+        switch_width={"input1": 78.0, "input2": 16.0, "diode1": 153.0, "diode2": 27.0},
+        cmfb={"trim_current": 50e-6, "trim_width": 86.0, "tail_current": 50e-6, "diode_width": 86.0,
+              "pair_width": 22.0, "tail_width": 12.0, "swing": 0.32},
+    )
+
+
+def nodes(**values):
+    # A half circuit with every element off unless given
+    base = dict(gm_input=1e-3, gm_diode=1e-4, conductance=0.0, c_output=1e-12, c_input_line=0.0, c_input_bridge=0.0,
+                c_diode_line=0.0, c_diode_bridge=0.0, c_diode_feed=0.0, r_input=1e-3, r_diode=1e-3)
+    base.update(values)
+    return pga.Nodes(**base)
+
+
+# Design file
+
+def test_design_file_reads():
+    print("reading specs/pga.toml")
+    design = pga.load_pga_design(SPEC)
+    assert design["pga"]["bandwidth_target_mhz"] == 25.0
+    assert design["rows"]["supply_current"] == 2.0
+
+
+@pytest.mark.parametrize("drop", ["bandwidth_target_mhz", "load_lengths_um", "gate_line_ohm"])
+def test_design_file_missing_key_fails(tmp_path, drop):
+    print(f"design file without {drop}")
+    with pytest.raises(KitError, match=f"has no '{drop}'"):
+        pga.load_pga_design(spec_copy(tmp_path, drop=drop))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"load_share": "1.2"}, "between 0 and 1"),
+    ({"trim_range": "0"}, "must be positive"),
+    ({"peaking_budget_db": '"high"'}, "is not a float"),
+    ({"load_lengths_um": "[]"}, "positive lengths"),
+    ({"scale_step": "-0.05"}, "must be positive"),
+])
+def test_design_file_garbled_value_fails(tmp_path, change, message):
+    print(f"design file with {change}")
+    with pytest.raises(KitError, match=message):
+        pga.load_pga_design(spec_copy(tmp_path, change=change))
+
+
+def test_design_file_unknown_key_fails(tmp_path):
+    print("design file with an unknown key in [pga]")
+    path = spec_copy(tmp_path)
+    path.write_text(path.read_text() + "bandwith_target_mhz = 25.0\n")
+    with pytest.raises(KitError, match="unknown keys"):
+        pga.load_pga_design(path)
+
+
+def test_design_file_that_is_not_toml_fails(tmp_path):
+    print("design file cut in the middle of a table")
+    path = tmp_path / "pga.toml"
+    path.write_text(SPEC.read_text()[:300] + "\n[pga\n")
+    with pytest.raises(KitError, match="cannot be read"):
+        pga.load_pga_design(path)
+
+
+# Law and screen
+
+def test_law_follows_the_span_rule():
+    print("k and the finger counts from the span rule")
+    design = pga.load_pga_design(SPEC)
+    law_ = pga.choose_law(design)
+    assert (law_.k, law_.fingers, law_.slices) == (6, (22, 6), (11, 3))
+
+
+def test_law_that_disagrees_with_the_unit_cells_fails():
+    print("unit cells drawn for k = 5")
+    design = pga.load_pga_design(SPEC)
+    design["fixed_units"] = 5
+    with pytest.raises(KitError, match="span rule gives k = 6"):
+        pga.choose_law(design)
+
+
+def test_screen_stops_an_unreachable_bandwidth():
+    print("2 mA with 400 MHz at code 31")
+    design = pga.load_pga_design(SPEC)
+    design["pga"]["bandwidth_target_mhz"] = 400.0
+    with pytest.raises(KitError, match="binding constraint: code-31 bandwidth"):
+        pga.screen(design)
+
+
+def test_screen_passes_the_default_targets():
+    print("default targets against the supply budget")
+    design = pga.load_pga_design(SPEC)
+    assert pga.bandwidth_bound(design, pga.choose_law(design)) > 25e6
+    pga.screen(design)
+
+
+def test_failed_sizing_leaves_no_sizing(tmp_path, capsys):
+    print("infeasible targets with an older sizing in place")
+    spec = spec_copy(tmp_path, change={"bandwidth_target_mhz": "400.0"})
+    out = tmp_path / "build" / "sizing.json"
+    out.parent.mkdir()
+    out.write_text("{}")
+    (out.parent / "sizing_report.txt").write_text("old")
+    code = cli.main(["size", "pga", "--spec", str(spec), "--tables", str(tmp_path / "none"), "--out", str(out)])
+    assert code == 1
+    assert "binding constraint" in capsys.readouterr().err
+    assert list(out.parent.iterdir()) == []
+
+
+# Small-signal model, against closed forms
+
+def test_single_pole_gain_and_bandwidth():
+    print("single pole: gain gm_in/(gm_d + G), bandwidth (gm_d + G)/(2 pi C)")
+    half = nodes(conductance=1e-5)
+    gain, bandwidth, peaking = pga.figures(half)
+    at_gain_frequency = 1e-3 / abs(1.1e-4 + 2j * math.pi * 1e6 * 1e-12)
+    assert gain == pytest.approx(20 * math.log10(at_gain_frequency), abs=0.001)
+    assert bandwidth == pytest.approx(1.1e-4 / (2 * math.pi * 1e-12), rel=0.01)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+
+
+def test_diode_line_peaking_matches_the_closed_form():
+    print("diode switch resistance against H = gm (1 + sRCg) / (s^2 R Co Cg + s (Co + Cg) + gm)")
+    resistance, c_output, c_gate, gm = 2000.0, 1e-12, 2e-12, 1e-3
+    half = nodes(gm_input=gm, gm_diode=gm, c_output=c_output, c_diode_line=c_gate, r_diode=resistance)
+    s = 2j * np.pi * pga.FREQUENCIES
+    closed = gm * (1 + s * resistance * c_gate) / (s ** 2 * resistance * c_output * c_gate + s * (c_output + c_gate) + gm)
+    magnitude = np.abs(closed)
+    reference = abs(gm / gm)
+    expected = 20 * math.log10(magnitude.max() / reference)
+    assert expected > 1.0
+    assert pga.figures(half)[2] == pytest.approx(expected, abs=0.05)
+    assert np.allclose(np.abs(pga.response(half)), magnitude, rtol=1e-6)
+
+
+def test_input_pole_carries_the_miller_term():
+    print("input pole with the bridge times one plus the gain")
+    half = nodes(c_input_line=1e-12, c_input_bridge=0.1e-12, r_input=100.0)
+    assert pga.input_pole(half, 9.0) == pytest.approx(1 / (2 * math.pi * 100.0 * 2e-12))
+
+
+@pytest.mark.parametrize("margin, overshoot", [(59.2, 9.48), (45.0, 23.3), (69.9, 1.5), (76.4, 0.0), (95.0, 0.0)])
+def test_overshoot_of_a_two_pole_loop(margin, overshoot):
+    print(f"phase margin {margin} degrees")
+    assert pga.overshoot_pct(margin) == pytest.approx(overshoot, abs=0.3)
+
+
+# Picks of the least and the greatest
+
+def test_narrowest_window_in_both_orders():
+    print("narrowest headroom window, both orders")
+    rows = [{"corner": "ss_cold", "window": 0.30}, {"corner": "ss_hot", "window": 0.23}]
+    assert pga.narrowest_window(rows)["corner"] == "ss_hot"
+    assert pga.narrowest_window(rows[::-1])["corner"] == "ss_hot"
+
+
+def test_least_margin_in_both_orders():
+    print("least phase margin, both orders")
+    margins = [(76.0, 1e7, 1e8), (64.5, 2e7, 9e7)]
+    assert pga.least_margin(margins)[0] == 64.5
+    assert pga.least_margin(margins[::-1])[0] == 64.5
+
+
+def test_widest_load_in_both_orders():
+    print("widest worst-corner bandwidth, both orders")
+    candidates = [(23.7, "L = 2.5"), (25.1, "L = 2")]
+    assert pga.widest(candidates) == "L = 2"
+    assert pga.widest(candidates[::-1]) == "L = 2"
+
+
+# Switch characterisation output
+
+GOOD_OUTPUT = """
+pfet_current = 1.18e-05
+nfet_current = 9.0e-12
+pfet_on = 3.6e-14
+nfet_on = 8.5e-15
+pfet_off = 2.2e-15
+nfet_off = 3.4e-15
+"""
+
+
+def test_switch_output_reads():
+    print("switch characterisation output")
+    values = switches.per_width(switches.parse_output(GOOD_OUTPUT, "at tt"))
+    assert values["pfet_conductance"] == pytest.approx(1.18e-4)
+    assert values["pfet_on_capacitance"] == pytest.approx(1.8e-15)
+    assert values["pfet_off_capacitance"] == pytest.approx(2.2e-16)
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD_OUTPUT.replace("nfet_off = 3.4e-15\n", ""), "printed no nfet_off"),
+    (GOOD_OUTPUT + "Error: no such vector\n", "failed"),
+    (GOOD_OUTPUT.replace("pfet_on = 3.6e-14", "pfet_on = 3.6e-1x4"), "garbled pfet_on"),
+    (GOOD_OUTPUT + "pfet_on = 1e-14\n", "twice"),
+    ("", "printed no"),
+])
+def test_switch_output_that_is_broken_fails(text, message):
+    print(f"switch characterisation output: {message}")
+    with pytest.raises(KitError, match=message):
+        switches.parse_output(text, "at tt")
+
+
+def test_partner_only_where_it_helps():
+    print("nfet partner off at ss_cold, on where it conducts")
+    values = switches.per_width(switches.parse_output(GOOD_OUTPUT, "at tt"))
+    assert pga.partner_ratio({"ss_cold": values}, "ss_cold") == 0.0
+    strong = dict(values, nfet_conductance=3 * values["pfet_conductance"])
+    assert pga.partner_ratio({"ff_cold": strong}, "ff_cold") == 1.0
+
+
+# Cell set
+
+def test_cell_set_is_whole_and_built_from_slices():
+    print("cell set of a made-up choice")
+    built = pga_cells.build(fake_choice(), pga.load_pga_design(SPEC), 0.0)
+    cells.check_cells(built, "test cell set")
+    slices = [item for item in built["pga_arrays"]["instances"] if item["cell"] == "pga_slice"]
+    assert len(slices) == 21 * 11 + 21 * 3 == 294
+    assert all("m" not in item and "mult" not in item for item in slices)
+    names = [item["name"] for item in built["pga_arrays"]["devices"]]
+    assert sum(name.startswith("MTON") for name in names) == 8
+    assert sum(name.startswith("MTOFF") for name in names) == 8
+    load_names = [item["name"] for item in built["pga_loads"]["devices"]]
+    assert sum(name.startswith("MPON") for name in load_names) == 8
+    assert sum(name.startswith("MP1") or name.startswith("MP2") for name in load_names) == 20
+
+
+def test_fixed_slices_tap_the_bias_line():
+    print("fixed groups on vbn, switched bits on their own nets")
+    built = pga_cells.build(fake_choice(), pga.load_pga_design(SPEC), 0.0)
+    nets = {}
+    for item in built["pga_arrays"]["instances"]:
+        nets.setdefault(item["pins"]["tg"], 0)
+        nets[item["pins"]["tg"]] += 1
+    assert nets["vbn"] == 6 * 11 + 6 * 3
+    assert nets["t1_3"] == 8 * 11 and nets["t2_0"] == 1 * 3
+
+
+def test_role_switches_follow_the_msb():
+    print("array 1 takes the inputs when g4 is high")
+    built = pga_cells.build(fake_choice(), pga.load_pga_design(SPEC), 0.0)
+    by_name = {item["name"]: item for item in built["pga_role_switches"]["devices"]}
+    assert (by_name["MI1P"]["s"], by_name["MI1P"]["d"], by_name["MI1P"]["g"]) == ("inp", "g1p", "sb")
+    assert (by_name["MD1P"]["s"], by_name["MD1P"]["d"], by_name["MD1P"]["g"]) == ("outn", "g1p", "s")
+    assert (by_name["MD2N"]["s"], by_name["MD2N"]["d"], by_name["MD2N"]["g"]) == ("outp", "g2n", "sb")
+    assert all(item["model"] == pga_cells.PFET_LVT for item in by_name.values())
+
+
+def test_conducting_slices_follow_the_law():
+    print("slices on at each code against the unit counts of the law")
+    choice = fake_choice()
+    law_ = choice.law
+    groups = pga_cells.slice_names(law_)
+    for code in range(law_.codes):
+        u1, u2, _ = law.code_counts(code, law_.k, law_.bits)
+        on = sum(1 for _, array, group in groups
+                 if (codes := pga_cells.on_codes(law_, array, group)) is None or code in codes)
+        assert on == u1 * 11 + u2 * 3, code
+
+
+def test_expectations_name_every_judged_device():
+    print("expectations reach the slices, loads, CMFB and bias")
+    choice = fake_choice()
+    built = pga_cells.build(choice, pga.load_pga_design(SPEC), 0.0)
+    found = pga_cells.expectations(built, choice.law)
+    assert found["xdut.xarrays.xs1f_001.xma"] == ("array", None)
+    assert found["xdut.xarrays.xs23_024.xmt"][1] == pga_cells.on_codes(choice.law, 2, 3)
+    assert found["xdut.xloads.xmp10p"][0] == "load"
+    assert found["xdut.xcmfb.xmtrp"] == ("trim", None)
+    assert sum(1 for role, _ in found.values() if role == "array") == 2 * 294

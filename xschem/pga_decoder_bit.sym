@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 0 60 0 {}
+L 4 60 0 60 160 {}
+L 4 60 160 -60 160 {}
+L 4 -60 160 -60 0 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=g dir=inout}
+L 4 -80 20 -60 20 {}
+T {g} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=m dir=inout}
+L 4 -80 40 -60 40 {}
+T {m} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=mb dir=inout}
+L 4 -80 60 -60 60 {}
+T {mb} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=a dir=inout}
+L 4 -80 80 -60 80 {}
+T {a} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ab dir=inout}
+L 4 -80 100 -60 100 {}
+T {ab} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vdd dir=inout}
+L 4 -80 120 -60 120 {}
+T {vdd} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vss dir=inout}
+L 4 -80 140 -60 140 {}
+T {vss} -55 134 0 0 0.2 0.2 {}
+T {@symname} -55 165 0 0 0.25 0.25 {}
+T {@name} -55 -25 0 0 0.25 0.25 {}

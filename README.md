@@ -7,9 +7,13 @@
 | Part | State |
 |---|---|
 | gm/ID tables of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt` at the five corners | built by `pennant gmid` |
+| Gain law of the reference, beside its published figures (`pennant law`) | built |
 | Array finger sizing (`pennant size unit`) | built |
+| Whole-block sizing from the specification (`pennant size pga`) | built, with its report in `build/pga/sizing_report.txt` |
+| Full PGA schematic (294 slices, PMOS load units, CMFB with trim, bias, XNOR decoder, role switches) | schematics and netlists in `xschem/` and `netlist/`, see `doc/pga_sizing.rst` |
+| Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
 | `pga_array1_unit` and `pga_array2_unit` (pair, tail, tail switches, dummies) | schematic, netlist and layout, with DRC, LVS and extraction passing in `signoff run` |
-| Full PGA, benches, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
+| Benches, full layout, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
 
@@ -29,11 +33,11 @@ You need the tools of the sky130 analog flow on `PATH` and the PDK under `$PDK_R
 Two commands cover the project:
 
 ```sh
-make pga     # the main job: tables, sizing, views, layout and signoff run
-make test    # the unit tests, then make pga; this is what CI runs
+make pga     # the main job: tables, sizing, views, layout, operating point and signoff run
+make test    # the unit tests, then make pga, then the tests that read what it built; this is what CI runs
 ```
 
-`make pga` ends with the verdict of `signoff run signoff/pga.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off.
+`make pga` ends with the verdict of `signoff run signoff/pga.toml`. Before it, `make operating` fails when a device that must be saturated is not, unless a row `op:CORNER:DEVICE` of `signoff/pending` lists it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off.
 
 Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for example `make pga JOBS=4`.
 
@@ -43,8 +47,9 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 |---|---|
 | `make install` | `.venv` with the `pennant` package and its dependencies |
 | `make gmid` | gm/ID tables in `build/gmid/` |
-| `make size` | `build/pga/unit.json`, the unit cell sizing, and its report |
-| `make views` | xschem schematics, symbols and SPICE netlists in `build/views/` |
+| `make size` | `build/pga/unit.json` and `build/pga/sizing.json`, the unit cell and whole-block sizings, with their reports |
+| `make views` | xschem schematics, symbols and SPICE netlists of both sizings in `build/views/` |
+| `make operating` | the operating point report and the gain comparison at `tt` in `build/pga/operating/` |
 | `make update-views` | copies the rebuilt views over the committed ones in `xschem/` and `netlist/` |
 | `make layout` | `build/gds/pga_array1_unit.gds`, `build/gds/pga_array2_unit.gds` and the device cells |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
