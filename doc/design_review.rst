@@ -34,9 +34,13 @@ Findings of the first review
        where it lowers the resistance, sized at ``ss_cold`` at the lowest output
        common mode with the Miller term in the load. The gm/ID tables already
        hold both lvt devices at all five corners.
-     - Part ``pga_sizing`` (switch table per corner in the sizing report) and
-       part ``bench_ac`` (``ac`` and ``peaking`` rows at ``ss_cold``). Not built
-       yet.
+     - ``pennant size pga`` characterises both lvt devices in ngspice at every
+       corner at 0.1 V below ``vcm`` and prints the switch table of the sizing
+       report (``doc/pga_sizing.rst``). The nfet partner is off at ``ss_cold``
+       (over 100 MOhm um), so the tool leaves it out. Each input switch is
+       sized for its pole with the Miller term, each diode switch for the
+       peaking budget. The ``ac`` and ``peaking`` rows at ``ss_cold`` belong
+       to part ``bench_ac``.
    * - R2
      - A CMFB that carries the whole PMOS load current, which changes 2.2 times
        with the code, leaves 11 to 15 degrees of phase margin and 60 %
@@ -45,9 +49,13 @@ Findings of the first review
      - PMOS load units switch with the array units and are mirrored from
        ``ibias``. The CMFB trims at most 20 % of the load current. The tool
        predicts the common-mode phase margin.
-     - Part ``pga_schematic`` and part ``bench_cmstep`` (``cm_overshoot`` at
-       codes 0, 15, 16 and 31 at every corner, beside the predicted margin).
-       Not built yet.
+     - The schematic holds one PMOS load segment a side for every group of
+       each array, switched with it, and a trim pair that carries 10 % of the
+       array current (``netlist/pga_loads.spice``, ``netlist/pga_cmfb.spice``).
+       ``pennant size pga`` predicts 74.8 to 78.4 degrees of common-mode
+       margin at codes 0, 15, 16 and 31 over the five corners.
+       ``tests/test_pga.py`` checks the overshoot formula at known margins.
+       The ``cm_overshoot`` row belongs to part ``bench_cmstep``.
    * - R3
      - Output conductance scales with the array current. At one array 2 unit
        gm at code 31 it adds 0.24 dB, and the gain-error budget sums to 0.93 dB.
@@ -58,10 +66,13 @@ Findings of the first review
      - ``pennant size unit`` and ``tests/test_size.py``. The sizing at commit
        2e693ee chose L = 2.5 um and gm/ID 14, which holds the NMOS arrays at
        0.415 to 0.424 of a unit gm over the five corners (``doc/unit_cells.rst``).
-       The PMOS loads add to this and are budgeted in part ``pga_sizing``. The
-       predicted against simulated gain per code and the ``gain_error`` row
-       with 30 samples belong to parts ``pga_sizing``, ``bench_ac`` and
-       ``mismatch``.
+       ``pennant size pga`` adds the PMOS loads and the trim, which bring the
+       total to 0.56 to 1.06 of a unit gm, above the plan's half. It predicts
+       the gain per code with that conductance, 0.49 to 0.58 dB of gain error
+       against its 0.6 dB budget. ``pennant operating`` puts the simulated gain
+       of the schematic at ``tt`` beside the prediction, and every code agrees
+       within 0.05 dB (``doc/pga_sizing.rst``). The ``gain_error`` row with 30
+       samples belongs to parts ``bench_ac`` and ``mismatch``.
    * - R4
      - The diode-side role switch makes the load an active inductor. The
        response peaks 8 dB at codes 15 and 16 and 19 dB at code 0.
@@ -83,8 +94,13 @@ Findings of the first review
      - medium
      - PMOS loads run near 0.3 V, and ``vcm`` is chosen at the centre of the
        window at ``ss_cold`` with at least 150 mV of window.
-     - Part ``pga_sizing`` (headroom table per corner, operating point of every
-       device at all codes at ``ss_cold``). Not built yet.
+     - ``pennant size pga`` centres ``vcm`` (1.258 V) in the narrowest window,
+       which is 234 mV at ``ss_hot`` and 301 mV at ``ss_cold``, and prints the
+       headroom table per corner. ``pennant operating`` runs the operating
+       point of all 1,007 devices at all 32 codes at every corner, and every
+       array, tail, load, trim, CMFB and bias device that conducts is
+       saturated. The least margin is 99 mV, a tail at code 31 at ``ss_hot``
+       (``build/pga/operating/op_report.txt``).
    * - R7
      - Odd finger counts (21 and 5) cannot be interdigitated ABBA, and groups of
        5 and 1 tiles cannot share a centroid in an even-sided matrix.

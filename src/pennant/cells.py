@@ -25,8 +25,8 @@ DEVICE_NAME = re.compile(r"[A-Za-z0-9_]+")
 INSTANCE_NAME = re.compile(r"[Xx][A-Za-z0-9_]*")
 
 
-def load_cells(path):
-    # Read and check the cell set of a sizing file
+def read_sizing_file(path):
+    # Read a sizing file that must hold a table of cells
     path = Path(path)
     if not path.is_file():
         raise KitError(f"sizing file {path} does not exist")
@@ -36,6 +36,12 @@ def load_cells(path):
         raise KitError(f"sizing file {path} cannot be read: {error}") from error
     if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or not data["cells"]:
         raise KitError(f"sizing file {path} has no cells")
+    return data
+
+
+def load_cells(path):
+    # Read and check the cell set of a sizing file
+    data = read_sizing_file(path)
     check_cells(data["cells"], f"sizing file {path}")
     return data["cells"]
 

@@ -36,18 +36,25 @@ def check_deck(variants, library, corner):
     return "\n".join(lines) + "\n"
 
 
-def deck_fails(ngspice, deck_text, init_text):
-    # Run one deck and treat any fatal or error line as a failure, since ngspice exits 0 on many of them
-    with tempfile.TemporaryDirectory(prefix="pennant-bins-") as work:
+def run_deck(ngspice, deck_text, init_text, what, timeout=300):
+    # Run one deck on one thread in a folder of its own, and return its exit code and output
+    with tempfile.TemporaryDirectory(prefix="pennant-deck-") as work:
         (Path(work) / ".spiceinit").write_text(init_text)
-        (Path(work) / "check.sp").write_text(deck_text)
+        (Path(work) / "deck.sp").write_text(deck_text)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run(
-            [ngspice, "-b", "check.sp"], capture_output=True, text=True, cwd=work, env=environment, timeout=300
-        )
-    output = result.stdout + result.stderr
+        try:
+            result = subprocess.run([ngspice, "-b", "deck.sp"], capture_output=True, text=True, cwd=work,
+                                    env=environment, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise KitError(f"{what} did not finish in {timeout} s") from error
+    return result.returncode, result.stdout + result.stderr
+
+
+def deck_fails(ngspice, deck_text, init_text):
+    # Treat any fatal or error line as a failure, since ngspice exits 0 on many of them
+    code, output = run_deck(ngspice, deck_text, init_text, "model bin check")
     printed = any(line.startswith("i(vsupply) =") for line in output.splitlines())
-    return result.returncode != 0 or not printed or "Fatal" in output or "Error" in output
+    return code != 0 or not printed or "Fatal" in output or "Error" in output
 
 
 def failing_variants(cells, corners, kit, jobs=2):

@@ -1,10 +1,9 @@
 """PGA operating point and first gain comparison."""
 
-import json
 from pathlib import Path
 
 from pennant import law, operating
-from pennant.cells import load_cells
+from pennant.cells import load_cells, read_sizing_file
 from pennant.kit import KitError, load_corners
 from pennant.pga import Law
 from pennant.pga_cells import expectations
@@ -30,7 +29,7 @@ def register(subparsers):
 def read_sizing(path):
     # Read the cells and the figures the runs need
     cells = load_cells(path)
-    data = json.loads(Path(path).read_text())
+    data = read_sizing_file(path)
     for key in ("vcm", "law", "prediction"):
         if key not in data:
             raise KitError(f"sizing file {path} has no '{key}'")
@@ -51,6 +50,24 @@ def judged_only(results, wanted):
     return {corner: {code: {path: values for path, values in by_device.items() if path in wanted}
                      for code, by_device in by_code.items()}
             for corner, by_code in results.items()}
+
+
+def common_mode_text(results, corners):
+    # Read the output common mode from the drain voltage of the fixed PMOS segments, which every code keeps on
+    lines = ["", "Output common mode, from the fixed array 1 PMOS segments on both outputs", ""]
+    supply = {corner.name: corner.vdd for corner in corners}
+    for corner, by_code in results.items():
+        levels = {}
+        for code, by_device in by_code.items():
+            try:
+                drops = [abs(by_device[f"xdut.xloads.xmp1f{side}"]["vds"]) for side in ("p", "n")]
+            except KeyError as error:
+                raise KitError(f"the operating point at {corner} has no fixed PMOS segment {error}") from error
+            levels[code] = supply[corner] - sum(drops) / 2
+        low = min(levels, key=levels.get)
+        high = max(levels, key=levels.get)
+        lines.append(f"{corner:8} {levels[low]:.3f} V at code {low} to {levels[high]:.3f} V at code {high}")
+    return "\n".join(lines) + "\n"
 
 
 def comparison_text(predicted, simulated, corner):
@@ -98,7 +115,7 @@ def run(args):
     findings, least = operating.judge(judged_only(results, wanted), wanted)
     uncovered, stale = operating.covered(findings, args.pending)
     out.mkdir(parents=True, exist_ok=True)
-    reports["op"].write_text(operating.op_report(results, findings, least))
+    reports["op"].write_text(operating.op_report(results, findings, least) + common_mode_text(results, corners))
     print(f"operating: {len(findings)} findings, {len(uncovered)} not in {args.pending}, wrote {reports['op']}", flush=True)
 
     # Run the gain at the nominal corner and compare it with the prediction

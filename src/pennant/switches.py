@@ -1,14 +1,11 @@
 """Role switch characterisation."""
 
 import math
-import os
 import shutil
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from pennant.kit import KitError, model_library, spice_init
+from pennant.modelcheck import run_deck
 
 # Devices of a role switch and their drawn length, in um
 DEVICES = {
@@ -106,18 +103,11 @@ def per_width(values):
 
 
 def run_corner(ngspice, library, init_text, corner, node):
-    with tempfile.TemporaryDirectory(prefix="pennant-switch-") as work:
-        (Path(work) / ".spiceinit").write_text(init_text)
-        (Path(work) / "switch.sp").write_text(characterise_deck(library, corner, node))
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run([ngspice, "-b", "switch.sp"], capture_output=True, text=True, cwd=work,
-                                    env=environment, timeout=300)
-        except subprocess.TimeoutExpired as error:
-            raise KitError(f"switch characterisation at {corner.name} did not finish in 300 s") from error
-    if result.returncode != 0:
-        raise KitError(f"switch characterisation at {corner.name} exited with {result.returncode}")
-    return per_width(parse_output(result.stdout + result.stderr, f"at {corner.name}"))
+    deck = characterise_deck(library, corner, node)
+    code, output = run_deck(ngspice, deck, init_text, f"switch characterisation at {corner.name}")
+    if code != 0:
+        raise KitError(f"switch characterisation at {corner.name} exited with {code}")
+    return per_width(parse_output(output, f"at {corner.name}"))
 
 
 def characterise(corners, kit, node_of, jobs=2):

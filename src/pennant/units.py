@@ -1,8 +1,8 @@
 """Unit cell sizing file."""
 
-import json
 from pathlib import Path
 
+from pennant.cells import read_sizing_file
 from pennant.kit import KitError
 
 ROLES = ("pair", "tail", "switch", "dummy")
@@ -13,14 +13,7 @@ TERMINALS = ("d", "g", "s", "b")
 def load_unit_sizing(path):
     # Read and check a sizing file of 'pennant size unit'
     path = Path(path)
-    if not path.is_file():
-        raise KitError(f"sizing file {path} does not exist")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise KitError(f"sizing file {path} cannot be read: {error}") from error
-    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or not data["cells"]:
-        raise KitError(f"sizing file {path} has no cells")
+    data = read_sizing_file(path)
 
     # Check every cell and device
     for cell, body in data["cells"].items():
