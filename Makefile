@@ -63,9 +63,9 @@ pga: install gmid size views layout operating signoff
 
 # Unit tests, the main job, then the tests that read what it built
 test: install
-	$(BIN)/pytest -q tests --ignore=tests/build
+	$(BIN)/pytest -q tests --ignore=tests/flow
 	$(MAKE) pga
-	$(BIN)/pytest -q tests/build
+	$(BIN)/pytest -q tests/flow
 
 clean:
 	rm -rf build
