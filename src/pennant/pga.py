@@ -859,6 +859,30 @@ def screen(design):
     return law_
 
 
+def ceiling(tables, corners, choice, design):
+    # Spend the whole supply budget on the arrays and load the outputs with the slices alone
+    law_ = choice.law
+    top = law_.codes - 1
+    scale = supply_budget(design) * 1e-3 / (2 * side_current(choice, top))
+    target = design["pga"]["bandwidth_target_mhz"]
+    for corner in corners:
+        nfet = tables[NFET][corner.name]
+        pair = pair_state(nfet, choice.nominal["pair_density"], choice.length, choice.vcm)
+        off = off_state(nfet, pair, choice.length)
+        side = SLICE_FINGERS * choice.width * scale
+        u1, u2, _ = array_counts(law_, top)
+        slices = law_.units * (law_.slices[0] + law_.slices[1])
+        diode_on = u2 * law_.slices[1]
+        diode_off = law_.units * law_.slices[1] - diode_on
+        capacitance = 2 * design["load_pf"] * 1e-12 + side * (slices * pair.cdrain_w + diode_on * pair.cgg_w + diode_off * off.cgg_w)
+        bound = side * diode_on * pair.gm_w / (2 * math.pi * capacitance) / 1e6
+        if bound < target:
+            raise KitError(
+                f"binding constraint: code-31 bandwidth; with the whole {supply_budget(design):.3f} mA budget in the arrays "
+                f"and only the slices and the load on the outputs, it reaches {bound:.1f} MHz at {corner.name}, against {target:g} MHz"
+            )
+
+
 def widest(candidates):
     # Take the load length with the widest worst-corner bandwidth
     return max(candidates, key=lambda item: item[0])[1]
@@ -871,15 +895,16 @@ def size_pga(design, tables, corners, characterise_switches, log=print):
     log(f"size pga: k = {base.law.k}, fingers {base.law.fingers[0]}:{base.law.fingers[1]}, "
         f"finger L = {base.length} um, gm/ID = {base.gm_id}, w = {base.width} um")
 
-    # Choose vcm once for the switch characterisation
+    # Choose vcm once for the switch characterisation, then bound the bandwidth the supply allows
     first = replace(base, nominal=dict(base.nominal))
     settle(tables, corners, first, design)
+    ceiling(tables, corners, first, design)
     drop = design["pga"]["switch_node_drop_v"]
     characterised = characterise_switches(lambda corner: first.vcm - drop)
     characterised_vcm = first.vcm
 
     # Try each PMOS load length at the unit cells' current
-    candidates = []
+    candidates, rejections = [], []
     for length in design["pga"]["load_lengths_um"]:
         choice = replace(base, load_length=float(length), nominal=dict(base.nominal))
         try:
@@ -888,6 +913,7 @@ def size_pga(design, tables, corners, characterise_switches, log=print):
             _, prediction = predict(tables, corners, choice, design, characterised, partner)
         except KitError as error:
             log(f"size pga: load L = {length} um rejected: {error}")
+            rejections.append(error)
             continue
         missed = shortfalls(prediction, design)
         worst = min(figures_["bw_top_mhz"] for figures_ in prediction.values())
@@ -895,6 +921,8 @@ def size_pga(design, tables, corners, characterise_switches, log=print):
             + (f", misses {'; '.join(missed)}" if missed else ""))
         if not missed:
             candidates.append((worst, choice))
+    if not candidates and len(rejections) == len(design["pga"]["load_lengths_um"]):
+        raise KitError(f"{rejections[0]} (at every PMOS load length)")
     if not candidates:
         raise KitError("binding constraint: gain error; no PMOS load length keeps the predicted gain error within "
                        f"{design['pga']['gain_error_budget_db']} dB at every corner")
