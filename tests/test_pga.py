@@ -304,3 +304,51 @@ def test_expectations_name_every_judged_device():
     assert found["xdut.xloads.xmp10p"][0] == "load"
     assert found["xdut.xcmfb.xmtrp"] == ("trim", None)
     assert sum(1 for role, _ in found.values() if role == "array") == 2 * 294
+
+
+# Headroom windows
+
+def window(corner, low, high):
+    return {"corner": corner, "low": low, "high": high, "window": high - low}
+
+
+def test_windows_hold_vcm_at_every_corner():
+    print("vcm inside both windows")
+    design = pga.load_pga_design(SPEC)
+    pga.check_windows([window("ss_cold", 1.117, 1.418), window("ss_hot", 1.141, 1.375)], 1.268, design)
+
+
+@pytest.mark.parametrize("rows", [
+    [window("ss_cold", 1.117, 1.418), window("ss_hot", 1.0, 1.267)],
+    [window("ss_hot", 1.0, 1.267), window("ss_cold", 1.117, 1.418)],
+])
+def test_vcm_just_past_a_window_fails(rows):
+    print("vcm 1 mV above the ss_hot window, both orders")
+    design = pga.load_pga_design(SPEC)
+    with pytest.raises(KitError, match="headroom at ss_hot; vcm = 1.268 V lies outside"):
+        pga.check_windows(rows, 1.268, design)
+
+
+def test_window_just_under_the_least_fails():
+    print("a 149 mV window against 150 mV")
+    design = pga.load_pga_design(SPEC)
+    with pytest.raises(KitError, match="headroom at ss_hot; the vcm window is 149 mV against 150 mV"):
+        pga.check_windows([window("ss_cold", 1.117, 1.418), window("ss_hot", 1.2, 1.349)], 1.268, design)
+
+
+def test_unknown_headroom_corner_fails(tmp_path):
+    print("headroom corner that the specification lacks")
+    design = pga.load_pga_design(spec_copy(tmp_path, change={"headroom_corner": '"nocorner"'}))
+    with pytest.raises(KitError, match="headroom corner nocorner is not a corner"):
+        pga.choose_vcm(None, [], fake_choice(), design)
+
+
+def test_screen_just_past_the_bound():
+    print("bandwidth target just above and just below the supply bound")
+    design = pga.load_pga_design(SPEC)
+    bound = pga.bandwidth_bound(design, pga.choose_law(design)) / 1e6
+    design["pga"]["bandwidth_target_mhz"] = bound * 0.999
+    pga.screen(design)
+    design["pga"]["bandwidth_target_mhz"] = bound * 1.001
+    with pytest.raises(KitError, match="binding constraint: code-31 bandwidth"):
+        pga.screen(design)

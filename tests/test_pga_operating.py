@@ -96,3 +96,26 @@ def test_judged_only_keeps_the_wanted_devices():
     print("results cut to the judged devices")
     results = {"tt": {0: {"a": 1, "b": 2}, 1: {"a": 3, "b": 4}}}
     assert pga_operating.judged_only(results, {"b": None}) == {"tt": {0: {"b": 2}, 1: {"b": 4}}}
+
+
+def op_values(current, vds, vdsat):
+    return {"id": current, "vds": vds, "vdsat": vdsat}
+
+
+def test_device_table_counts_regions_and_picks_the_least_in_both_orders():
+    print("one tail over three codes: off, saturated, just in triode")
+    wanted = {"xdut.xarrays.xs1f_001.xmt": ("tail", None)}
+    path = "xdut.xarrays.xs1f_001.xmt"
+    by_code = {0: {path: op_values(1e-12, 0.40, 0.25)}, 1: {path: op_values(5e-6, 0.40, 0.25)},
+               2: {path: op_values(5e-6, 0.249, 0.25)}}
+    for order in (by_code, dict(reversed(list(by_code.items())))):
+        text = pga_operating.device_text({"ss_hot": order}, wanted)
+        row = [line for line in text.splitlines() if line.startswith("ss_hot")][0].split()
+        assert row[3:6] == ["1", "1", "1"]
+        assert row[6:8] == ["-1.0", "2"]
+
+
+def test_device_table_without_a_device_fails():
+    print("a judged device missing from the results")
+    with pytest.raises(KitError, match="no values of xdut.xbias.xmbn at code 0"):
+        pga_operating.device_text({"tt": {0: {}}}, {"xdut.xbias.xmbn": ("bias", None)})

@@ -33,6 +33,7 @@ PGA_KEYS = {
     "ibias_ua": float,
     "bias_branch_ua": float,
     "switch_node_drop_v": float,
+    "headroom_corner": str,
     "input_pole_factor": float,
     "gate_line_ohm": float,
     "output_wiring_ff": float,
@@ -162,7 +163,7 @@ def load_pga_design(path):
         value = table[key]
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
-        if isinstance(value, bool) or not isinstance(value, kind):
+        if isinstance(value, bool) or not isinstance(value, kind) or (kind is str and not value):
             raise KitError(f"design file {path}: [pga] '{key}' = {value!r} is not a {kind.__name__}")
         if kind is float and not value > 0:
             raise KitError(f"design file {path}: [pga] '{key}' must be positive")
@@ -326,7 +327,7 @@ def half_circuit(choice, state_, code, design):
         return side * (on[array] * pair.cgd_w + off[array] * pair_off.cgd_w)
 
     # Load currents and their widths on one output
-    side_current = side * pair.id_w * (on[1] + on[2])
+    output_current = side * pair.id_w * (on[1] + on[2])
     slices_total = total[1] + total[2]
     load_width_on = choice.load_width * (on[1] + on[2])
     load_width_off = choice.load_width * (slices_total - on[1] - on[2])
@@ -352,8 +353,8 @@ def half_circuit(choice, state_, code, design):
     wiring = targets["gate_wiring_ff"] * 1e-15
     c_input_line = gate_ground(input_array) + on_cap * width[f"input{input_array}"] + off_cap * width[f"diode{input_array}"] + wiring
     c_diode_line = gate_ground(diode_array) + on_cap * width[f"diode{diode_array}"] + wiring
-    conductance = side_current * pair.gds_w / pair.id_w
-    conductance += side_current * targets["load_share"] * state_.load.gds_w / state_.load.id_w
+    conductance = output_current * pair.gds_w / pair.id_w
+    conductance += output_current * targets["load_share"] * state_.load.gds_w / state_.load.id_w
     conductance += trim_current * state_.trim.gds_w / state_.trim.id_w
     return Nodes(
         gm_input=side * on[input_array] * pair.gm_w,
@@ -448,14 +449,11 @@ def codes_of(law_, array, role):
 
 def size_switches(choice, states, design):
     # Size input switches by their pole and diode switches by peaking, a few passes
-    targets = design["pga"]
-    law_ = choice.law
     for _ in range(SWITCH_PASSES):
         for array in (1, 2):
             choice.switch_width[f"input{array}"] = input_switch_width(choice, states, design, array)
         for array in (1, 2):
             choice.switch_width[f"diode{array}"] = diode_switch_width(choice, states, design, array)
-    return choice.switch_width
 
 
 def input_switch_width(choice, states, design, array):
@@ -616,11 +614,8 @@ def size_cmfb(choice, states, design):
 def headroom(tables, corner, choice, design, vcm):
     # Bounds on vcm at one corner from the pair, the tails and the PMOS loads
     margin = design["pga"]["device_margin_mv"] * 1e-3
-    probe = replace(choice, vcm=vcm)
-    nfet = tables[NFET][corner.name]
-    pair = pair_state(nfet, choice.nominal["pair_density"], choice.length, vcm)
-    tail = solve_vgs(nfet, choice.nominal["tail_density"], choice.length, lambda vgs: (max(pair.vsb, 0.05), 0.0), "the tail")
-    states = corner_states(tables, corner, probe, design, {corner.name: None})
+    states = corner_states(tables, corner, replace(choice, vcm=vcm), design, {corner.name: None})
+    pair, tail = states.pair, states.tail
     low = max(pair.vgs + tail.vdsat + margin, states.cmfb_pair.vgs + tail.vdsat + margin)
     high = corner.vdd - max(states.load.vdsat, states.trim.vdsat) - margin
     return {
@@ -645,24 +640,39 @@ def narrowest_window(rows):
 
 
 def choose_vcm(tables, corners, choice, design):
-    # Centre vcm in the narrowest window, repeating since the pair's body effect follows vcm
+    # Centre vcm in the window of the headroom corner, repeating since the pair's body effect follows vcm
+    name = design["pga"]["headroom_corner"]
+    corner = next((item for item in corners if item.name == name), None)
+    if corner is None:
+        raise KitError(f"headroom corner {name} is not a corner of the specification")
     vcm = choice.vcm
     for _ in range(6):
-        rows = [headroom(tables, corner, choice, design, vcm) for corner in corners]
-        narrowest = narrowest_window(rows)
-        centre = 0.5 * (narrowest["low"] + narrowest["high"])
+        row = headroom(tables, corner, choice, design, vcm)
+        centre = 0.5 * (row["low"] + row["high"])
         if abs(centre - vcm) < 1e-4:
             break
         vcm = centre
-    rows = [headroom(tables, corner, choice, design, vcm) for corner in corners]
-    narrowest = narrowest_window(rows)
+    vcm = round(vcm, 3)
+    rows = [headroom(tables, item, choice, design, vcm) for item in corners]
+    check_windows(rows, vcm, design)
+    return vcm, rows, name
+
+
+def check_windows(rows, vcm, design):
+    # Hold every corner's window above the least, with vcm inside it
     need = design["pga"]["window_min_mv"] * 1e-3
+    narrowest = narrowest_window(rows)
     if narrowest["window"] < need:
         raise KitError(
             f"binding constraint: headroom at {narrowest['corner']}; the vcm window is "
             f"{narrowest['window'] * 1e3:.0f} mV against {need * 1e3:.0f} mV"
         )
-    return round(vcm, 3), rows, narrowest["corner"]
+    for row in rows:
+        if not row["low"] <= vcm <= row["high"]:
+            raise KitError(
+                f"binding constraint: headroom at {row['corner']}; vcm = {vcm:.3f} V lies outside its window of "
+                f"{row['low']:.3f} to {row['high']:.3f} V"
+            )
 
 
 # Nominal densities
@@ -779,13 +789,9 @@ def shortfalls(prediction, design):
             missed.append(f"gain error {figures_['gain_error_db']:.3f} dB at {name} against {targets['gain_error_budget_db']} dB")
         if figures_["span_db"] < rows["span"]:
             missed.append(f"span {figures_['span_db']:.2f} dB at {name} against {rows['span']} dB")
-        if figures_["monotonic"] < prediction_codes(figures_):
+        if figures_["monotonic"] < len(figures_["gain_db"]):
             missed.append(f"{figures_['monotonic']} rising codes at {name}")
     return missed
-
-
-def prediction_codes(figures_):
-    return len(figures_["gain_db"])
 
 
 def bandwidth_short(prediction, design):
@@ -1026,7 +1032,7 @@ def report_text(result, design):
         f"  unit current: {choice.scale:.2f} times the unit cells', {side_current(choice, 0) / (law_.units * law_.slices[0] + law_.k * law_.slices[1]) * 1e6:.3f} uA a slice side",
         f"  PMOS load units: pfet_01v8, L = {choice.load_length} um, {choice.load_width:.3f} um a slice side, "
         f"{targets['load_share']:.0%} of the array current",
-        f"  vcm = {choice.vcm:.3f} V, centred in the window at {result['sizing_corner']}",
+        f"  vcm = {choice.vcm:.3f} V, centred in the window at {result['sizing_corner']} and inside the window of every corner",
         f"  CMFB: {choice.cmfb['tail_current'] * 1e6:.1f} uA a pair, trim {choice.cmfb['trim_current'] * 1e6:.1f} uA a side, "
         f"trim to CMFB load ratio {choice.cmfb['trim_width'] / choice.cmfb['diode_width']:.2f}, "
         f"the trim moves {choice.cmfb['swing']:.0%} of the CMFB current between codes",

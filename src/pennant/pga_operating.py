@@ -70,6 +70,41 @@ def common_mode_text(results, corners):
     return "\n".join(lines) + "\n"
 
 
+def region(values, largest):
+    # Name the region of one device at one code
+    if not operating.conducts(abs(values["id"]), largest):
+        return "off"
+    return "saturation" if abs(values["vds"]) >= abs(values["vdsat"]) else "triode"
+
+
+def device_text(results, wanted):
+    # List every judged device at every corner with its regions over the codes and its least margin
+    lines = ["Region and margin of every judged device, over the 32 codes",
+             "", f"{'corner':8} {'device':34} {'role':6} {'off':>4} {'sat':>4} {'triode':>6} {'least mV':>9} {'code':>4}"]
+    for corner, by_code in results.items():
+        for path in sorted(wanted):
+            role = wanted[path][0]
+            missing = [code for code in by_code if path not in by_code[code]]
+            if missing:
+                raise KitError(f"the operating point at {corner} has no values of {path} at code {missing[0]}")
+            largest = max(abs(by_code[code][path]["id"]) for code in by_code)
+            counts = {"off": 0, "saturation": 0, "triode": 0}
+            least = None
+            for code, by_device in by_code.items():
+                values = by_device[path]
+                found = region(values, largest)
+                counts[found] += 1
+                if found == "off":
+                    continue
+                margin = abs(values["vds"]) - abs(values["vdsat"])
+                if least is None or margin < least[0]:
+                    least = (margin, code)
+            margin_text = f"{least[0] * 1e3:9.1f} {least[1]:4d}" if least else f"{'':>9} {'':>4}"
+            lines.append(f"{corner:8} {path:34} {role:6} {counts['off']:4d} {counts['saturation']:4d} "
+                         f"{counts['triode']:6d} {margin_text}")
+    return "\n".join(lines) + "\n"
+
+
 def comparison_text(predicted, simulated, corner):
     # Put the simulated gain beside the predicted gain of each code
     lines = [
@@ -98,7 +133,7 @@ def comparison_text(predicted, simulated, corner):
 
 def run(args):
     out = Path(args.out)
-    reports = {"op": out / "op_report.txt", "gain": out / "gain_report.txt"}
+    reports = {"op": out / "op_report.txt", "devices": out / "op_devices.txt", "gain": out / "gain_report.txt"}
     for path in reports.values():
         path.unlink(missing_ok=True)
 
@@ -112,10 +147,12 @@ def run(args):
 
     # Run the operating point at every corner and judge it
     results = operating.run_op(netlist, cells, corners, vcm, out / "op", args.jobs)
-    findings, least = operating.judge(judged_only(results, wanted), wanted)
+    judged = judged_only(results, wanted)
+    findings, least = operating.judge(judged, wanted)
     uncovered, stale = operating.covered(findings, args.pending)
     out.mkdir(parents=True, exist_ok=True)
     reports["op"].write_text(operating.op_report(results, findings, least) + common_mode_text(results, corners))
+    reports["devices"].write_text(device_text(judged, wanted))
     print(f"operating: {len(findings)} findings, {len(uncovered)} not in {args.pending}, wrote {reports['op']}", flush=True)
 
     # Run the gain at the nominal corner and compare it with the prediction
