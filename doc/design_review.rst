@@ -67,8 +67,8 @@ Findings of the first review
        2e693ee chose L = 2.5 um and gm/ID 14, which holds the NMOS arrays at
        0.415 to 0.424 of a unit gm over the five corners (``doc/unit_cells.rst``).
        ``pennant size pga`` adds the PMOS loads and the trim, which bring the
-       total to 0.56 to 1.06 of a unit gm, above the plan's half. It predicts
-       the gain per code with that conductance, 0.49 to 0.58 dB of gain error
+       total to 0.56 to 1.12 of a unit gm, above the plan's half. It predicts
+       the gain per code with that conductance, 0.49 to 0.60 dB of gain error
        against its 0.6 dB budget. ``pennant operating`` puts the simulated gain
        of the schematic at ``tt`` beside the prediction, and every code agrees
        within 0.05 dB (``doc/pga_sizing.rst``). The ``gain_error`` row with 30
@@ -94,13 +94,16 @@ Findings of the first review
      - medium
      - PMOS loads run near 0.3 V, and ``vcm`` is chosen at the centre of the
        window at ``ss_cold`` with at least 150 mV of window.
-     - ``pennant size pga`` centres ``vcm`` (1.258 V) in the narrowest window,
-       which is 234 mV at ``ss_hot`` and 301 mV at ``ss_cold``, and prints the
-       headroom table per corner. ``pennant operating`` runs the operating
-       point of all 1,007 devices at all 32 codes at every corner, and every
-       array, tail, load, trim, CMFB and bias device that conducts is
-       saturated. The least margin is 99 mV, a tail at code 31 at ``ss_hot``
-       (``build/pga/operating/op_report.txt``).
+     - ``pennant size pga`` centres ``vcm`` (1.268 V) in the 300 mV window at
+       ``ss_cold``, checks that every corner's window holds it (the narrowest
+       is 233 mV at ``ss_hot``), and prints the headroom table per corner.
+       ``tests/test_pga.py`` holds a ``vcm`` just outside a window and a window
+       just under 150 mV. ``pennant operating`` runs the operating point of all
+       1,007 devices at all 32 codes at every corner, and every array, tail,
+       load, trim, CMFB and bias device that conducts is saturated. The least
+       margin is 104 mV, a tail at code 31 at ``ss_hot``
+       (``build/pga/operating/op_report.txt``, with every device in
+       ``op_devices.txt``).
    * - R7
      - Odd finger counts (21 and 5) cannot be interdigitated ABBA, and groups of
        5 and 1 tiles cannot share a centroid in an even-sided matrix.

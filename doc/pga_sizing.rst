@@ -72,7 +72,7 @@ Ports
      - gain word at CMOS levels, ``g4`` is the MSB
    * - ``vcm``
      - input
-     - common-mode reference, 1.258 V from the sizing
+     - common-mode reference, 1.268 V from the sizing
    * - ``ibias``
      - input
      - 10 uA sunk into the block
@@ -82,7 +82,7 @@ Normal operation
 
 With ``g4`` high, array 1 is the input and array 2 the load, and the gain rises
 from 0.25 dB at code 16 to 21.3 dB at code 31 at ``tt``. With ``g4`` low the
-roles swap and the gain runs from -22.2 dB at code 0 to -0.56 dB at code 15.
+roles swap and the gain runs from -22.2 dB at code 0 to -0.55 dB at code 15.
 Array 1 group ``i`` conducts when ``a[i]`` is high and array 2 group ``i`` when
 it is low, and each PMOS segment switches with its group. The segments carry
 90 % of the array current, and the CMFB drives the trim for the rest, so that
@@ -103,8 +103,8 @@ Sizing
    bandwidth is at least 25 MHz at every corner.
 4. It derives the tails, the PMOS segments (``pfet_01v8`` at gm/ID 10, with L
    chosen among 0.5 to 4 um for the widest bandwidth within the gain error
-   budget), the trim and the CMFB, and centres ``vcm`` in the narrowest
-   headroom window.
+   budget), the trim and the CMFB. It centres ``vcm`` in the headroom window
+   at ``ss_cold`` and checks that every corner's window holds it.
 5. It characterises the role switch devices in ngspice and sizes each input
    switch so that its pole with the Miller term lies above five times the
    code's bandwidth, capped at the 25 MHz target, and each diode switch for at
@@ -117,9 +117,8 @@ line behind its switch, the output, and the diode gate line behind its switch,
 with the gate-drain capacitance bridging each switch. Every figure comes from
 the gm/ID tables at each corner, carried at the nominal current density.
 
-The figures in this note come from ``make size`` on commit 56705b3 and from
-``make operating`` on the commit that adds this note, which runs the same
-netlist.
+The figures in this note come from ``make size`` and ``make operating`` on
+commit e978a8d.
 
 .. list-table:: Choice
    :header-rows: 1
@@ -133,14 +132,14 @@ netlist.
    * - Tail finger
      - L = 2.5 um, w = 0.644 um, gm/ID 6
    * - PMOS load segments
-     - L = 2 um, 4.581 um a slice side
+     - L = 2 um, 4.583 um a slice side
    * - CMFB and trim
      - 51.8 uA a pair, trim 51.8 uA a side, ``pfet_01v8_lvt`` at L = 1 um
    * - Role switch widths
-     - input 153 um (array 1) and 27 um (array 2), diode 78 um (array 1) and
+     - input 151 um (array 1) and 27 um (array 2), diode 77 um (array 1) and
        16 um (array 2)
    * - ``vcm``
-     - 1.258 V
+     - 1.268 V
 
 .. list-table:: Predicted figures
    :header-rows: 1
@@ -154,34 +153,34 @@ netlist.
      - Conductance share
      - CM phase margin (deg)
    * - ``tt``
-     - 43.53
-     - 0.503
-     - 0.02
+     - 43.52
+     - 0.504
+     - 0.03
      - 28.3
      - 1.489
-     - 0.63
+     - 0.64
      - 76.5
    * - ``ss_cold``
-     - 43.32
-     - 0.537
+     - 43.29
+     - 0.542
      - 0.68
-     - 32.1
+     - 32.0
      - 1.489
-     - 0.81
+     - 0.84
      - 78.4
    * - ``ss_hot``
-     - 43.03
-     - 0.584
+     - 42.97
+     - 0.595
      - 0.05
      - 25.2
      - 1.489
-     - 1.06
-     - 78.0
+     - 1.12
+     - 78.1
    * - ``ff_cold``
      - 43.62
      - 0.489
      - 0.02
-     - 33.6
+     - 33.5
      - 1.489
      - 0.56
      - 75.4
@@ -210,35 +209,35 @@ These are compared and never gated.
      - CMFB tail (mV)
      - Window (mV)
    * - ``tt``
-     - 0.777
-     - 207
-     - 371
-     - 209
-     - 478
+     - 0.778
+     - 216
+     - 361
+     - 218
+     - 477
    * - ``ss_cold``
-     - 0.829
-     - 196
-     - 210
-     - 191
-     - 301
+     - 0.830
+     - 205
+     - 200
+     - 200
+     - 300
    * - ``ss_hot``
-     - 0.771
-     - 167
-     - 167
-     - 168
-     - 234
+     - 0.773
+     - 176
+     - 157
+     - 176
+     - 233
    * - ``ff_cold``
-     - 0.791
-     - 248
-     - 577
-     - 250
-     - 725
+     - 0.792
+     - 256
+     - 568
+     - 258
+     - 724
    * - ``ff_hot``
-     - 0.732
-     - 224
-     - 537
-     - 230
-     - 658
+     - 0.734
+     - 232
+     - 527
+     - 238
+     - 657
 
 .. list-table:: Role switches
    :header-rows: 1
@@ -249,30 +248,30 @@ These are compared and never gated.
      - Array 1 input (Ohm)
      - Array 1 diode (Ohm)
    * - ``tt``
-     - 7.71
-     - 97.6
-     - 50.4
-     - 98.9
+     - 7.63
+     - 112
+     - 50.5
+     - 99.1
    * - ``ss_cold``
-     - 8.46
+     - 8.34
      - over 100,000
-     - 55.3
-     - 108.5
+     - 55.2
+     - 108.3
    * - ``ss_hot``
-     - 9.25
-     - 4,960
-     - 60.5
-     - 118.6
+     - 9.16
+     - 5,700
+     - 60.6
+     - 118.9
    * - ``ff_cold``
-     - 6.09
-     - 3.1
-     - 39.8
-     - 78.1
+     - 6.03
+     - 3.3
+     - 39.9
+     - 78.3
    * - ``ff_hot``
-     - 7.35
-     - 4.0
-     - 48.0
-     - 94.2
+     - 7.28
+     - 4.2
+     - 48.2
+     - 94.6
 
 The nfet partner is off at ``ss_cold``, where the switches are sized, so the
 tool leaves it out. The model adds 28 Ohm of gate line to every switch.
@@ -284,7 +283,8 @@ Simulated results
 corner loops all 32 codes and prints the operating point of all 1,007 devices.
 Every array, tail, load, trim, CMFB and bias device that conducts is
 saturated at every code and corner, and every device conducts exactly at its
-codes.
+codes. ``build/pga/operating/op_devices.txt`` lists each judged device with
+its region at every code and its least margin.
 
 .. list-table:: Least drain margin above VDSAT, by role
    :header-rows: 1
@@ -298,38 +298,38 @@ codes.
      - Bias (mV)
    * - ``tt``
      - 618
-     - 179
-     - 332
-     - 375
-     - 196
+     - 186
+     - 323
+     - 366
+     - 204
      - 356
    * - ``ss_cold``
-     - 661
-     - 156
-     - 199
-     - 240
-     - 184
+     - 660
+     - 163
+     - 190
+     - 230
+     - 192
      - 119
    * - ``ss_hot``
-     - 547
-     - 99
-     - 150
-     - 188
-     - 134
+     - 545
+     - 104
+     - 142
+     - 179
+     - 141
      - 188
    * - ``ff_cold``
      - 680
-     - 238
-     - 533
-     - 574
-     - 249
+     - 245
+     - 524
+     - 565
+     - 257
      - 517
    * - ``ff_hot``
-     - 575
-     - 200
-     - 479
-     - 520
-     - 214
+     - 574
+     - 207
+     - 470
+     - 510
+     - 219
      - 522
 
 The same command runs the gain at 1 MHz at ``tt`` at every code and puts it
@@ -352,14 +352,14 @@ beside the prediction. Every code agrees within 0.05 dB, so no code passes the
      - 0.25 dB
      - 0.24 dB
    * - Code 31
-     - 21.29 dB
-     - 21.34 dB
+     - 21.28 dB
+     - 21.33 dB
    * - Span
-     - 43.53 dB
-     - 43.56 dB
+     - 43.52 dB
+     - 43.55 dB
    * - Gain error
-     - 0.503 dB
-     - 0.482 dB
+     - 0.504 dB
+     - 0.483 dB
    * - Codes rising
      - 32
      - 32
@@ -370,20 +370,22 @@ yet, and nothing here is extracted.
 Known deviations
 ----------------
 
-The total output conductance at code 31 is 0.56 to 1.06 of an array 2 unit gm,
+The total output conductance at code 31 is 0.56 to 1.12 of an array 2 unit gm,
 against the plan's half. The NMOS arrays alone hold 0.42, and the PMOS segments
 add the rest, since the headroom leaves them no cascode. The sizing counts this
 conductance in every predicted gain and holds the predicted gain error within
 0.6 dB, which leaves 0.4 dB of the 1 dB row for mismatch, corners and
-extraction.
+extraction. At ``ss_hot`` the prediction is 0.595 dB, so the budget is nearly
+spent there.
 
-The sizing centres ``vcm`` in the narrowest window, which is at ``ss_hot``
-(234 mV) and not at ``ss_cold`` (301 mV) as the plan expects.
+The narrowest window is at ``ss_hot`` (233 mV), not at ``ss_cold`` (300 mV).
+``vcm`` sits at the centre of the ``ss_cold`` window as the plan asks, 126 mV
+above the bottom of the ``ss_hot`` window and 107 mV below its top.
 
 The trim is one device a side, while the array current changes 1.93 times
 with the code, so the CMFB pairs move 32 % of their current between codes and
 the output common mode moves with them. ``pennant operating`` reads it from the
-fixed PMOS segments, against ``vcm`` = 1.258 V.
+fixed PMOS segments, against ``vcm`` = 1.268 V.
 
 .. list-table:: Output common mode on the schematic
    :header-rows: 1
@@ -392,20 +394,20 @@ fixed PMOS segments, against ``vcm`` = 1.258 V.
      - Lowest (code 31)
      - Highest (code 16)
    * - ``tt``
-     - 1.226 V
-     - 1.300 V
+     - 1.234 V
+     - 1.309 V
    * - ``ss_cold``
-     - 1.200 V
-     - 1.277 V
+     - 1.208 V
+     - 1.286 V
    * - ``ss_hot``
-     - 1.186 V
-     - 1.283 V
+     - 1.192 V
+     - 1.291 V
    * - ``ff_cold``
-     - 1.246 V
-     - 1.304 V
+     - 1.255 V
+     - 1.313 V
    * - ``ff_hot``
-     - 1.240 V
-     - 1.316 V
+     - 1.248 V
+     - 1.325 V
 
 A standard ``pfet_01v8`` pass switch cannot carry ``vbp``, which sits near
 0.36 V at ``ss_cold``. The first schematic had one, and at ``ss_cold`` the
@@ -427,6 +429,6 @@ The unit cells ``pga_array1_unit`` and ``pga_array2_unit`` keep the 1.68 um
 finger, while the slices of the schematic use 1.932 um. They remain the drawn
 cells until the slice matrix replaces them.
 
-One ngspice run of the gain at 32 codes on the schematic takes about 30 s on
-one thread, above the 20 s that the plan allows one ``ac`` run on the
+One ngspice run of the gain at 32 codes on the schematic takes 26 s on one
+thread, above the 20 s that the plan allows one ``ac`` run on the
 extracted netlist.
