@@ -47,7 +47,8 @@ def fake_choice():
 def nodes(**values):
     # A half circuit with every element off unless given
     base = dict(gm_input=1e-3, gm_diode=1e-4, conductance=0.0, c_output=1e-12, c_input_line=0.0, c_input_bridge=0.0,
-                c_diode_line=0.0, c_diode_bridge=0.0, c_diode_feed=0.0, r_input=1e-3, r_diode=1e-3)
+                c_input_trans=0.0, c_diode_line=0.0, c_diode_bridge=0.0, c_diode_trans=0.0, c_diode_feed=0.0,
+                r_input=1e-3, r_diode=1e-3)
     base.update(values)
     return pga.Nodes(**base)
 
@@ -166,6 +167,23 @@ def test_diode_line_peaking_matches_the_closed_form():
     assert expected > 1.0
     assert pga.figures(half)[2] == pytest.approx(expected, abs=0.05)
     assert np.allclose(np.abs(pga.response(half)), magnitude, rtol=1e-6)
+
+
+def test_drain_transcapacitance_takes_damping_from_the_diode_load():
+    print("diode load with the drain's gate coupling, against the closed form")
+    gm, c_output, c_gate, resistance, trans = 8e-3, 2.4e-12, 12e-12, 100.0, 6e-12
+    s = 2j * np.pi * pga.FREQUENCIES
+    closed = gm * (1 + s * resistance * c_gate) / (
+        s ** 2 * resistance * c_output * c_gate + s * (c_output + c_gate - trans) + gm)
+    half = nodes(gm_input=gm, gm_diode=gm, c_output=c_output, c_diode_line=c_gate, r_diode=resistance,
+                 c_diode_trans=trans)
+    assert np.allclose(np.abs(pga.response(half)), np.abs(closed), rtol=1e-6)
+
+    # Compare the peaking with and without the coupling
+    without = pga.figures(nodes(gm_input=gm, gm_diode=gm, c_output=c_output, c_diode_line=c_gate,
+                                r_diode=resistance))[2]
+    assert without < 0.1
+    assert pga.figures(half)[2] > without + 1.0
 
 
 def test_input_pole_carries_the_miller_term():

@@ -111,6 +111,7 @@ class Device:
     vth: float
     cgg_w: float
     cgd_w: float
+    cdg_w: float
     cdrain_w: float
 
 
@@ -219,7 +220,7 @@ def state(table, vgs, length, vds, vsb):
     return Device(
         vgs=vgs, vds=vds, vsb=vsb,
         id_w=values["id"], gm_w=values["gm"], gds_w=values["gds"], vdsat=values["vdsat"], vth=values["vth"],
-        cgg_w=values["cgg"], cgd_w=values["cgd"], cdrain_w=values["cdd"] + values["cjd"],
+        cgg_w=values["cgg"], cgd_w=values["cgd"], cdg_w=values["cdg"], cdrain_w=values["cdd"] + values["cjd"],
     )
 
 
@@ -301,8 +302,10 @@ class Nodes:
     c_output: float
     c_input_line: float
     c_input_bridge: float
+    c_input_trans: float
     c_diode_line: float
     c_diode_bridge: float
+    c_diode_trans: float
     c_diode_feed: float
     r_input: float
     r_diode: float
@@ -325,6 +328,11 @@ def half_circuit(choice, state_, code, design):
 
     def gate_bridge(array):
         return side * (on[array] * pair.cgd_w + off[array] * pair_off.cgd_w)
+
+    # Take the drain's gate coupling apart from the gate's drain coupling, since a
+    # saturated channel's drain charge follows the gate (cdg near 4/15 of the oxide capacitance)
+    def drain_trans(array):
+        return side * (on[array] * pair.cdg_w + off[array] * pair_off.cdg_w)
 
     # Load currents and their widths on one output
     output_current = side * pair.id_w * (on[1] + on[2])
@@ -363,8 +371,10 @@ def half_circuit(choice, state_, code, design):
         c_output=c_output,
         c_input_line=c_input_line,
         c_input_bridge=gate_bridge(input_array),
+        c_input_trans=drain_trans(input_array),
         c_diode_line=c_diode_line,
         c_diode_bridge=gate_bridge(diode_array),
+        c_diode_trans=drain_trans(diode_array),
         c_diode_feed=off_cap * width[f"input{diode_array}"],
         r_input=r_input,
         r_diode=r_diode,
@@ -380,9 +390,9 @@ def response(nodes, frequencies=FREQUENCIES):
     source = np.zeros((len(s), 3), dtype=complex)
     matrix[:, 0, 0] = g_in + s * (n.c_input_line + n.c_input_bridge)
     matrix[:, 0, 1] = -s * n.c_input_bridge
-    matrix[:, 1, 0] = n.gm_input - s * n.c_input_bridge
+    matrix[:, 1, 0] = n.gm_input - s * n.c_input_trans
     matrix[:, 1, 1] = n.conductance + s * (n.c_output + n.c_input_bridge + n.c_diode_bridge) + g_d
-    matrix[:, 1, 2] = n.gm_diode - s * n.c_diode_bridge - g_d
+    matrix[:, 1, 2] = n.gm_diode - s * n.c_diode_trans - g_d
     matrix[:, 2, 1] = -g_d - s * n.c_diode_bridge
     matrix[:, 2, 2] = g_d + s * (n.c_diode_line + n.c_diode_bridge + n.c_diode_feed)
     source[:, 0] = g_in
