@@ -462,6 +462,9 @@ class Launcher:
         error_path = folder / f"{name}.err"
         environment = dict(os.environ, OMP_NUM_THREADS="1")
 
+        # Drop a start-up folder set from outside, so that ngspice reads the .spiceinit written here
+        environment.pop("SPICE_USERINIT_DIR", None)
+
         # Keep standard error apart, since its notes land inside the buffered show tables
         with open(log_path, "w") as log, open(error_path, "w") as errors:
             with self.lock:
