@@ -35,11 +35,12 @@ $(SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/modelc
 $(PGA_SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/pga.py src/pennant/pga_cells.py src/pennant/switches.py src/pennant/law.py
 	$(BIN)/pennant size pga --spec specs/pga.toml --tables build/gmid --out $(PGA_SIZING) --jobs $(JOBS)
 
-# Schematics, symbols and netlists of the unit cells and of the whole block
+# Schematics, symbols and netlists of the unit cells and of the whole block, and the testbench decks
 views: $(SIZING) $(PGA_SIZING)
 	rm -rf build/views
 	$(BIN)/pennant views --sizing $(SIZING) --out build/views
 	$(BIN)/pennant views --sizing $(PGA_SIZING) --out build/views
+	$(BIN)/pennant benches --sizing $(PGA_SIZING) --out build/views/benches
 
 # Operating point of every device at every code and corner, and the gain at tt
 operating: views
@@ -49,6 +50,7 @@ operating: views
 update-views: views
 	cp build/views/xschem/* xschem/
 	cp build/views/netlist/* netlist/
+	cp build/views/benches/* benches/
 
 # Device generation and placement
 layout: $(SIZING)

@@ -114,11 +114,15 @@ Sizing
 
 The small-signal model is the half circuit with three nodes, the input gate
 line behind its switch, the output, and the diode gate line behind its switch,
-with the gate-drain capacitance bridging each switch. Every figure comes from
-the gm/ID tables at each corner, carried at the nominal current density.
+with the gate-drain capacitance bridging each switch. The drain rows carry each
+array's drain transcapacitance ``cdg`` rather than its gate-drain capacitance,
+since a saturated channel's drain charge follows the gate. At L = 2.5 um this
+is about a third of the gate capacitance, and it takes damping from the diode
+load. Every figure comes from the gm/ID tables at each corner, carried at the
+nominal current density.
 
 The figures in this note come from ``make size`` and ``make operating`` on
-commit e978a8d.
+commit de8f596.
 
 .. list-table:: Choice
    :header-rows: 1
@@ -126,18 +130,18 @@ commit e978a8d.
    * - Item
      - Value
    * - Array finger
-     - L = 2.5 um, w = 1.932 um, gm/ID 14 at ``tt``, 1.15 times the unit cells' current
+     - L = 2.5 um, w = 1.68 um, gm/ID 14 at ``tt``, the unit cells' current
    * - Slice side current
-     - 2.742 uA
+     - 2.384 uA
    * - Tail finger
-     - L = 2.5 um, w = 0.644 um, gm/ID 6
+     - L = 2.5 um, w = 0.56 um, gm/ID 6
    * - PMOS load segments
-     - L = 2 um, 4.583 um a slice side
+     - L = 2 um, 3.985 um a slice side
    * - CMFB and trim
-     - 51.8 uA a pair, trim 51.8 uA a side, ``pfet_01v8_lvt`` at L = 1 um
+     - 45.1 uA a pair, trim 45.1 uA a side, ``pfet_01v8_lvt`` at L = 1 um
    * - Role switch widths
-     - input 151 um (array 1) and 27 um (array 2), diode 77 um (array 1) and
-       16 um (array 2)
+     - input 124 um (array 1) and 24 um (array 2), diode 115 um (array 1) and
+       18 um (array 2)
    * - ``vcm``
      - 1.268 V
 
@@ -155,43 +159,43 @@ commit e978a8d.
    * - ``tt``
      - 43.52
      - 0.504
-     - 0.03
-     - 28.3
-     - 1.489
+     - 0.22
+     - 28.8
+     - 1.298
      - 0.64
-     - 76.5
+     - 76.9
    * - ``ss_cold``
      - 43.29
      - 0.542
      - 0.68
-     - 32.0
-     - 1.489
+     - 32.2
+     - 1.298
      - 0.84
-     - 78.4
+     - 78.7
    * - ``ss_hot``
      - 42.97
      - 0.595
-     - 0.05
-     - 25.2
-     - 1.489
+     - 0.17
+     - 25.6
+     - 1.298
      - 1.12
-     - 78.1
+     - 78.4
    * - ``ff_cold``
      - 43.62
      - 0.489
-     - 0.02
-     - 33.5
-     - 1.489
+     - 0.31
+     - 34.0
+     - 1.298
      - 0.56
-     - 75.4
+     - 75.8
    * - ``ff_hot``
      - 43.58
      - 0.495
-     - 0.00
-     - 26.3
-     - 1.489
+     - 0.06
+     - 27.0
+     - 1.298
      - 0.59
-     - 74.8
+     - 75.2
 
 The conductance share is the output conductance at code 31, with the NMOS
 arrays, the PMOS segments and the trim, in array 2 unit gm. The phase margin is
@@ -250,28 +254,28 @@ These are compared and never gated.
    * - ``tt``
      - 7.63
      - 112
-     - 50.5
-     - 99.1
+     - 61.5
+     - 66.3
    * - ``ss_cold``
      - 8.34
      - over 100,000
-     - 55.2
-     - 108.3
+     - 67.2
+     - 72.5
    * - ``ss_hot``
      - 9.16
      - 5,700
-     - 60.6
-     - 118.9
+     - 73.8
+     - 79.6
    * - ``ff_cold``
      - 6.03
      - 3.3
-     - 39.9
-     - 78.3
+     - 48.6
+     - 52.4
    * - ``ff_hot``
      - 7.28
      - 4.2
-     - 48.2
-     - 94.6
+     - 58.7
+     - 63.3
 
 The nfet partner is off at ``ss_cold``, where the switches are sized, so the
 tool leaves it out. The model adds 28 Ohm of gate line to every switch.
@@ -297,43 +301,43 @@ its region at every code and its least margin.
      - CMFB (mV)
      - Bias (mV)
    * - ``tt``
-     - 618
-     - 186
-     - 323
-     - 366
-     - 204
+     - 658
+     - 212
+     - 274
+     - 346
+     - 231
      - 356
    * - ``ss_cold``
-     - 660
-     - 163
-     - 190
-     - 230
-     - 192
+     - 723
+     - 211
+     - 145
+     - 209
+     - 216
      - 119
    * - ``ss_hot``
-     - 545
-     - 104
-     - 142
-     - 179
-     - 141
+     - 626
+     - 166
+     - 80
+     - 153
+     - 178
      - 188
    * - ``ff_cold``
-     - 680
-     - 245
-     - 524
-     - 565
-     - 257
+     - 698
+     - 253
+     - 492
+     - 552
+     - 273
      - 517
    * - ``ff_hot``
-     - 574
-     - 207
-     - 470
-     - 510
-     - 219
+     - 600
+     - 221
+     - 427
+     - 495
+     - 203
      - 522
 
 The same command runs the gain at 1 MHz at ``tt`` at every code and puts it
-beside the prediction. Every code agrees within 0.05 dB, so no code passes the
+beside the prediction. Every code agrees within 0.03 dB, so no code passes the
 0.3 dB mark of the comparison.
 
 .. list-table:: Gain at 1 MHz at ``tt``
@@ -344,28 +348,28 @@ beside the prediction. Every code agrees within 0.05 dB, so no code passes the
      - Simulated
    * - Code 0
      - -22.24 dB
-     - -22.22 dB
+     - -22.25 dB
    * - Code 15
      - -0.55 dB
-     - -0.56 dB
+     - -0.58 dB
    * - Code 16
      - 0.25 dB
-     - 0.24 dB
+     - 0.22 dB
    * - Code 31
      - 21.28 dB
-     - 21.33 dB
+     - 21.30 dB
    * - Span
      - 43.52 dB
      - 43.55 dB
    * - Gain error
      - 0.504 dB
-     - 0.483 dB
+     - 0.491 dB
    * - Codes rising
      - 32
      - 32
 
-These runs are on the schematic. No bench of the specification has run on it
-yet, and nothing here is extracted.
+These runs are on the schematic, and nothing here is extracted. The benches of
+the specification and their figures on the schematic are in ``doc/pga.rst``.
 
 Known deviations
 ----------------
@@ -385,29 +389,30 @@ above the bottom of the ``ss_hot`` window and 107 mV below its top.
 The trim is one device a side, while the array current changes 1.93 times
 with the code, so the CMFB pairs move 32 % of their current between codes and
 the output common mode moves with them. ``pennant operating`` reads it from the
-fixed PMOS segments, against ``vcm`` = 1.268 V.
+fixed PMOS segments, against ``vcm`` = 1.268 V. It sits 14 to 96 mV above
+``vcm``, which leaves the PMOS segments 80 mV of margin at ``ss_hot``.
 
 .. list-table:: Output common mode on the schematic
    :header-rows: 1
 
    * - Corner
-     - Lowest (code 31)
+     - Lowest (code 0)
      - Highest (code 16)
    * - ``tt``
-     - 1.234 V
-     - 1.309 V
+     - 1.305 V
+     - 1.354 V
    * - ``ss_cold``
-     - 1.208 V
-     - 1.286 V
+     - 1.282 V
+     - 1.327 V
    * - ``ss_hot``
-     - 1.192 V
-     - 1.291 V
+     - 1.298 V
+     - 1.349 V
    * - ``ff_cold``
-     - 1.255 V
-     - 1.313 V
+     - 1.297 V
+     - 1.342 V
    * - ``ff_hot``
-     - 1.248 V
-     - 1.325 V
+     - 1.307 V
+     - 1.364 V
 
 A standard ``pfet_01v8`` pass switch cannot carry ``vbp``, which sits near
 0.36 V at ``ss_cold``. The first schematic had one, and at ``ss_cold`` the
@@ -425,10 +430,11 @@ The 28 Ohm of gate line comes from the design review of the slice matrix, and
 the output and gate line wiring (300 fF and 200 fF) are estimates, until the
 matrix is extracted.
 
-The unit cells ``pga_array1_unit`` and ``pga_array2_unit`` keep the 1.68 um
-finger, while the slices of the schematic use 1.932 um. They remain the drawn
-cells until the slice matrix replaces them.
-
-One ngspice run of the gain at 32 codes on the schematic takes 26 s on one
-thread, above the 20 s that the plan allows one ``ac`` run on the
-extracted netlist.
+The first ``ac`` bench run on the schematic, with the sizing of commit
+e978a8d, peaked 2.1 dB at code 0 near 280 MHz and 1.1 dB at code 16, where
+the model predicted 0.03 dB. The model had put the gate-drain capacitance in
+the drain rows and so left out the drain transcapacitance. The tables now
+record ``cdg``, the model carries it, and the sizing widened the diode
+switches from 77 um and 16 um to 115 um and 18 um. The bandwidth screen then
+held 25 MHz at the unit cells' current, so the slices are back to the unit
+cells' 1.68 um finger.

@@ -14,6 +14,9 @@ COMMANDS = {
     "layout": "pennant.layout",
     "operating": "pennant.pga_operating",
     "law": "pennant.law",
+    "benches": "pennant.benches",
+    "measure": "pennant.measure",
+    "spread": "pennant.spread",
 }
 
 

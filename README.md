@@ -12,8 +12,9 @@
 | Whole-block sizing from the specification (`pennant size pga`) | built, with its report in `build/pga/sizing_report.txt` |
 | Full PGA schematic (294 slices, PMOS load units, CMFB with trim, bias, XNOR decoder, role switches) | schematics and netlists in `xschem/` and `netlist/`, see `doc/pga_sizing.rst` |
 | Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
+| Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
 | `pga_array1_unit` and `pga_array2_unit` (pair, tail, tail switches, dummies) | schematic, netlist and layout, with DRC, LVS and extraction passing in `signoff run` |
-| Benches, full layout, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
+| Full layout, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
 
@@ -48,14 +49,26 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make install` | `.venv` with the `pennant` package and its dependencies |
 | `make gmid` | gm/ID tables in `build/gmid/` |
 | `make size` | `build/pga/unit.json` and `build/pga/sizing.json`, the unit cell and whole-block sizings, with their reports |
-| `make views` | xschem schematics, symbols and SPICE netlists of both sizings in `build/views/` |
+| `make views` | xschem schematics, symbols and SPICE netlists of both sizings, and the testbench decks, in `build/views/` |
 | `make operating` | the operating point report and the gain comparison at `tt` in `build/pga/operating/` |
-| `make update-views` | copies the rebuilt views over the committed ones in `xschem/` and `netlist/` |
+| `make update-views` | copies the rebuilt views over the committed ones in `xschem/`, `netlist/` and `benches/` |
 | `make layout` | `build/gds/pga_array1_unit.gds`, `build/gds/pga_array2_unit.gds` and the device cells |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
 | `make drain-cap` | the drain capacitance check of `doc/drain_cap.rst` |
 
-Schematics, symbols and netlists are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
+Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
+
+## Benches
+
+`signoff run` runs each deck of `benches/` on the netlist it hands over, which is the schematic until the layout exists. Each deck instantiates `pga`, takes its supply from `{vdd}`, writes its data into its run folder, and `pennant measure BENCH` prints the figures from there. The `spread` bench is a command that runs the `ac` deck at all five corners under its own model headers. To run one bench while you work, use `signoff sim signoff/pga.toml ac --corner tt --schematic --samples 0`.
+
+| Bench | Figures | Method |
+|---|---|---|
+| `ac` | `codes_monotonic`, `span_db`, `gain_error_db`, `peaking_db`, `bw_top_mhz`, `supply_ma` | op and an AC sweep from 100 kHz to 1 GHz at all 32 codes in one run, gain at 1 MHz |
+| `spread` | `gain_spread_db` | the `ac` deck at the five corners of the specification |
+| `cmstep` | `overshoot_pct` | a common-mode current step into both outputs at codes 0, 15, 16 and 31 |
+| `noise` | `input_nv_rthz` | ngspice `noise` at code 31, referred to the differential input |
+| `iip3` | `top_dbm`, `bottom_dbm` | two-tone transient at codes 31 and 0, FFT in `pennant measure` |
 
 ## Repository layout
 
@@ -65,6 +78,7 @@ Schematics, symbols and netlists are generated and committed. `signoff` compares
 | `specs/` | design targets that the tool reads |
 | `xschem/` | emitted schematics and symbols |
 | `netlist/` | xschem netlists of the schematics |
+| `benches/` | the emitted ngspice testbench decks |
 | `layout/` | Magic Tcl for the device generators |
 | `signoff/` | `pga.toml`, the copy of the locked limits, and `pending` |
 | `doc/` | the review table and short reports |
