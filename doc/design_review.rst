@@ -39,8 +39,9 @@ Findings of the first review
        report (``doc/pga_sizing.rst``). The nfet partner is off at ``ss_cold``
        (over 100 MOhm um), so the tool leaves it out. Each input switch is
        sized for its pole with the Miller term, each diode switch for the
-       peaking budget. The ``ac`` and ``peaking`` rows at ``ss_cold`` belong
-       to part ``bench_ac``.
+       peaking budget. On the schematic the ``ac`` bench gives at least
+       30.6 MHz at code 31 and at most 0.171 dB of peaking at ``ss_cold``
+       (``doc/pga.rst``).
    * - R2
      - A CMFB that carries the whole PMOS load current, which changes 2.2 times
        with the code, leaves 11 to 15 degrees of phase margin and 60 %
@@ -55,7 +56,9 @@ Findings of the first review
        ``pennant size pga`` predicts 74.8 to 78.4 degrees of common-mode
        margin at codes 0, 15, 16 and 31 over the five corners.
        ``tests/test_pga.py`` checks the overshoot formula at known margins.
-       The ``cm_overshoot`` row belongs to part ``bench_cmstep``.
+       On the schematic the ``cmstep`` bench gives at most 0.379 % at codes 0,
+       15, 16 and 31, and ``tests/flow/test_cmstep_prediction.py`` holds each
+       code's step against the predicted margin (``doc/pga.rst``).
    * - R3
      - Output conductance scales with the array current. At one array 2 unit
        gm at code 31 it adds 0.24 dB, and the gain-error budget sums to 0.93 dB.
@@ -71,24 +74,39 @@ Findings of the first review
        the gain per code with that conductance, 0.49 to 0.60 dB of gain error
        against its 0.6 dB budget. ``pennant operating`` puts the simulated gain
        of the schematic at ``tt`` beside the prediction, and every code agrees
-       within 0.05 dB (``doc/pga_sizing.rst``). The ``gain_error`` row with 30
-       samples belongs to parts ``bench_ac`` and ``mismatch``.
+       within 0.03 dB (``doc/pga_sizing.rst``). On the schematic the ``ac``
+       bench gives 0.475 to 0.568 dB over the corners and 0.468 to 0.505 dB
+       over 30 mismatch samples at ``tt`` (``doc/pga.rst``). The extracted
+       figures belong to part ``mismatch``.
    * - R4
      - The diode-side role switch makes the load an active inductor. The
        response peaks 8 dB at codes 15 and 16 and 19 dB at code 0.
      - medium
      - Diode-side switches are sized for a damping factor of at least 0.5. A
        binding row limits peaking to 1 dB at every code.
-     - Part ``bench_ac`` (``peaking`` row at every code and corner). Not built
-       yet.
+     - The ``peaking`` row of the ``ac`` bench, at all 32 codes and five
+       corners in ``signoff run``. The first run on the schematic, at commit
+       e978a8d, peaked 2.14 dB at code 0 near 280 MHz against 0.03 dB
+       predicted. The half-circuit then lacked the drain transcapacitance
+       ``cdg``, and commit de8f596 adds it to the gm/ID tables and to the
+       model and resizes. At commit 4ba86c3 the row gives at most 0.171 dB, at
+       code 16 at ``ss_cold``, where the sizing predicts its worst, 0.68 dB
+       (``doc/pga.rst``). The row after extraction belongs to part
+       ``pga_layout``.
    * - R5
      - The CI budget had no run count, so the spread bench swept five corners
        five times, about 3,000 extracted code solves.
      - medium
      - The spread bench is ``no_corners`` and writes its own corner headers.
        Each deck loops the 32 codes in one ngspice run.
-     - Part ``bench_spread`` (its gains against the ``ac`` bench's) and the
-       timed CI run of each issue. Not built yet.
+     - ``tests/flow/test_ac_second_methods.py`` compares all 32 gains of the
+       spread command with those of the ``ac`` bench at each of the five
+       corners, equal within 5e-8 dB at commit 4ba86c3. One ``ac`` run at
+       ``tt`` takes 14.3 s on one thread on the schematic, and the time of
+       every bench is in ``doc/pga.rst``. ``signoff run`` still starts the
+       ``no_corners`` command at each corner, 25 ``ac`` runs in all, which
+       ``signoff/pending`` lists as ``runs:spread``. The time on the netlist
+       extracted with resistance waits for part ``pga_layout``.
    * - R6
      - The headroom at ``ss_cold`` left ``vcm`` a window of 10 mV.
      - medium
@@ -119,7 +137,74 @@ Findings of the first review
        49.7 MHz, not 55 MHz, and about 42 MHz at ``tt`` with parasitics.
      - low
      - The budget line is corrected in the plan.
-     - Part ``bench_ac`` (``bandwidth`` row). Not built yet.
+     - The ``bandwidth`` row of the ``ac`` bench. On the schematic it gives
+       30.6 MHz at ``ss_hot`` to 42.5 MHz at ``ff_cold``, beside 25.6 to
+       34.0 MHz predicted with the estimated wiring (``doc/pga.rst``).
+
+Findings of the slice matrix review
+-----------------------------------
+
+The layout was changed from two unit cells to one matrix of 294 slices, and
+the plan was reviewed again. These rows keep that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R9
+     - The slices hold no substrate tap, so nearly every slice of a matrix
+       of about 262 x 285 um lies farther than 15 um from a p-tap (LU.2), and
+       the interior of the PMOS matrix is as far from an n-tap (LU.3).
+     - high
+     - Every slice holds a contacted p-tap strip on ``vss``, and the PMOS
+       matrix has n-tap strips at most 30 um apart.
+     - DRC of ``pga_slice`` and ``pga_arrays`` in ``signoff run``, which waits
+       for part ``pga_layout``.
+   * - R10
+     - A damping factor of 0.5 still peaks 1.25 dB, and the bridging
+       gate-drain capacitance adds a zero, so a time-constant rule does not
+       bound the peaking.
+     - high
+     - The tool computes the peaking of the two-node model with switch and
+       line resistance at every code and corner and sizes each diode-side
+       switch for at most 0.7 dB.
+     - ``pennant size pga`` prints the predicted peaking of each code at
+       ``ss_cold`` (at most 0.68 dB, code 16). The ``peaking`` row on the
+       schematic is in R4. The row after extraction waits for part
+       ``pga_layout``.
+   * - R11
+     - A schematic built from unit cells and a layout built from slices do
+       not match in LVS.
+     - medium
+     - The schematic is generated from the slice list, one slice subcircuit
+       repeated 294 times without ``m=``, with one switch pair per switched
+       tail-gate net.
+     - ``netlist/pga_arrays.spice`` holds 294 ``pga_slice`` instances and
+       eight switch pairs. LVS of ``pga_slice`` and ``pga_arrays`` waits for
+       part ``pga_layout``.
+   * - R12
+     - The bandwidth budget left out the off diode gates, the slice drains,
+       the array 2 gate line, the output tracks, the PMOS drains and the off
+       role switch, and gave 18 to 24 MHz.
+     - medium
+     - The sizing screen carries every load item and raises the unit current
+       until at least 25 MHz is predicted at ``ss_hot``.
+     - ``pennant size pga`` predicts 25.6 MHz at ``ss_hot``. On the schematic
+       the ``bandwidth`` row gives 30.6 MHz there (``doc/pga.rst``). The
+       extracted figure waits for part ``pga_layout``.
+   * - R13
+     - Half of an 11-slice unit is 5.5 slices, and the rounding of the patch
+       decides whether the fault is caught.
+     - medium
+     - The patch keeps five slices and one half slice at the same current
+       density, predicted 1.10 dB, and the placer accepts the odd group.
+     - The ``[[fault]]`` entry in ``signoff run``, which waits for part
+       ``fault_half_k_unit``.
 
 Cases from the second review
 ----------------------------
@@ -140,6 +225,5 @@ Cases from the second review
        gain moves 2.5 dB.
      - Compare all 32 gains of the spread bench with those of the ``ac`` bench
        at each of the five corners, and fail on any difference.
-     - Not built yet. The rule stands in the reason of
-       ``pga:spec:gain_spread`` and of part ``bench_spread`` in
-       ``signoff/pending``.
+     - Built. ``tests/flow/test_ac_second_methods.py`` compares the gains at
+       each of the five corners and fails on a difference of 1e-4 dB.

@@ -34,15 +34,20 @@ def ac_folder(corner):
     return folder
 
 
-# R5: the spread command's headers
+# R5 and the second review's case 1: the spread command's headers at every corner
 
-def test_spread_gains_at_tt_equal_the_ac_bench():
-    print("spread command at tt against the ac bench at tt, all 32 codes")
-    spread_folder = RUNS / "spread" / "tt" / "tt"
+CORNERS = [corner.name for corner in load_corners(LIMITS)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_spread_gains_equal_the_ac_bench(corner):
+    print(f"spread command at {corner} against the ac bench at {corner}, all 32 codes")
+    spread_folder = RUNS / "spread" / "tt" / corner
     if not (spread_folder / GAIN_FILE).is_file():
         pytest.fail(f"{spread_folder} holds no spread run; run make pga first")
-    bench = code_gains(read_sweeps(ac_folder("tt") / GAIN_FILE))
+    bench = code_gains(read_sweeps(ac_folder(corner) / GAIN_FILE))
     command = code_gains(read_sweeps(spread_folder / GAIN_FILE))
+    assert len(bench) == len(command) == TOP_CODE + 1
     worst = max(abs(a - b) for a, b in zip(bench, command))
     print(f"largest difference {worst:.2e} dB")
     assert worst < 1e-4
