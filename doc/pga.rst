@@ -224,7 +224,7 @@ gain error of the samples runs from 0.468 to 0.505 dB.
      - 4.808
      - 3.387
      - 4.670
-     - 4.14 at ``tt``, by hand
+     - 4.14 at ``tt``, referred in closed form
      - met
    * - ``iip3_top`` (dBm)
      - at least -11.5
@@ -314,13 +314,13 @@ calculation or a second simulation.
      - Second method
      - Result
    * - gain error of the law
-     - the ideal law table by hand, 0.370 dB for ``k = 6`` and ``beta = 22/6``
-       (``tests/test_law.py``)
+     - the ideal law table in closed form, 0.370 dB for ``k = 6`` and
+       ``beta = 22/6`` (``tests/test_law.py``)
      - equal within 0.0005 dB
    * - code-31 bandwidth
      - gm of the diode array over the output capacitance from the operating
        point at ``tt`` (``tests/flow/test_ac_second_methods.py``)
-     - 30.8 MHz by hand against 35.3 MHz, within the test's 25 %
+     - 30.8 MHz in closed form against 35.3 MHz, within the test's 25 %
    * - supply current
      - sum of the currents of the branches fed from ``vdd`` and the reference,
        at code 31 at ``tt``
@@ -338,11 +338,12 @@ calculation or a second simulation.
        codes (``tests/test_measure_iip3.py``)
      - the textbook intercept
    * - input noise
-     - thermal and flicker noise of the input pairs and loads by hand at ``tt``
-       (``tests/test_measure_noise.py``)
-     - 4.14 nV/rtHz
+     - drain noise of the input slices, the diode slices, the PMOS segments
+       and the role switches, each simulated alone at its bias at ``tt`` and
+       referred to the input in closed form (``tests/test_measure_noise.py``)
+     - 4.14 nV/rtHz against 4.135, within the test's 3 %
 
-The hand bandwidth is 13 % under the bench. It takes the whole gate
+The closed-form bandwidth is 13 % under the bench. It takes the whole gate
 capacitance of every gate on the output and on the diode line, and it leaves
 out the switch and line poles.
 

@@ -8,7 +8,7 @@ from pennant.benches import DECKS, BenchError, block_lines, code_lines, codes_ve
 
 
 def test_code_lines_set_every_bit_of_code_21():
-    print("gain word of code 21 from the control lines, evaluated by hand")
+    print("gain word of code 21 from the control lines, evaluated in Python")
     lines = code_lines(indent="")
     levels = {}
     for expression, alter in zip(lines[::2], lines[1::2]):
