@@ -69,6 +69,40 @@ def whole_number(value, where):
     return int(round(value))
 
 
+def check_codes(by_code, codes, where):
+    """The entries of by_code in the order of codes, refusing a missing or an extra code."""
+    missing = [code for code in codes if code not in by_code]
+    extra = sorted(code for code in by_code if code not in codes)
+    if missing:
+        raise MeasureError(f"{where} has no code {', '.join(map(str, missing))}")
+    if extra:
+        raise MeasureError(f"{where} gives code {', '.join(map(str, extra))}, which the deck does not run")
+    return {code: by_code[code] for code in codes}
+
+
+def read_code_records(path, columns, what, codes, strictly=True):
+    """Columns of each code from a file of rows (axis, code, values...), one block of rows a code.
+
+    The axis must rise within a block, strictly unless strictly is False, since a
+    transient may print a breakpoint twice.
+    """
+    records = {}
+    last = None
+    for axis, code_value, *values in read_rows(path, columns, what):
+        code = whole_number(code_value, f"{what} file {path}")
+        if code != last and code in records:
+            raise MeasureError(f"{what} file {path} gives code {code} in two places")
+        record = records.setdefault(code, [[] for _ in range(columns - 1)])
+        previous = record[0][-1] if record[0] else None
+        if previous is not None and (axis < previous or (strictly and axis == previous)):
+            raise MeasureError(f"{what} file {path} has its first column out of order in code {code} at {axis:g}")
+        record[0].append(axis)
+        for column, value in zip(record[1:], values):
+            column.append(value)
+        last = code
+    return check_codes(records, codes, f"{what} file {path}")
+
+
 def figure_lines(figures):
     """Lines 'name = number' that signoff judges."""
     lines = []

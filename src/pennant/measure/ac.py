@@ -4,7 +4,7 @@ import math
 
 from pennant import law
 from pennant.benches.ac import GAIN_FILE, SUPPLY_FILE
-from pennant.measure import MeasureError, read_rows, whole_number
+from pennant.measure import MeasureError, check_codes, read_code_records, read_rows, whole_number
 from pennant.operating import CODES, GAIN_FREQUENCY
 
 # Fall from the 1 MHz gain that ends the band
@@ -22,24 +22,12 @@ def read_supply(path):
         if code in currents:
             raise MeasureError(f"supply file {path} gives code {code} twice")
         currents[code] = current
-    return check_codes(currents, f"supply file {path}")
+    return check_codes(currents, CODES, f"supply file {path}")
 
 
 def read_sweeps(path):
     """Frequencies and gains in dB of each code, from the deck's gain file."""
-    sweeps = {}
-    last = None
-    for frequency, code_value, gain in read_rows(path, 3, "gain"):
-        code = whole_number(code_value, f"gain file {path}")
-        if code != last and code in sweeps:
-            raise MeasureError(f"gain file {path} gives code {code} in two places")
-        frequencies, gains = sweeps.setdefault(code, ([], []))
-        if frequencies and frequency <= frequencies[-1]:
-            raise MeasureError(f"gain file {path} has frequencies of code {code} out of order at {frequency:g} Hz")
-        frequencies.append(frequency)
-        gains.append(gain)
-        last = code
-    sweeps = check_codes(sweeps, f"gain file {path}")
+    sweeps = {code: tuple(record) for code, record in read_code_records(path, 3, "gain", CODES).items()}
 
     # Hold every code to the grid of code 0
     grid = sweeps[0][0]
@@ -47,17 +35,6 @@ def read_sweeps(path):
         if len(frequencies) != len(grid) or any(abs(a / b - 1) > GRID_TOLERANCE for a, b in zip(frequencies, grid)):
             raise MeasureError(f"gain file {path} sweeps code {code} on another grid than code 0")
     return sweeps
-
-
-def check_codes(by_code, where):
-    # Ask for every code once
-    missing = [code for code in CODES if code not in by_code]
-    extra = sorted(code for code in by_code if code not in CODES)
-    if missing:
-        raise MeasureError(f"{where} has no code {', '.join(map(str, missing))}")
-    if extra:
-        raise MeasureError(f"{where} gives code {', '.join(map(str, extra))}, outside 0 to {CODES[-1]}")
-    return {code: by_code[code] for code in CODES}
 
 
 def reference_index(frequencies, frequency=GAIN_FREQUENCY):

@@ -3,7 +3,7 @@
 from bisect import bisect_left, bisect_right
 
 from pennant.benches.cmstep import CODES, COMMON_MODE_FILE, STEP_DELAY, STOP_TIME
-from pennant.measure import MeasureError, read_rows, whole_number
+from pennant.measure import MeasureError, read_code_records
 
 # Share of the time after the step, at the end of the record, whose mean is the settled value
 SETTLED_SHARE = 0.2
@@ -23,27 +23,8 @@ LEAST_SETTLED_SHARE = 0.1
 
 def read_records(path):
     """Times and output common modes of each code, from the deck's common-mode file."""
-    records = {}
-    last = None
-    for time, code_value, value in read_rows(path, 3, "common-mode"):
-        code = whole_number(code_value, f"common-mode file {path}")
-        if code != last and code in records:
-            raise MeasureError(f"common-mode file {path} gives code {code} in two places")
-        times, values = records.setdefault(code, ([], []))
-        if times and time < times[-1]:
-            raise MeasureError(f"common-mode file {path} has times of code {code} out of order at {time * 1e9:g} ns")
-        times.append(time)
-        values.append(value)
-        last = code
-
-    # Ask for each code once
-    missing = [code for code in CODES if code not in records]
-    extra = sorted(code for code in records if code not in CODES)
-    if missing:
-        raise MeasureError(f"common-mode file {path} has no code {', '.join(map(str, missing))}")
-    if extra:
-        raise MeasureError(f"common-mode file {path} gives code {', '.join(map(str, extra))}, "
-                           f"outside the codes {', '.join(map(str, CODES))}")
+    records = {code: tuple(record) for code, record in
+               read_code_records(path, 3, "common-mode", CODES, strictly=False).items()}
 
     # Ask for each record to run to the stop time
     for code in CODES:
@@ -51,7 +32,7 @@ def read_records(path):
         if end < STOP_TIME * (1 - END_TOLERANCE):
             raise MeasureError(f"common-mode file {path} ends code {code} at {end * 1e9:g} ns, "
                                f"before the stop time of {STOP_TIME * 1e9:g} ns")
-    return {code: records[code] for code in CODES}
+    return records
 
 
 def time_mean(times, values):

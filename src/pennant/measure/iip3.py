@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from pennant.benches.iip3 import GRID_HZ, LEVELS, RECORD_FILE, TONES_HZ
-from pennant.measure import MeasureError, read_rows, whole_number
+from pennant.measure import MeasureError, read_code_records
 from pennant.operating import CODES
 
 # Figures of the codes at both ends of the word
@@ -28,28 +28,8 @@ PRODUCT_CEILING_DBC = -30.0
 
 def read_records(path):
     """Times, inputs and outputs in V of each code, from the deck's record file."""
-    records = {}
-    last = None
-    for time, code_value, value_in, value_out in read_rows(path, 4, "record"):
-        code = whole_number(code_value, f"record file {path}")
-        if code != last and code in records:
-            raise MeasureError(f"record file {path} gives code {code} in two places")
-        times, inputs, outputs = records.setdefault(code, ([], [], []))
-        if times and time <= times[-1]:
-            raise MeasureError(f"record file {path} has times of code {code} out of order at {time:g} s")
-        times.append(time)
-        inputs.append(value_in)
-        outputs.append(value_out)
-        last = code
-
-    # Ask for every code of the deck once
-    missing = [code for code in LEVELS if code not in records]
-    extra = sorted(code for code in records if code not in LEVELS)
-    if missing:
-        raise MeasureError(f"record file {path} has no code {', '.join(map(str, missing))}")
-    if extra:
-        raise MeasureError(f"record file {path} gives code {', '.join(map(str, extra))}, which the deck does not run")
-    return {code: tuple(np.array(column) for column in records[code]) for code in LEVELS}
+    records = read_code_records(path, 4, "record", list(LEVELS))
+    return {code: tuple(np.array(column) for column in record) for code, record in records.items()}
 
 
 def spectrum(times, values):
