@@ -1,8 +1,6 @@
 """IIP3 bench measurement tests."""
 
 import math
-import os
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -11,6 +9,7 @@ import pytest
 
 from pennant.benches import iip3 as iip3_deck
 from pennant.measure import MeasureError, iip3
+from pennant.operating import Launcher, find_ngspice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = REPOSITORY / "signoff" / "pga.limits.toml"
@@ -363,11 +362,7 @@ def test_cubic_source_through_the_deck_lines(tmp_path):
         *iip3_deck.control_lines(),
         ".end",
     ]
-    (tmp_path / "cubic.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "cubic.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "error" not in (result.stdout + result.stderr).lower(), result.stdout + result.stderr
+    Launcher(find_ngspice(), "").run(tmp_path, "cubic", "\n".join(lines) + "\n")
 
     figures = iip3.measure(tmp_path)
     for name, code in iip3.FIGURES.items():

@@ -1,9 +1,7 @@
 """Noise bench measurement tests."""
 
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import pytest
 from pennant.benches import noise as noise_deck
 from pennant.kit import model_library, spice_init
 from pennant.measure import MeasureError, noise
+from pennant.operating import Launcher, find_ngspice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = REPOSITORY / "signoff" / "pga.limits.toml"
@@ -185,14 +184,7 @@ def kit_deck(title, body):
 
 def run_ngspice(folder, name, text):
     # Run one deck on one thread and keep its log
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice_init("sky130"))
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
+    output, _ = Launcher(find_ngspice(), spice_init("sky130")).run(folder, name, text)
     return output
 
 
@@ -237,7 +229,7 @@ def device_noise(folder, name, bias):
         "print all",
         ".endc",
     ])
-    output = run_ngspice(folder / name, "device.sp", kit_deck(f"noise of {name} alone", body))
+    output = run_ngspice(folder / name, "device", kit_deck(f"noise of {name} alone", body))
     parts = {}
     for part in ("id", "1overf"):
         match = re.search(rf"^onoise\.m\.x1\.\S+\.{part} = (\S+)$", output, re.MULTILINE)
@@ -261,7 +253,7 @@ def test_simulated_density_against_hand_referral(tmp_path):
             prints += [f"let {name}_{quantity} = {probe}[{quantity}]", f"echo op {name} {quantity} $&{name}_{quantity}"]
     lines[noise_line:noise_line] = prints
     body = "\n".join(line for line in lines[1:] if line != ".end")
-    output = run_ngspice(tmp_path / "bench", "noise.sp", kit_deck("noise bench with its operating point", body))
+    output = run_ngspice(tmp_path / "bench", "noise", kit_deck("noise bench with its operating point", body))
     simulated = noise.measure(tmp_path / "bench")["input_nv_rthz"]
 
     values = {}

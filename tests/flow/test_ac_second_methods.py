@@ -2,9 +2,6 @@
 
 import json
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,7 +9,7 @@ import pytest
 from pennant.benches import block_lines
 from pennant.kit import load_corners, spice_init
 from pennant.measure.ac import GAIN_FILE, SUPPLY_FILE, bandwidth_hz, code_gains, read_supply, read_sweeps
-from pennant.operating import GAIN_BITS
+from pennant.operating import GAIN_BITS, Launcher, find_ngspice
 from pennant.spread import corner_header
 
 REPOSITORY = Path(__file__).resolve().parents[2]
@@ -92,17 +89,13 @@ def top_code_op(tmp_path_factory):
         lines.append("print " + " ".join(f"@{path}[{name}]" for name in quantities))
     lines += [".endc", ".end"]
     folder = tmp_path_factory.mktemp("top_code")
-    (folder / "op.sp").write_text("\n".join(lines).replace("{vdd}", f"{corner.vdd:g}") + "\n")
-    (folder / ".spiceinit").write_text(spice_init("sky130"))
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    deck = "\n".join(lines).replace("{vdd}", f"{corner.vdd:g}") + "\n"
     print(f"running op of {len(devices)} devices at code {TOP_CODE}, tt, in {folder}")
-    done = subprocess.run([shutil.which("ngspice"), "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(environment, OMP_NUM_THREADS="1"), timeout=600)
-    assert done.returncode == 0, done.stderr[-2000:]
+    output, _ = Launcher(find_ngspice(), spice_init("sky130")).run(folder, "op", deck)
 
     # Read every printed value back
     values = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         name, equals, value = line.partition(" = ")
         if equals and (name.startswith("@") or name == "supply_a"):
             values[name] = float(value.split()[0])
