@@ -8,7 +8,7 @@ LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
-.PHONY: install gmid size views layout operating signoff pga test update-views drain-cap clean
+.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -52,9 +52,13 @@ update-views: views
 	cp build/views/netlist/* netlist/
 	cp build/views/benches/* benches/
 
-# Device generation and placement
-layout: $(SIZING)
-	$(BIN)/pennant layout --sizing $(SIZING) --out build/gds
+# Copy the rebuilt placement report over the committed one after a layout change
+update-layout: layout
+	cp build/layout/placement.rst doc/placement.rst
+
+# Slice, slice matrix and its placement report
+layout: $(PGA_SIZING)
+	$(BIN)/pennant layout --sizing $(PGA_SIZING) --out build/gds --report build/layout
 
 # Sign-off on what was just built
 signoff: views layout
@@ -72,17 +76,9 @@ test: install
 clean:
 	rm -rf build
 
-# Drain capacitance of one array 2 unit, schematic and extracted, at tt
-drain-cap: layout
-	signoff extract signoff/pga.toml pga_array2_unit
-	mkdir -p build/checks/schematic build/checks/extracted
-	for view in schematic extracted; do \
-	  printf '.lib "%s" tt\n' "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > build/checks/$$view/models.spice; \
-	  cp "$(PDK_ROOT)/sky130A/libs.tech/combined/spinit" build/checks/$$view/.spiceinit; \
-	done
-	cp netlist/pga_array2_unit.spice build/checks/schematic/unit.spice
-	cp build/extracted/pga_array2_unit.spice build/checks/extracted/unit.spice
-	for view in schematic extracted; do \
-	  echo "drain-cap: $$view"; \
-	  (cd build/checks/$$view && ngspice -b ../../../benches/checks/drain_cap.sp) | grep -E "^(capacitance|side_current)"; \
-	done
+# AC deck at every corner on the schematic and with the arrays extracted with resistance, and their wiring capacitance
+extracted-ac: layout
+	signoff extract signoff/pga.toml pga_arrays
+	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
+	  --replace pga_arrays=build/extracted/pga_arrays.spice --out build/extracted_ac --jobs $(JOBS)
+	$(BIN)/pennant extracted --caps build/extracted/pga_arrays.spice

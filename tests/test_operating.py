@@ -469,9 +469,8 @@ def fake_ngspice(tmp_path, body):
     return str(path)
 
 
-def test_hanging_run_is_ended(tmp_path, monkeypatch):
-    monkeypatch.setattr(operating, "HANG_SECONDS", 0.5)
-    launcher = operating.Launcher(fake_ngspice(tmp_path, "exec sleep 30"), "* start-up\n")
+def test_hanging_run_is_ended(tmp_path):
+    launcher = operating.Launcher(fake_ngspice(tmp_path, "exec sleep 30"), "* start-up\n", hang_seconds=0.5)
     print("running a stand-in that sleeps past the time-out")
     with pytest.raises(KitError, match="ran past 0.5 s and was ended"):
         launcher.run(tmp_path / "tt", "op", "* deck\n")

@@ -53,6 +53,15 @@ def nodes(**values):
     return pga.Nodes(**base)
 
 
+def fake_state():
+    # One corner with every device at the same made-up operating point
+    device = pga.Device(vgs=0.9, vds=0.5, vsb=0.3, id_w=1e-6, gm_w=1.4e-5, gds_w=1e-7, vdsat=0.1, vth=0.5,
+                        cgg_w=1e-14, cgd_w=1e-15, cdg_w=1e-15, cdrain_w=2e-15)
+    return pga.Corner(name="tt", vdd=1.8, pair=device, pair_off=device, tail=device, load=device, load_off=device,
+                      trim=device, cmfb_pair=device, cmfb_load=device,
+                      switch={"on_conductance": 1e-4, "on_capacitance": 1e-15, "off_capacitance": 2e-16})
+
+
 # Design file
 
 def test_design_file_reads():
@@ -80,6 +89,63 @@ def test_design_file_garbled_value_fails(tmp_path, change, message):
     print(f"design file with {change}")
     with pytest.raises(KitError, match=message):
         pga.load_pga_design(spec_copy(tmp_path, change=change))
+
+
+def test_gate_line_of_each_array():
+    print("gate line resistances of specs/pga.toml, array 1 first")
+    design = pga.load_pga_design(SPEC)
+    first, second = design["pga"]["gate_line_ohm"]
+    assert 0 < first < second
+
+
+def test_gate_line_list_reads(tmp_path):
+    print("gate lines of 7 and 8 ohm, array 1 first")
+    design = pga.load_pga_design(spec_copy(tmp_path, change={"gate_line_ohm": "[7, 8.0]"}))
+    assert design["pga"]["gate_line_ohm"] == [7.0, 8.0]
+
+
+@pytest.mark.parametrize("value, message", [
+    ("[7.0]", "two positive resistances"),
+    ("[7.0, 8.0, 9.0]", "two positive resistances"),
+    ("[7.0, 0.0]", "two positive resistances"),
+    ("[7.0, true]", "two positive resistances"),
+    ("-28.0", "is not a list"),
+    ("28.0", "is not a list"),
+    ('"low"', "is not a list"),
+])
+def test_gate_line_garbled_fails(tmp_path, value, message):
+    print(f"gate_line_ohm = {value}")
+    with pytest.raises(KitError, match=message):
+        pga.load_pga_design(spec_copy(tmp_path, change={"gate_line_ohm": value}))
+
+
+@pytest.mark.parametrize("lines", [(10.0, 20.0), (20.0, 10.0)])
+def test_each_array_takes_its_own_gate_line(tmp_path, lines):
+    print(f"gate lines of {lines[0]} and {lines[1]} ohm at codes 31 and 0")
+    design = pga.load_pga_design(spec_copy(tmp_path, change={"gate_line_ohm": f"[{lines[0]}, {lines[1]}]"}))
+    choice = fake_choice()
+    state = fake_state()
+    width = choice.switch_width
+
+    # Take the switch apart from each model resistance
+    top = pga.half_circuit(choice, state, 31, design)
+    assert top.r_input - 1 / (1e-4 * width["input1"]) == pytest.approx(lines[0])
+    assert top.r_diode - 1 / (1e-4 * width["diode2"]) == pytest.approx(lines[1])
+    bottom = pga.half_circuit(choice, state, 0, design)
+    assert bottom.r_input - 1 / (1e-4 * width["input2"]) == pytest.approx(lines[1])
+    assert bottom.r_diode - 1 / (1e-4 * width["diode1"]) == pytest.approx(lines[0])
+
+
+def test_prediction_carries_the_code_31_line_capacitances():
+    print("c_input_line_pf and c_diode_line_pf of the top code in the prediction")
+    design = pga.load_pga_design(SPEC)
+    choice = fake_choice()
+    state = fake_state()
+    figures_ = pga.evaluate(choice, {"tt": state}, design)["tt"]
+    top = pga.half_circuit(choice, state, 31, design)
+    assert figures_["c_input_line_pf"] == pytest.approx(top.c_input_line * 1e12)
+    assert figures_["c_diode_line_pf"] == pytest.approx(top.c_diode_line * 1e12)
+    assert figures_["c_input_line_pf"] > figures_["c_diode_line_pf"] > 0
 
 
 def test_design_file_unknown_key_fails(tmp_path):

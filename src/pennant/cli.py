@@ -17,6 +17,8 @@ COMMANDS = {
     "benches": "pennant.benches",
     "measure": "pennant.measure",
     "spread": "pennant.spread",
+    "extracted": "pennant.extracted",
+    "gateline": "pennant.gateline",
 }
 
 

@@ -1,37 +1,49 @@
-"""Unit cell layout command."""
+"""Array layout command."""
 
 import os
 import tempfile
 from pathlib import Path
 
-from pennant.layout_cell import build_unit, plan_unit
-from pennant.layout_checks import check_port_labels, pair_centroids
-from pennant.layout_devices import draw_devices, variant_of
-from pennant.units import load_unit_sizing
+from pennant import placement
+from pennant.cells import load_cells, read_sizing_file
+from pennant.kit import KitError
+from pennant.layout_arrays import array_variants, build_arrays
+from pennant.layout_checks import check_port_labels
+from pennant.layout_devices import draw_devices
+from pennant.layout_slice import build_slices, slice_variants
+from pennant.pga import Law
+from pennant.pga_cells import slice_names
 
 # Cells written by the last run, beside the device GDS
 RECORD = Path("devices") / "cells.txt"
 
+# Placement of the matrix and its report, beside the GDS
+PLACEMENT_FILE = "pga_arrays_placement.json"
+REPORT_FILE = "placement.rst"
+
+CELLS = ("pga_slice", "pga_arrays")
+
 
 def register(subparsers):
-    parser = subparsers.add_parser("layout", help="draw the PGA array unit cells as GDS")
-    parser.add_argument("--sizing", default="build/pga/unit.json", help="sizing file of 'pennant size unit'")
+    parser = subparsers.add_parser("layout", help="draw the PGA slice and the slice matrix of both arrays as GDS")
+    parser.add_argument("--sizing", default="build/pga/sizing.json", help="sizing file of 'pennant size pga'")
     parser.add_argument("--out", default="build/gds", help="folder for the cell GDS, with the device GDS in devices/")
+    parser.add_argument("--report", help="folder for the placement report (default: the GDS folder)")
     parser.set_defaults(run=run)
 
 
 def run(args):
-    draw_units(args.sizing, args.out)
+    draw_arrays(args.sizing, args.out, args.report)
     return 0
 
 
-def draw_units(sizing_path, out):
+def draw_arrays(sizing_path, out, report_folder=None):
     # Clear the previous run's cells, so that a failed run leaves none behind
     out = Path(out)
     clear_previous(out)
     written = []
     try:
-        draw_cells(sizing_path, out, written)
+        draw_cells(sizing_path, out, Path(report_folder) if report_folder else out, written)
     except BaseException:
         for path in written:
             path.unlink(missing_ok=True)
@@ -40,7 +52,7 @@ def draw_units(sizing_path, out):
     # Record the cells for the next run
     record = out / RECORD
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text("".join(f"{path.name}\n" for path in written))
+    record.write_text("".join(f"{path.name}\n" for path in written if path.parent == out))
     return written
 
 
@@ -50,57 +62,72 @@ def clear_previous(out):
         for name in record.read_text().split():
             (out / Path(name).name).unlink(missing_ok=True)
         record.unlink()
-
-
-def draw_cells(sizing_path, out, written):
-    # Read the sizing file and remove the GDS of the cells it names
-    print(f"layout: reading {sizing_path}", flush=True)
-    sizing = load_unit_sizing(sizing_path)
-    kit = sizing.get("kit", "sky130")
-    cells = sizing["cells"]
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
+    for cell in CELLS:
         (out / f"{cell}.gds").unlink(missing_ok=True)
 
-    # Plan every cell before drawing anything
-    plans = {cell: plan_unit(cell, body) for cell, body in cells.items()}
 
-    # Collect the device variants
-    variants = {}
-    for plan in plans.values():
-        for device in plan.devices:
-            variant = variant_of(device)
-            variants[variant.name] = variant
-    print(f"layout: {len(variants)} device variants for {len(cells)} cells", flush=True)
+def read_law(data, where):
+    # Rebuild the gain law of the sizing file
+    try:
+        law = data["law"]
+        return Law(int(law["bits"]), int(law["k"]), tuple(int(count) for count in law["fingers"]), int(law["codes"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"{where} has no readable gain law: {error}") from error
 
-    # Draw the variants with Magic
+
+def draw_cells(sizing_path, out, report_folder, written):
+    # Read the sizing file
+    print(f"layout: reading {sizing_path}", flush=True)
+    data = read_sizing_file(sizing_path)
+    cells = load_cells(sizing_path)
+    for cell in CELLS:
+        if cell not in cells:
+            raise KitError(f"sizing file {sizing_path} has no cell {cell}")
+    kit = data.get("kit", "sky130")
+    law = read_law(data, f"sizing file {sizing_path}")
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Draw the device variants with Magic
+    variants = list(slice_variants(cells["pga_slice"])) + array_variants(cells)
     device_folder = out / "devices"
-    draw_devices(list(variants.values()), device_folder, kit)
+    draw_devices(variants, device_folder, kit)
 
-    # Place and wire each cell
-    for cell, plan in plans.items():
-        print(f"layout: {cell}: placing {len(plan.devices)} devices", flush=True)
-        layout, size = build_unit(plan, device_folder)
+    # Draw the slice and its dummy
+    layout, frame = build_slices(cells["pga_slice"], device_folder)
+    print(f"layout: pga_slice: {frame.width / 1000:.3f} um x {frame.height / 1000:.3f} um", flush=True)
+
+    # Place the slices of the schematic's slice list
+    groups = placement.groups_from_names(slice_names(law))
+    matrix = placement.place(groups, frame.width / 1000, frame.height / 1000)
+    worst = placement.check_centroids(matrix)
+    array, group, centroid = worst
+    print(f"layout: pga_arrays: {matrix.columns} x {matrix.rows} sites, worst centroid offset "
+          f"{centroid.offset_pitch:.3f} pitch (array {array} group {group})", flush=True)
+    placement_path = out / PLACEMENT_FILE
+    placement.write_placement(matrix, placement_path)
+    written.append(placement_path)
+    report_folder.mkdir(parents=True, exist_ok=True)
+    report_path = report_folder / REPORT_FILE
+    placement.write_report(matrix, report_path, "pennant layout")
+    written.append(report_path)
+
+    # Build the matrix and write both cells
+    top, size = build_arrays(layout, frame, matrix, cells, device_folder)
+    for cell in CELLS:
         path = out / f"{cell}.gds"
-        write_checked(layout, path, lambda temporary: report_cell(temporary, cell, cells[cell]))
+        ports = cells[cell]["ports"]
+        write_checked(layout.cell(cell), path, lambda temporary, cell=cell, ports=ports: check_port_labels(temporary, cell, ports))
         written.append(path)
-        print(f"layout: {cell}: {size[0]:.3f} um x {size[1]:.3f} um, wrote {path}", flush=True)
+        print(f"layout: {cell}: {len(ports)} ports labelled, wrote {path}", flush=True)
+    print(f"layout: pga_arrays: {size[0] / 1000:.3f} um x {size[1] / 1000:.3f} um with collectors and switches", flush=True)
 
 
-def report_cell(path, cell, body):
-    # Require the port labels and print the balance of the pair halves
-    check_port_labels(path, cell, body["ports"])
-    centroids = pair_centroids(path, cell, body)
-    spread = max(centroids.values()) - min(centroids.values())
-    print(f"layout: {cell}: {len(body['ports'])} ports labelled, pair halves {spread:.1f} nm apart in x", flush=True)
-
-
-def write_checked(layout, path, check):
+def write_checked(cell, path, check):
     # Write beside the target, check, and rename, so that no failed GDS remains
     handle, temporary = tempfile.mkstemp(suffix=".gds", dir=path.parent)
     os.close(handle)
     try:
-        layout.write(temporary)
+        cell.write(temporary)
         check(temporary)
         os.replace(temporary, path)
     except BaseException:

@@ -13,12 +13,6 @@ from pennant.kit import KitError, kit_root
 # Generator script beside the package, in the repository's layout folder
 DRAW_SCRIPT = Path(__file__).resolve().parents[2] / "layout" / "draw_devices.tcl"
 
-# Models that sit in the p-substrate inside the cell's tap ring
-NMOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
-
-# Side of the poly contacts in each row, away from the row's source and drain wiring
-ROW_GATE_SIDE = {"pair": "top", "tail": "bottom", "switch": "top"}
-
 # Generator options common to every variant
 COMMON_OPTIONS = (
     ("m", "1"),
@@ -60,14 +54,6 @@ class Variant:
 
 def number_text(value):
     return f"{value:g}"
-
-
-def variant_of(device):
-    # Name the variant of a sizing file device
-    side = ROW_GATE_SIDE[device["row"]]
-    short = device["model"].removeprefix("sky130_fd_pr__")
-    name = f"{short}_w{number_text(device['w'])}_l{number_text(device['l'])}_nf{device['nf']}_gate_{side}"
-    return Variant(name.replace(".", "p"), device["model"], float(device["w"]), float(device["l"]), int(device["nf"]), side)
 
 
 def magic_rcfile(kit):

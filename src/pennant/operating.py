@@ -446,9 +446,10 @@ def parse_gain(text, codes):
 class Launcher:
     """One-threaded ngspice runs, each in its own folder."""
 
-    def __init__(self, ngspice, init_text):
+    def __init__(self, ngspice, init_text, hang_seconds=HANG_SECONDS):
         self.ngspice = ngspice
         self.init_text = init_text
+        self.hang_seconds = hang_seconds
         self.processes = set()
         self.lock = threading.Lock()
         self.stopping = False
@@ -474,11 +475,11 @@ class Launcher:
                                            stderr=errors, stdin=subprocess.DEVNULL, env=environment)
                 self.processes.add(process)
             try:
-                code = process.wait(timeout=HANG_SECONDS)
+                code = process.wait(timeout=self.hang_seconds)
             except subprocess.TimeoutExpired:
                 process.kill()
                 process.wait()
-                raise OperatingError(f"ngspice ran past {HANG_SECONDS} s and was ended; see {log_path}") from None
+                raise OperatingError(f"ngspice ran past {self.hang_seconds} s and was ended; see {log_path}") from None
             finally:
                 with self.lock:
                     self.processes.discard(process)

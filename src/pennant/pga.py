@@ -35,7 +35,7 @@ PGA_KEYS = {
     "switch_node_drop_v": float,
     "headroom_corner": str,
     "input_pole_factor": float,
-    "gate_line_ohm": float,
+    "gate_line_ohm": list,
     "output_wiring_ff": float,
     "gate_wiring_ff": float,
     "scale_step": float,
@@ -162,6 +162,7 @@ def load_pga_design(path):
         if key not in table:
             raise KitError(f"design file {path}: [pga] has no '{key}'")
         value = table[key]
+
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         if isinstance(value, bool) or not isinstance(value, kind) or (kind is str and not value):
@@ -172,6 +173,10 @@ def load_pga_design(path):
     lengths = targets["load_lengths_um"]
     if not lengths or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in lengths):
         raise KitError(f"design file {path}: [pga] 'load_lengths_um' must list positive lengths")
+    lines = targets["gate_line_ohm"]
+    if len(lines) != 2 or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in lines):
+        raise KitError(f"design file {path}: [pga] 'gate_line_ohm' must list two positive resistances, array 1 first")
+    targets["gate_line_ohm"] = [float(item) for item in lines]
     if not 0 < targets["load_share"] < 1:
         raise KitError(f"design file {path}: [pga] 'load_share' must lie between 0 and 1")
     if not 0 < targets["trim_range"] < 1:
@@ -311,6 +316,11 @@ class Nodes:
     r_diode: float
 
 
+def gate_line(targets, array):
+    # Effective resistance of one array's gate line, in ohm
+    return targets["gate_line_ohm"][array - 1]
+
+
 def half_circuit(choice, state_, code, design):
     # Count the slices on and off in each array for this code
     law_ = choice.law
@@ -345,8 +355,8 @@ def half_circuit(choice, state_, code, design):
     # Role switches at this corner
     switch = state_.switch
     width = choice.switch_width
-    r_input = 1.0 / (switch["on_conductance"] * width[f"input{input_array}"]) + targets["gate_line_ohm"]
-    r_diode = 1.0 / (switch["on_conductance"] * width[f"diode{diode_array}"]) + targets["gate_line_ohm"]
+    r_input = 1.0 / (switch["on_conductance"] * width[f"input{input_array}"]) + gate_line(targets, input_array)
+    r_diode = 1.0 / (switch["on_conductance"] * width[f"diode{diode_array}"]) + gate_line(targets, diode_array)
     on_cap = switch["on_capacitance"]
     off_cap = switch["off_capacitance"]
 
@@ -478,10 +488,11 @@ def input_switch_width(choice, states, design, array):
             # Cap the code's bandwidth at the target, since no row bounds the bandwidth of lower codes
             bandwidth = min(bandwidth, targets["bandwidth_target_mhz"] * 1e6)
             allowed = 1.0 / (2 * math.pi * targets["input_pole_factor"] * bandwidth * capacitance)
-            switch_part = allowed - targets["gate_line_ohm"]
+            line = gate_line(targets, array)
+            switch_part = allowed - line
             if switch_part <= 0:
                 raise KitError(
-                    f"binding constraint: gate line resistance; {targets['gate_line_ohm']} ohm alone puts the input "
+                    f"binding constraint: gate line resistance; {line:g} ohm alone puts the input "
                     f"pole of array {array} below {targets['input_pole_factor']} times {bandwidth / 1e6:.1f} MHz at code {code}, {state_.name}"
                 )
             needed = max(needed, 1.0 / (state_.switch["on_conductance"] * switch_part))
@@ -508,7 +519,7 @@ def diode_switch_width(choice, states, design, array):
     if peaking(SWITCH_MAX) > budget:
         raise KitError(
             f"binding constraint: peaking; the array {array} diode switch keeps more than {budget} dB "
-            f"even at {SWITCH_MAX:g} um with the {design['pga']['gate_line_ohm']} ohm gate line"
+            f"even at {SWITCH_MAX:g} um with the {gate_line(design['pga'], array):g} ohm gate line"
         )
     low, high = SWITCH_STEP, SWITCH_MAX
     if peaking(low) <= budget:
@@ -768,6 +779,8 @@ def evaluate(choice, states, design):
             "supply_ma": max(supply_current(choice, code, design) for code in range(law_.codes)) * 1e3,
             "conductance_share": top_nodes.conductance / (top_nodes.gm_diode / law_.k),
             "c_output_pf": top_nodes.c_output * 1e12,
+            "c_input_line_pf": top_nodes.c_input_line * 1e12,
+            "c_diode_line_pf": top_nodes.c_diode_line * 1e12,
             "gm_top_us": top_nodes.gm_diode * 1e6,
             "phase_margin_deg": {code: margins[code][0] for code in cm_codes(law_)},
             "phase_margin_min_deg": worst_margin[0],
@@ -1003,7 +1016,8 @@ def switch_table(result, design):
         resistances = " ".join(f"{1.0 / (conductance * choice.switch_width[key]):12.1f}" for key in sorted(choice.switch_width))
         lines.append(f"{name:8} {1e-3 / values['pfet_conductance']:13.2f} {nfet_text} {resistances}")
     lines.append(f"{'width':8} {'':13} {'':13} " + " ".join(f"{choice.switch_width[key]:12.0f}" for key in sorted(choice.switch_width)))
-    lines.append(f"Each gate line adds {design['pga']['gate_line_ohm']:g} ohm of routing to its switch in the model.")
+    first, second = design["pga"]["gate_line_ohm"]
+    lines.append(f"The gate lines of array 1 and array 2 add {first:g} and {second:g} ohm of routing to their switches in the model.")
     return lines
 
 

@@ -1,0 +1,421 @@
+"""AC deck on extracted cells."""
+
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pennant.kit import KitError, load_corners, spec_kit, spice_init
+from pennant.measure import MeasureError, ac
+from pennant.measure.ac import GAIN_FILE, code_gains, read_sweeps
+from pennant.operating import CODES, Launcher, OperatingError, find_ngspice
+from pennant.spread import corner_header, read_deck, read_netlist
+
+# Views the command runs, the plain schematic first since its runs are short
+VIEWS = ("schematic", "extracted")
+
+# Figures of the ac bench, in the order of pennant measure ac
+FIGURES = ("codes_monotonic", "span_db", "gain_error_db", "peaking_db", "bw_top_mhz", "supply_ma")
+
+# Decimals of each figure in the report
+FIGURE_DIGITS = {"codes_monotonic": 0}
+
+# Files the command leaves under its output folder
+NETLIST_FILE = "pga_extracted.spice"
+REPORT_FILE = "report.md"
+
+# Hang limit of one run
+HANG_SECONDS = 4 * 3600
+
+# Port nets of the arrays whose wiring capacitance is summed, each with its partner
+CAP_PARTNERS = {"outp": "outn", "outn": "outp", "g1p": "g1n", "g1n": "g1p", "g2p": "g2n", "g2n": "g2p"}
+CAP_GROUND = "vss"
+
+# Scale letters of SPICE values, longest first
+SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+          ("p", 1e-12), ("f", 1e-15))
+
+# Subcircuit names, as a --replace argument gives them
+NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+@dataclass
+class Outcome:
+    """One ac run of one view at one corner."""
+
+    view: str
+    corner: str
+    seconds: float = math.nan
+    figures: dict = field(default_factory=dict)
+    gains: list = field(default_factory=list)
+    error: str = ""
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("extracted", help="run the ac deck with an extracted cell in place of its schematic")
+    parser.add_argument("--limits", default="signoff/pga.limits.toml", help="specification with the corners")
+    parser.add_argument("--deck", default="benches/ac.sp", help="ac deck to run")
+    parser.add_argument("--schematic", default="netlist/pga.spice", help="schematic netlist of the block")
+    parser.add_argument("--replace", help="NAME=PATH, the subcircuit and the extracted netlist that replaces it")
+    parser.add_argument("--out", help="folder for the netlist, the runs and the report")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--corners", help="comma-separated corners to run (default: all of the specification)")
+    parser.add_argument("--caps", metavar="NETLIST",
+                        help="only print the wiring capacitance of each port net of this extracted pga_arrays")
+    parser.set_defaults(run=run)
+
+
+# Netlist assembly
+
+def parse_replace(text):
+    """Subcircuit name and path of a NAME=PATH argument."""
+    name, equals, path = (text or "").partition("=")
+    if not equals or not NAME_PATTERN.fullmatch(name) or not path.strip():
+        raise KitError(f"--replace {text!r} is not NAME=PATH, for example pga_arrays=build/extracted/pga_arrays.spice")
+    return name.lower(), Path(path.strip())
+
+
+def logical_lines(text):
+    """(first line index, last line index, words) of each SPICE line with its + continuations."""
+    lines = text.splitlines()
+    found = []
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        last = index
+        while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+            last += 1
+            words += lines[last][1:].split()
+        found.append((index, last, words))
+        index = last + 1
+    return lines, found
+
+
+def subckt_blocks(text, where):
+    """{name: [(first line, last line, ports)]} of the top-level .subckt blocks of a netlist."""
+    lines, logical = logical_lines(text)
+    blocks = {}
+    depth = 0
+    for first, last, words in logical:
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise KitError(f"{where} line {first + 1} is a .subckt line without a name")
+            if depth == 0:
+                name = words[1].lower()
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                start = first
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                raise KitError(f"{where} line {first + 1} has an .ends without a .subckt")
+            depth -= 1
+            if depth == 0:
+                blocks.setdefault(name, []).append((start, last, ports))
+    if depth:
+        raise KitError(f"{where} ends inside .subckt {name}, with no .ends")
+    return lines, blocks
+
+
+def one_block(blocks, name, where):
+    # Find exactly one block of the name
+    found = blocks.get(name, [])
+    if not found:
+        raise KitError(f"{where} has no .subckt {name} (it has {', '.join(sorted(blocks)) or 'none'})")
+    if len(found) > 1:
+        raise KitError(f"{where} defines .subckt {name} {len(found)} times")
+    return found[0]
+
+
+def assemble(schematic_path, name, extracted_path, command):
+    """Text of the schematic netlist with the block of name replaced by an include of the extracted netlist."""
+    schematic_path = Path(schematic_path)
+    extracted_path = Path(extracted_path)
+    if not schematic_path.is_file():
+        raise KitError(f"schematic netlist {schematic_path} does not exist")
+    if not extracted_path.is_file():
+        raise KitError(f"extracted netlist {extracted_path} does not exist")
+
+    # Find the block in both netlists
+    lines, blocks = subckt_blocks(schematic_path.read_text(errors="replace"), f"schematic netlist {schematic_path}")
+    first, last, ports = one_block(blocks, name, f"schematic netlist {schematic_path}")
+    _, extracted_blocks = subckt_blocks(extracted_path.read_text(errors="replace"),
+                                        f"extracted netlist {extracted_path}")
+    _, _, extracted_ports = one_block(extracted_blocks, name, f"extracted netlist {extracted_path}")
+
+    # Hold the extracted ports to the schematic's order
+    if extracted_ports != ports:
+        raise KitError(f".subckt {name} in {extracted_path} has ports {' '.join(extracted_ports)}, "
+                       f"the schematic in {schematic_path} has {' '.join(ports)} in this order")
+
+    # Put the include where the block was
+    include = [f"* {name} extracted, from {extracted_path}", f'.include "{extracted_path.resolve()}"']
+    head = [f"* generated by {command}: {schematic_path} with {name} from {extracted_path}. Do not edit."]
+    return "\n".join(head + lines[:first] + include + lines[last + 1:]) + "\n"
+
+
+# Runs
+
+def choose_corners(limits, names):
+    """Corners of the specification, all of them or those named in a comma-separated list."""
+    corners = load_corners(limits)
+    if not names:
+        return corners
+    by_name = {corner.name: corner for corner in corners}
+    chosen = [part.strip() for part in names.split(",")]
+    for part in chosen:
+        if part not in by_name:
+            raise KitError(f"corner {part!r} is not in {limits} (corners: {', '.join(by_name)})")
+    if len(set(chosen)) != len(chosen):
+        raise KitError(f"--corners {names} names a corner twice")
+    return [by_name[part] for part in chosen]
+
+
+def run_deck(view, corner, kit, netlist, body):
+    # Put the corner's own header and the netlist before the ac deck
+    lines = [f"* {view} run of the ac deck at {corner.name}, written by pennant extracted",
+             *corner_header(corner, kit), f'.include "{netlist}"']
+    return "\n".join(lines + body) + "\n"
+
+
+def run_one(launcher, view, corner, deck, folder):
+    """Run and measure one view at one corner, keeping a failure as the outcome's error."""
+    outcome = Outcome(view, corner.name)
+    print(f"{view}: {corner.name} started", flush=True)
+    start = time.monotonic()
+    try:
+        launcher.run(folder, "ac", deck)
+    except OperatingError as error:
+        outcome.error = str(error)
+    outcome.seconds = time.monotonic() - start
+    if outcome.error:
+        print(f"{view}: {corner.name} failed after {outcome.seconds:.0f} s: {outcome.error}", flush=True)
+        return outcome
+
+    # Measure as pennant measure ac does, and keep the gain of each code
+    try:
+        outcome.figures = ac.measure(folder)
+        outcome.gains = code_gains(read_sweeps(folder / GAIN_FILE))
+    except MeasureError as error:
+        outcome.error = f"{error}; see {folder / 'ac.log'}"
+        print(f"{view}: {corner.name} ran in {outcome.seconds:.0f} s but cannot be measured: {outcome.error}",
+              flush=True)
+        return outcome
+    print(f"{view}: {corner.name} done in {outcome.seconds:.0f} s", flush=True)
+    for name in FIGURES:
+        print(f"{view}: {corner.name} {name} = {outcome.figures[name]:.6g}", flush=True)
+    return outcome
+
+
+def run_all(jobs, corners, netlists, kit, body, out):
+    """Outcomes {(view, corner): Outcome} of every view at every corner, at most jobs at once."""
+    if jobs < 1:
+        raise KitError(f"--jobs {jobs} must be at least 1")
+    # Give each run four hours, since an extracted run of the arrays takes about 25 minutes on one thread
+    launcher = Launcher(find_ngspice(), spice_init(kit) + "set num_threads=1\n", hang_seconds=HANG_SECONDS)
+
+    # Write every deck first, so that a missing model file stops the command before any run
+    decks = {(view, corner.name): run_deck(view, corner, kit, netlists[view], body)
+             for view in VIEWS for corner in corners}
+
+    # Queue the schematic runs first, since they are short
+    executor = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = {(view, corner.name): executor.submit(run_one, launcher, view, corner, decks[(view, corner.name)],
+                                                        out / view / corner.name)
+                   for view in VIEWS for corner in corners}
+        outcomes = {key: future.result() for key, future in futures.items()}
+    except BaseException:
+        launcher.stop()
+        executor.shutdown(wait=True, cancel_futures=True)
+        raise
+    executor.shutdown(wait=True)
+    return outcomes
+
+
+# Report
+
+def largest_difference(schematic_gains, extracted_gains):
+    """Largest gain difference in dB, extracted less schematic, by size, and the code that has it."""
+    if len(schematic_gains) != len(CODES) or len(extracted_gains) != len(CODES):
+        raise MeasureError(f"a gain comparison needs {len(CODES)} gains of each view, "
+                           f"got {len(schematic_gains)} and {len(extracted_gains)}")
+    differences = [extracted - schematic for schematic, extracted in zip(schematic_gains, extracted_gains)]
+    code = max(CODES, key=lambda index: abs(differences[index]))
+    return differences[code], code
+
+
+def shown(value, digits=3):
+    return f"{value:.{digits}f}" if math.isfinite(value) else "n/a"
+
+
+def report_text(command, outcomes, corners, name, extracted_path):
+    """Markdown report of the figures, the gain comparison at tt and the run times."""
+    lines = [f"Generated by `{command}`. Do not edit.", "",
+             f"# AC deck on the schematic and with {name} extracted", "",
+             f"Each corner below ran the ac deck twice on one ngspice thread, once on the schematic "
+             f"netlist and once with `{name}` replaced by the netlist extracted with resistance in "
+             f"`{extracted_path}`. The figures are those of `pennant measure ac`.", ""]
+
+    # Add one figure table a corner
+    for corner in corners:
+        schematic = outcomes[("schematic", corner.name)]
+        extracted = outcomes[("extracted", corner.name)]
+        lines += [f"## {corner.name}", "", "| Figure | Schematic | Extracted | Difference |", "|---|---|---|---|"]
+        for figure in FIGURES:
+            before = schematic.figures.get(figure, math.nan)
+            after = extracted.figures.get(figure, math.nan)
+            digits = FIGURE_DIGITS.get(figure, 3)
+            lines.append(f"| {figure} | {shown(before, digits)} | {shown(after, digits)} | "
+                         f"{shown(after - before, digits)} |")
+        if schematic.gains and extracted.gains:
+            difference, code = largest_difference(schematic.gains, extracted.gains)
+            lines += ["", f"The largest gain difference is {difference:+.3f} dB at code {code}."]
+        for outcome in (schematic, extracted):
+            if outcome.error:
+                lines += ["", f"The {outcome.view} run failed: {outcome.error}"]
+        lines.append("")
+
+    # Add the gain of each code at tt
+    schematic = outcomes.get(("schematic", "tt"))
+    extracted = outcomes.get(("extracted", "tt"))
+    lines += ["## Gain of each code at tt", ""]
+    if schematic and extracted and schematic.gains and extracted.gains:
+        difference, code = largest_difference(schematic.gains, extracted.gains)
+        lines += [f"The largest difference at 1 MHz between the two views is {difference:+.3f} dB, at code {code}. "
+                  "It is reported here and not judged.", "",
+                  "| Code | Schematic (dB) | Extracted (dB) | Difference (dB) |", "|---|---|---|---|"]
+        for index in CODES:
+            before, after = schematic.gains[index], extracted.gains[index]
+            lines.append(f"| {index} | {before:.3f} | {after:.3f} | {after - before:+.3f} |")
+    else:
+        lines.append("There is no comparison, since tt was not run or one of its runs failed.")
+    lines.append("")
+
+    # Add the wall time of every run
+    lines += ["## Run times", "", "Each time is the wall time of one ngspice run on one thread, "
+              "with other runs beside it on the same machine.", "",
+              "| Corner | Schematic (s) | Extracted (s) |", "|---|---|---|"]
+    for corner in corners:
+        times = [shown(outcomes[(view, corner.name)].seconds, 0) for view in VIEWS]
+        lines.append(f"| {corner.name} | {times[0]} | {times[1]} |")
+    return "\n".join(lines) + "\n"
+
+
+# Wiring capacitance
+
+def spice_value(text):
+    # Read a SPICE number with an optional scale letter
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(text)
+    digits, suffix = match.groups()
+    value = float(digits)
+    for letters, scale in SCALES:
+        if suffix.lower().startswith(letters):
+            return value * scale
+    if suffix:
+        raise ValueError(text)
+    return value
+
+
+def net_of(node):
+    # Name the net of an extracted node, which is NET or NET__...
+    return node.split("__", 1)[0].lower()
+
+
+def wiring_caps(path, partners=CAP_PARTNERS, ground=CAP_GROUND):
+    """{net: (to ground, to partner, rest)} in fF of each port net, from the C lines of an extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"extracted netlist {path} does not exist")
+    sums = {net: [0.0, 0.0, 0.0] for net in partners}
+    touched = set()
+    count = 0
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+
+        # Read one capacitor
+        if len(words) != 4:
+            raise KitError(f"{path} line {line_number} is not 'Cname node node value': {line.strip()!r}")
+        try:
+            farads = spice_value(words[3])
+        except ValueError:
+            raise KitError(f"{path} line {line_number} has no capacitance value: {line.strip()!r}") from None
+        count += 1
+
+        # Add it to each port net on one side, leaving out one between two nodes of the same net
+        ends = (net_of(words[1]), net_of(words[2]))
+        for net, other in (ends, ends[::-1]):
+            if net not in sums or net == other:
+                continue
+            touched.add(net)
+            part = 0 if other == ground else 1 if other == partners[net] else 2
+            sums[net][part] += farads * 1e15
+    if not count:
+        raise KitError(f"extracted netlist {path} has no capacitor lines")
+    untouched = [net for net in partners if net not in touched]
+    if untouched:
+        raise KitError(f"no capacitor of {path} touches net {', '.join(untouched)}")
+    return {net: tuple(parts) for net, parts in sums.items()}
+
+
+def caps_text(path, sums, partners=CAP_PARTNERS):
+    # One row a port net
+    lines = [f"wiring capacitance of the port nets of {path} in fF",
+             f"{'net':6} {'to vss':>9} {'partner':>8} {'to partner':>11} {'rest':>9} {'total':>9}"]
+    for net, (ground, partner, rest) in sums.items():
+        lines.append(f"{net:6} {ground:9.3f} {partners[net]:>8} {partner:11.3f} {rest:9.3f} "
+                     f"{ground + partner + rest:9.3f}")
+    return "\n".join(lines) + "\n"
+
+
+# Command
+
+def command_line(args):
+    # Spell the command as run, for the report's first line
+    parts = ["pennant extracted", f"--limits {args.limits}", f"--deck {args.deck}", f"--schematic {args.schematic}",
+             f"--replace {args.replace}", f"--out {args.out}", f"--jobs {args.jobs}"]
+    if args.corners:
+        parts.append(f"--corners {args.corners}")
+    return " ".join(parts)
+
+
+def run(args):
+    # Print the capacitance table alone when asked
+    if args.caps:
+        print(caps_text(args.caps, wiring_caps(args.caps)), end="")
+        return 0
+    if not args.replace or not args.out:
+        raise KitError("give --replace NAME=PATH and --out FOLDER, or --caps NETLIST")
+
+    # Check every input before the first run
+    name, extracted_path = parse_replace(args.replace)
+    command = command_line(args)
+    corners = choose_corners(args.limits, args.corners)
+    kit = spec_kit(args.limits)
+    body = read_deck(args.deck)
+    schematic = read_netlist(args.schematic)
+    text = assemble(args.schematic, name, extracted_path, command)
+
+    # Write the netlist with the extracted block
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    assembled = out / NETLIST_FILE
+    assembled.write_text(text)
+    print(f"extracted: netlist {assembled} with {name} from {extracted_path}", flush=True)
+    netlists = {"schematic": schematic, "extracted": read_netlist(assembled)}
+
+    # Run both views at every corner, then write the report
+    outcomes = run_all(args.jobs, corners, netlists, kit, body, out)
+    report = out / REPORT_FILE
+    report.write_text(report_text(command, outcomes, corners, name, extracted_path))
+    print(f"extracted: report in {report}", flush=True)
+    failed = [f"{key[0]} at {key[1]}" for key, outcome in outcomes.items() if outcome.error]
+    if failed:
+        raise KitError(f"{len(failed)} of {len(outcomes)} runs failed ({', '.join(failed)}); see {report}")
+    return 0

@@ -1,0 +1,490 @@
+"""Slice matrix placement."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from pennant.kit import KitError
+
+# Largest centroid offset of a group, in pitches
+CENTROID_TOLERANCE_PITCH = 0.35
+
+KINDS = ("slice", "half", "dummy", "ring")
+ACTIVE = ("slice", "half")
+WEIGHTS = {"slice": 1.0, "half": 0.5}
+SITE_KEYS = ("column", "row", "kind", "array", "group", "name")
+MATRIX_KEYS = ("columns", "rows", "pitch_x_um", "pitch_y_um", "sites")
+
+
+@dataclass(frozen=True)
+class Site:
+    column: int
+    row: int
+    kind: str
+    array: int | None
+    group: str | None
+    name: str | None
+
+
+@dataclass(frozen=True)
+class Centroid:
+    dx_pitch: float
+    dy_pitch: float
+    offset_pitch: float
+    dx_um: float
+    dy_um: float
+    offset_um: float
+    weight: float
+
+
+@dataclass
+class Placement:
+    columns: int
+    rows: int
+    pitch_x_um: float
+    pitch_y_um: float
+    sites: list[Site]
+
+    def site_at(self, column, row):
+        for site in self.sites:
+            if site.column == column and site.row == row:
+                return site
+        raise KitError(f"placement has no site at column {column}, row {row}")
+
+    def groups(self):
+        # Collect the slice and half sites of each group, arrays and groups in order
+        found = {}
+        for site in self.sites:
+            if site.kind in ACTIVE:
+                found.setdefault((site.array, site.group), []).append(site)
+        return {key: found[key] for key in sorted(found, key=group_order)}
+
+    def centre(self):
+        return (self.columns - 1) / 2, (self.rows - 1) / 2
+
+    @property
+    def width_um(self):
+        return self.columns * self.pitch_x_um
+
+    @property
+    def height_um(self):
+        return self.rows * self.pitch_y_um
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.height_um
+
+    @property
+    def aspect(self):
+        return max(self.width_um, self.height_um) / min(self.width_um, self.height_um)
+
+
+def group_order(key):
+    # Order by array, then the fixed group, then the bits
+    array, group = key
+    return array, -1 if group == "f" else int(group)
+
+
+def groups_from_names(names):
+    """Groups of a slice list, as (array, group, count, names).
+
+    Each entry of the list is (name, array, group) as slice_names gives it, or
+    (name, array, group, 0.5) for a half slice. A group whose count ends in .5
+    lists its half slice last.
+    """
+    slices = {}
+    halves = {}
+    seen = set()
+    for entry in names:
+        # Read one slice and its weight
+        if len(entry) == 3:
+            name, array, group = entry
+            weight = 1.0
+        elif len(entry) == 4:
+            name, array, group, weight = entry
+        else:
+            raise KitError(f"slice list entry {entry!r} is not (name, array, group) or (name, array, group, weight)")
+        if name in seen:
+            raise KitError(f"slice {name} is named twice in the slice list")
+        seen.add(name)
+        key = (int(array), str(group))
+
+        # Keep halves apart, since each becomes a half site
+        if weight == 1:
+            slices.setdefault(key, []).append(name)
+        elif weight == 0.5:
+            if key in halves:
+                raise KitError(f"array {key[0]} group {key[1]} has more than one half slice")
+            halves[key] = name
+            slices.setdefault(key, [])
+        else:
+            raise KitError(f"slice {name} has weight {weight}, not 1 or 0.5")
+
+    found = []
+    for key in sorted(slices, key=group_order):
+        group_names = list(slices[key])
+        count = float(len(group_names))
+        if key in halves:
+            group_names.append(halves[key])
+            count += 0.5
+        found.append((key[0], key[1], count, group_names))
+    return found
+
+
+def interior_fits(columns, rows, pairs, leftovers):
+    # Test whether the pairs and the leftover sites fit an interior
+    centre = columns * rows % 2 == 1
+    shared = leftovers - 1 if centre and leftovers else leftovers
+    return columns * rows // 2 >= pairs + math.ceil(shared / 2)
+
+
+def interior_size(pairs, leftovers, pitch_x_um, pitch_y_um, aspect_max):
+    # Find the smallest interior whose outline with the ring meets the aspect limit
+    least = 2 * pairs + leftovers
+    if least < 1:
+        raise KitError("the slice list is empty")
+    best = None
+
+    # Search past the site count, since a steep pitch ratio can ask for a single long row
+    limit = least + int(aspect_max * 3 * max(pitch_x_um / pitch_y_um, pitch_y_um / pitch_x_um)) + 4
+    for columns in range(1, limit + 1):
+        width = (columns + 2) * pitch_x_um
+        rows = max(1, math.ceil(least / columns), math.ceil(width / (aspect_max * pitch_y_um) - 2 - 1e-9))
+        while (rows + 2) * pitch_y_um <= aspect_max * width * (1 + 1e-12):
+            height = (rows + 2) * pitch_y_um
+            aspect = max(width, height) / min(width, height)
+            if interior_fits(columns, rows, pairs, leftovers) and aspect <= aspect_max * (1 + 1e-12):
+                key = (columns * rows, aspect, rows)
+                if best is None or key < best[0]:
+                    best = (key, columns, rows)
+                break
+            rows += 1
+    if best is None:
+        raise KitError(f"no slice matrix of {least} sites has an aspect ratio of at most {aspect_max}")
+    return best[1], best[2]
+
+
+def place(groups, pitch_x_um, pitch_y_um, aspect_max=1.5):
+    """Place the groups point-symmetric about the centre of a ringed matrix."""
+    if pitch_x_um <= 0 or pitch_y_um <= 0:
+        raise KitError(f"slice pitches {pitch_x_um} um by {pitch_y_um} um must be positive")
+
+    # Split each group into mirror pairs and leftover sites
+    pair_names = []
+    leftovers = []
+    for array, group, count, names in groups:
+        group = str(group)
+        if not valid_group(group) or array not in (1, 2) or (array, group) in dict(pair_names):
+            raise KitError(f"array {array} group {group} is not a known group or is listed twice")
+        whole = math.floor(count)
+        half = count - whole
+        if half not in (0, 0.5) or len(names) != whole + (1 if half else 0):
+            raise KitError(f"array {array} group {group}: {len(names)} names for a count of {count}")
+        pair_names.append(((array, group), [(names[2 * index], names[2 * index + 1]) for index in range(whole // 2)]))
+        if whole % 2:
+            leftovers.append((count, group_order((array, group)), "slice", array, group, names[whole - 1]))
+        if half:
+            leftovers.append((count, group_order((array, group)), "half", array, group, names[whole]))
+
+    # Give the closest leftover sites to the smallest groups
+    leftovers.sort(key=lambda item: (item[0], item[1], item[2]))
+    pairs_needed = sum(len(pairs) for _, pairs in pair_names)
+    columns, rows = interior_size(pairs_needed, len(leftovers), pitch_x_um, pitch_y_um, aspect_max)
+
+    # Order the interior sites from the centre outward, in um
+    def distance(site):
+        x = (2 * site[0] - columns + 1) * pitch_x_um
+        y = (2 * site[1] - rows + 1) * pitch_y_um
+        return round(x * x + y * y, 6), site[1], site[0]
+
+    def mirror(site):
+        return columns - 1 - site[0], rows - 1 - site[1]
+
+    interior = sorted(((column, row) for row in range(rows) for column in range(columns)), key=distance)
+    centre = interior[0] if columns * rows % 2 else None
+    mirror_pairs = []
+    taken = set()
+    for site in interior:
+        if site != centre and site not in taken:
+            mirror_pairs.append((site, mirror(site)))
+            taken.update((site, mirror(site)))
+
+    # Put the leftovers on the centre site, then two to a mirror pair
+    placed = {}
+    queue = list(leftovers)
+    if centre is not None and queue:
+        placed[centre] = queue.pop(0)[2:]
+    next_pair = 0
+    while queue:
+        site, partner = mirror_pairs[next_pair]
+        next_pair += 1
+        placed[site] = queue.pop(0)[2:]
+        placed[partner] = queue.pop(0)[2:] if queue else ("dummy", None, None, None)
+
+    # Deal the remaining pairs to the groups in proportion to their pair counts
+    pairs_of = dict(pair_names)
+    given = {key: 0 for key in pairs_of}
+    sizes = {key: len(pairs) for key, pairs in pairs_of.items()}
+
+    def deficit(key, step):
+        # Rank by the pairs a group lacks against its share, then by size and order
+        array, group = group_order(key)
+        return (step + 1) * sizes[key] / pairs_needed - given[key], sizes[key], -array, -group
+
+    for step in range(pairs_needed):
+        key = max((key for key in sizes if given[key] < sizes[key]), key=lambda key: deficit(key, step))
+        first, second = pairs_of[key][given[key]]
+        given[key] += 1
+        site, partner = mirror_pairs[next_pair]
+        next_pair += 1
+        placed[site] = ("slice", key[0], key[1], first)
+        placed[partner] = ("slice", key[0], key[1], second)
+
+    # Build the matrix with its ring, row by row from the bottom
+    sites = []
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            if row in (0, rows + 1) or column in (0, columns + 1):
+                sites.append(Site(column, row, "ring", None, None, None))
+                continue
+            kind, array, group, name = placed.get((column - 1, row - 1), ("dummy", None, None, None))
+            sites.append(Site(column, row, kind, array, group, name))
+    return Placement(columns + 2, rows + 2, pitch_x_um, pitch_y_um, sites)
+
+
+def centroids(placement):
+    """Centroid offset of each group from the matrix centre, weighting a half slice 0.5."""
+    centre_x, centre_y = placement.centre()
+    found = {}
+    for key, sites in placement.groups().items():
+        weight = sum(WEIGHTS[site.kind] for site in sites)
+        dx = sum(WEIGHTS[site.kind] * (site.column - centre_x) for site in sites) / weight
+        dy = sum(WEIGHTS[site.kind] * (site.row - centre_y) for site in sites) / weight
+        dx_um = dx * placement.pitch_x_um
+        dy_um = dy * placement.pitch_y_um
+        found[key] = Centroid(dx, dy, math.hypot(dx, dy), dx_um, dy_um, math.hypot(dx_um, dy_um), weight)
+    return found
+
+
+def mean_squared_radii(placement):
+    """Mean squared distance from the centre in um2, of each group and of all slices."""
+    centre_x, centre_y = placement.centre()
+
+    def squared(site):
+        x = (site.column - centre_x) * placement.pitch_x_um
+        y = (site.row - centre_y) * placement.pitch_y_um
+        return x * x + y * y
+
+    found = {}
+    total = weights = 0.0
+    for key, sites in placement.groups().items():
+        group_total = sum(WEIGHTS[site.kind] * squared(site) for site in sites)
+        group_weight = sum(WEIGHTS[site.kind] for site in sites)
+        found[key] = group_total / group_weight
+        total += group_total
+        weights += group_weight
+    return found, total / weights if weights else 0.0
+
+
+def check_sites(placement, where):
+    # Check every site once, the ring on the border and the fields of each kind
+    columns, rows = placement.columns, placement.rows
+    if columns < 3 or rows < 3:
+        raise KitError(f"{where}: a matrix of {columns} by {rows} sites has no room inside its ring")
+    if placement.pitch_x_um <= 0 or placement.pitch_y_um <= 0:
+        raise KitError(f"{where}: pitches {placement.pitch_x_um} um by {placement.pitch_y_um} um must be positive")
+    seen = set()
+    names = set()
+    for site in placement.sites:
+        at = f"site at column {site.column}, row {site.row}"
+        if not (0 <= site.column < columns and 0 <= site.row < rows):
+            raise KitError(f"{where}: {at} lies outside the {columns} by {rows} matrix")
+        if (site.column, site.row) in seen:
+            raise KitError(f"{where}: {at} is repeated")
+        seen.add((site.column, site.row))
+        if site.kind not in KINDS:
+            raise KitError(f"{where}: {at} has kind {site.kind!r}, not one of {', '.join(KINDS)}")
+        border = site.column in (0, columns - 1) or site.row in (0, rows - 1)
+        if border != (site.kind == "ring"):
+            raise KitError(f"{where}: {at} is a {site.kind} site, but the ring must fill exactly the border")
+        if site.kind in ACTIVE:
+            if site.array not in (1, 2) or not valid_group(site.group) or not isinstance(site.name, str) or not site.name:
+                raise KitError(f"{where}: {at} is a {site.kind} site without an array, group and name")
+            if site.name in names:
+                raise KitError(f"{where}: slice {site.name} is placed twice")
+            names.add(site.name)
+        elif (site.array, site.group, site.name) != (None, None, None):
+            raise KitError(f"{where}: {at} is a {site.kind} site but names a slice")
+    if len(seen) != columns * rows:
+        missing = next((column, row) for row in range(rows) for column in range(columns) if (column, row) not in seen)
+        raise KitError(f"{where}: site at column {missing[0]}, row {missing[1]} is missing")
+
+
+def valid_group(group):
+    return group == "f" or (isinstance(group, str) and group.isdigit())
+
+
+def check_centroids(placement, tolerance_pitch=CENTROID_TOLERANCE_PITCH):
+    """The group farthest off the centre, as (array, group, Centroid).
+
+    Fails when any group's centroid lies more than tolerance_pitch from the centre.
+    """
+    check_sites(placement, "placement")
+    found = centroids(placement)
+    if not found:
+        raise KitError("placement has no slices, so no centroid can be checked")
+
+    # Pick the worst group, the first one on a tie
+    worst = None
+    for key, centroid in found.items():
+        if worst is None or centroid.offset_pitch > worst[1].offset_pitch:
+            worst = (key, centroid)
+
+    # Name every group past the tolerance, worst first
+    past = sorted(((key, centroid) for key, centroid in found.items() if centroid.offset_pitch > tolerance_pitch),
+                  key=lambda item: -item[1].offset_pitch)
+    if past:
+        listed = ", ".join(f"array {array} group {group} at {centroid.offset_pitch:.3f} pitches ({centroid.offset_um:.2f} um)"
+                           for (array, group), centroid in past)
+        raise KitError(f"centroid offset past the tolerance of {tolerance_pitch} pitches: {listed}")
+    (array, group), centroid = worst
+    return array, group, centroid
+
+
+def write_placement(placement, path, command="pennant layout"):
+    """Write the placement as JSON with one site a line."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Write the generator on the first line, as the other generated files do
+    head = {key: getattr(placement, key) for key in MATRIX_KEYS[:-1]}
+    lines = ['{"generator": ' + json.dumps(f"generated by {command}, do not edit") + ","]
+    lines.append(" " + json.dumps(head)[1:-1] + ",")
+    lines.append(' "sites": [')
+    rows = [json.dumps({key: getattr(site, key) for key in SITE_KEYS}) for site in placement.sites]
+    lines.append(",\n".join(f"  {row}" for row in rows))
+    lines.append(" ]}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_placement(path):
+    """Read and check a placement file of write_placement."""
+    path = Path(path)
+    where = f"placement file {path}"
+    if not path.is_file():
+        raise KitError(f"{where} does not exist")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"{where} cannot be read: {error}") from error
+    if not isinstance(data, dict):
+        raise KitError(f"{where} does not hold a table")
+
+    # Check the matrix fields
+    for key in MATRIX_KEYS:
+        if key not in data:
+            raise KitError(f"{where} has no '{key}'")
+    for key in ("columns", "rows"):
+        if isinstance(data[key], bool) or not isinstance(data[key], int):
+            raise KitError(f"{where}: '{key}' = {data[key]!r} is not a whole number")
+    for key in ("pitch_x_um", "pitch_y_um"):
+        if isinstance(data[key], bool) or not isinstance(data[key], (int, float)):
+            raise KitError(f"{where}: '{key}' = {data[key]!r} is not a number")
+    if not isinstance(data["sites"], list):
+        raise KitError(f"{where}: 'sites' is not a list")
+
+    # Read each site with all its keys
+    sites = []
+    for index, entry in enumerate(data["sites"]):
+        if not isinstance(entry, dict):
+            raise KitError(f"{where}: site {index} is not a table")
+        missing = [key for key in SITE_KEYS if key not in entry]
+        if missing:
+            raise KitError(f"{where}: site {index} has no '{missing[0]}'")
+        for key in ("column", "row"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], int):
+                raise KitError(f"{where}: site {index} has {key} {entry[key]!r}, not a whole number")
+        sites.append(Site(*(entry[key] for key in SITE_KEYS)))
+
+    placement = Placement(data["columns"], data["rows"], float(data["pitch_x_um"]), float(data["pitch_y_um"]), sites)
+    check_sites(placement, where)
+    return placement
+
+
+def group_label(group):
+    return "fixed" if group == "f" else f"bit {group}"
+
+
+def rst_table(header, rows):
+    # Lay out a simple reStructuredText table
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule, *(line(row) for row in rows), rule]
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def write_report(placement, path, command):
+    """Write the matrix and the centroid of each group as reStructuredText."""
+    found = centroids(placement)
+    radii, matrix_radius = mean_squared_radii(placement)
+    kinds = {kind: sum(site.kind == kind for site in placement.sites) for kind in KINDS}
+    columns, rows = placement.columns, placement.rows
+    weight = sum(centroid.weight for centroid in found.values())
+
+    # Describe the matrix
+    title = "Slice matrix placement"
+    lines = [f".. Generated by {command}. Do not edit.", "", title, "=" * len(title), "",
+             "Design", "------", "",
+             f"The matrix holds {number(weight)} slices of both arrays in {columns - 2} columns and {rows - 2} rows of sites.",
+             "A ring of dummy slices surrounds it on all four sides. Each group of each array is placed",
+             "point-symmetric about the matrix centre, so a group of even slice count has its centroid there.",
+             "A group of odd count, or with a half slice, puts its leftover site on the sites closest to the centre.",
+             "", "Matrix", "------", ""]
+    lines += rst_table(("Quantity", "Value"), [
+        ("Sites without ring", f"{columns - 2} x {rows - 2}"),
+        ("Sites with ring", f"{columns} x {rows}"),
+        ("Pitch", f"{placement.pitch_x_um:g} um x {placement.pitch_y_um:g} um"),
+        ("Width", f"{placement.width_um:.1f} um"),
+        ("Height", f"{placement.height_um:.1f} um"),
+        ("Area", f"{placement.area_um2:.0f} um2"),
+        ("Aspect ratio", f"{placement.aspect:.3f}"),
+        ("Slice sites", str(kinds["slice"])),
+        ("Half slice sites", str(kinds["half"])),
+        ("Spare dummy sites", str(kinds["dummy"])),
+        ("Ring dummy sites", str(kinds["ring"])),
+        ("Mean squared radius of all slices", f"{matrix_radius:.0f} um2"),
+    ])
+
+    # Tabulate each group's centroid and spread
+    lines += ["", "Centroids", "---------", "",
+              f"The check fails when a group's centroid lies more than {CENTROID_TOLERANCE_PITCH} pitches from the",
+              "matrix centre. It counts dx in x pitches and dy in y pitches. A half slice weighs 0.5.",
+              "The radius column compares the group's mean squared radius with that of all slices.", ""]
+    table = []
+    for (array, group), centroid in found.items():
+        table.append((array, group_label(group), number(centroid.weight),
+                      f"{centroid.dx_pitch:+.3f}", f"{centroid.dy_pitch:+.3f}",
+                      f"{centroid.dx_um:+.2f}", f"{centroid.dy_um:+.2f}",
+                      f"{centroid.offset_pitch:.3f}", f"{centroid.offset_um:.2f}",
+                      f"{radii[(array, group)]:.0f}", f"{radii[(array, group)] / matrix_radius:.2f}"))
+    lines += rst_table(("Array", "Group", "Slices", "dx pitch", "dy pitch", "dx um", "dy um",
+                        "Offset pitch", "Offset um", "Radius um2", "Ratio"), table)
+
+    # State the worst group against the tolerance
+    if found:
+        (array, group), centroid = max(found.items(), key=lambda item: item[1].offset_pitch)
+        inside = "inside" if centroid.offset_pitch <= CENTROID_TOLERANCE_PITCH else "past"
+        lines += ["", f"The worst group is array {array} {group_label(group)} at {centroid.offset_pitch:.3f} pitches "
+                  f"({centroid.offset_um:.2f} um), {inside} the tolerance of {CENTROID_TOLERANCE_PITCH} pitches."]
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,216 @@
+"""Slice matrix placement tests."""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from pennant.kit import KitError
+from pennant.pga_cells import slice_names
+from pennant.placement import (
+    CENTROID_TOLERANCE_PITCH,
+    Placement,
+    Site,
+    centroids,
+    check_centroids,
+    groups_from_names,
+    place,
+    read_placement,
+    write_placement,
+    write_report,
+)
+
+CASES = Path(__file__).parent / "cases"
+
+# Law of build/pga/sizing.json: k = 6, 4 bits, 11 and 3 slices a unit
+LAW = SimpleNamespace(k=6, bits=4, slices=(11, 3))
+PITCH_X_UM = 12.6
+PITCH_Y_UM = 14.2
+
+# Groups of the hand-drawn matrices, by letter
+LETTERS = {"a": (1, "0"), "b": (2, "0")}
+
+
+def default_placement():
+    return place(groups_from_names(slice_names(LAW)), PITCH_X_UM, PITCH_Y_UM)
+
+
+def drawn(interior, pitch_x_um=1.0, pitch_y_um=1.0, letters=LETTERS):
+    # Build a placement from interior rows drawn top row first, '.' a spare dummy
+    rows = len(interior) + 2
+    columns = len(interior[0]) + 2
+    sites = []
+    for row in range(rows):
+        for column in range(columns):
+            if row in (0, rows - 1) or column in (0, columns - 1):
+                sites.append(Site(column, row, "ring", None, None, None))
+                continue
+            letter = interior[rows - 2 - row][column - 1]
+            if letter == ".":
+                sites.append(Site(column, row, "dummy", None, None, None))
+            else:
+                array, group = letters[letter]
+                sites.append(Site(column, row, "slice", array, group, f"X{letter}_{column}_{row}"))
+    return Placement(columns, rows, pitch_x_um, pitch_y_um, sites)
+
+
+def mirrored(placement, site):
+    return placement.columns - 1 - site.column, placement.rows - 1 - site.row
+
+
+def test_default_law_places_every_slice_once():
+    print("default law at 12.6 um by 14.2 um pitches")
+    names = slice_names(LAW)
+    groups = groups_from_names(names)
+    assert sum(count for _, _, count, _ in groups) == 294
+    assert all(isinstance(count, float) for _, _, count, _ in groups)
+    placement = default_placement()
+
+    # Check every site once and every name once
+    positions = [(site.column, site.row) for site in placement.sites]
+    assert len(positions) == len(set(positions)) == placement.columns * placement.rows
+    placed = [site.name for site in placement.sites if site.kind == "slice"]
+    assert len(placed) == 294
+    assert sorted(placed) == sorted(name for name, _, _ in names)
+
+    # Check the point symmetry of each even group
+    for (array, group), sites in placement.groups().items():
+        if len(sites) % 2 == 0:
+            own = {(site.column, site.row) for site in sites}
+            assert {mirrored(placement, site) for site in sites} == own, f"array {array} group {group}"
+
+    # Check the ring and the outline
+    for site in placement.sites:
+        border = site.column in (0, placement.columns - 1) or site.row in (0, placement.rows - 1)
+        assert border == (site.kind == "ring")
+    assert placement.aspect <= 1.5
+    print(f"matrix {placement.columns} x {placement.rows} sites with ring, aspect {placement.aspect:.3f}")
+
+
+def test_default_law_passes_the_check_on_an_odd_group():
+    print("worst centroid of the default law")
+    array, group, centroid = check_centroids(default_placement())
+    assert (array, group) in ((1, "0"), (2, "0"))
+    assert centroid.offset_pitch <= CENTROID_TOLERANCE_PITCH
+    print(f"worst array {array} group {group} at {centroid.offset_pitch:.3f} pitches")
+
+
+def test_fault_group_takes_one_half_site():
+    print("array 1 fixed group of 60.5 slices")
+    names = [entry for entry in slice_names(LAW)
+             if not (entry[1] == 1 and entry[2] == "f" and int(entry[0][-3:]) > 60)]
+    names.append(("XS1F_061H", 1, "f", 0.5))
+    groups = groups_from_names(names)
+    assert (1, "f", 60.5) in [(array, group, count) for array, group, count, _ in groups]
+    placement = place(groups, PITCH_X_UM, PITCH_Y_UM)
+    halves = [site for site in placement.sites if site.kind == "half"]
+    assert [(site.array, site.group, site.name) for site in halves] == [(1, "f", "XS1F_061H")]
+    assert centroids(placement)[(1, "f")].weight == 60.5
+    check_centroids(placement)
+
+
+def test_centre_site_goes_to_the_smallest_odd_group():
+    print("odd groups of 1, 3 and 5 slices in a matrix with a centre site")
+    groups = [(1, "f", 6.0, [f"F{index}" for index in range(6)]), (1, "0", 1.0, ["A"]),
+              (1, "1", 3.0, ["B1", "B2", "B3"]), (1, "2", 5.0, [f"C{index}" for index in range(5)])]
+    placement = place(groups, 1.0, 1.0)
+    assert placement.columns * placement.rows % 2 == 1
+    column, row = placement.centre()
+    assert placement.site_at(int(column), int(row)).name == "A"
+
+
+def test_spare_pairs_go_to_the_outermost_sites():
+    print("ten slices in a matrix of twelve sites")
+    placement = place([(1, "f", 10.0, [f"F{index}" for index in range(10)])], 1.0, 1.0)
+    centre_x, centre_y = placement.centre()
+
+    def radius(site):
+        return (site.column - centre_x) ** 2 + (site.row - centre_y) ** 2
+
+    spare = [radius(site) for site in placement.sites if site.kind == "dummy"]
+    used = [radius(site) for site in placement.sites if site.kind == "slice"]
+    assert len(spare) == 2
+    assert min(spare) >= max(used)
+
+
+def test_no_matrix_meets_an_impossible_aspect():
+    print("aspect limit below 1")
+    with pytest.raises(KitError, match="aspect ratio of at most 0.5"):
+        place(groups_from_names(slice_names(LAW)), PITCH_X_UM, PITCH_Y_UM, aspect_max=0.5)
+
+
+def test_group_one_pitch_off_the_centre_fails():
+    print("a centred group, then the same group one pitch to the right")
+    check_centroids(drawn([".a.a."]))
+    with pytest.raises(KitError, match="array 1 group 0 at 1.000 pitches"):
+        check_centroids(drawn(["..a.a"]))
+
+
+def test_group_just_inside_the_tolerance_passes():
+    print("three slices 1/3 pitch off the centre")
+    _, _, centroid = check_centroids(drawn(["a..", "...", ".aa"], PITCH_X_UM, PITCH_Y_UM))
+    assert centroid.dy_pitch == pytest.approx(-1 / 3)
+    assert centroid.dy_um == pytest.approx(-PITCH_Y_UM / 3)
+    assert centroid.offset_pitch == pytest.approx(1 / 3)
+
+
+def test_group_just_past_the_tolerance_fails():
+    print("three slices 0.373 pitch off the centre")
+    with pytest.raises(KitError, match="array 1 group 0 at 0.373 pitches"):
+        check_centroids(drawn([".aa", ".a."], PITCH_X_UM, PITCH_Y_UM))
+
+
+@pytest.mark.parametrize("letters, worst", [
+    ({"a": (1, "0"), "b": (2, "0")}, (1, "0")),
+    ({"a": (2, "0"), "b": (1, "0")}, (2, "0")),
+])
+def test_worst_group_is_picked_in_either_order(letters, worst):
+    print(f"offsets 1/3 and 1/4 pitch, worst {worst}")
+    array, group, centroid = check_centroids(drawn(["ab.", "bbb", ".aa"], letters=letters))
+    assert (array, group) == worst
+    assert centroid.offset_pitch == pytest.approx(1 / 3)
+
+
+def test_reading_a_missing_file_fails(tmp_path):
+    print("placement file that does not exist")
+    with pytest.raises(KitError, match="placement file .*absent.json does not exist"):
+        read_placement(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("placement_garbled.json", "placement_garbled.json cannot be read"),
+    ("placement_no_pitch.json", "placement_no_pitch.json has no 'pitch_y_um'"),
+    ("placement_repeated_site.json", "site at column 0, row 0 is repeated"),
+    ("placement_missing_site.json", "site at column 1, row 1 is missing"),
+    ("placement_unknown_kind.json", "kind 'filler'"),
+])
+def test_reading_a_broken_file_fails(name, message):
+    print(f"reading {name}")
+    with pytest.raises(KitError, match=message):
+        read_placement(CASES / name)
+
+
+def test_small_file_is_read():
+    print("reading placement_small.json")
+    placement = read_placement(CASES / "placement_small.json")
+    assert placement.site_at(1, 1).name == "XS10_001"
+    assert check_centroids(placement)[2].offset_pitch == 0
+
+
+def test_written_placement_reads_back_the_same(tmp_path):
+    print("write and read the default placement")
+    placement = default_placement()
+    path = tmp_path / "placement.json"
+    write_placement(placement, path)
+    assert path.read_text().splitlines()[0].startswith('{"generator": "generated by pennant layout')
+    assert read_placement(path) == placement
+
+
+def test_report_names_its_command_and_the_tolerance(tmp_path):
+    print("report of the default placement")
+    path = tmp_path / "placement.rst"
+    write_report(default_placement(), path, "pennant layout --sizing build/pga/sizing.json")
+    text = path.read_text()
+    assert text.splitlines()[0] == ".. Generated by pennant layout --sizing build/pga/sizing.json. Do not edit."
+    assert "more than 0.35 pitches" in text
+    assert "21 x 14" in text and "um2" in text
