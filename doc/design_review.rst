@@ -163,8 +163,10 @@ the plan was reviewed again. These rows keep that review's findings.
      - high
      - Every slice holds a contacted p-tap strip on ``vss``, and the PMOS
        matrix has n-tap strips at most 30 um apart.
-     - DRC of ``pga_slice`` and ``pga_arrays`` in ``signoff run``, which waits
-       for part ``pga_layout``.
+     - DRC of ``pga_slice`` and ``pga_arrays`` in ``signoff run`` passes in
+       Magic's full rules, which hold LU.2 (``doc/arrays.rst``). Each slice has
+       a contacted tap strip. The PMOS matrix and its n-tap strips wait for
+       part ``pga_layout``.
    * - R10
      - A damping factor of 0.5 still peaks 1.25 dB, and the bridging
        gate-drain capacitance adds a zero, so a time-constant rule does not
@@ -174,9 +176,12 @@ the plan was reviewed again. These rows keep that review's findings.
        line resistance at every code and corner and sizes each diode-side
        switch for at most 0.7 dB.
      - ``pennant size pga`` prints the predicted peaking of each code at
-       ``ss_cold`` (at most 0.68 dB, code 16). The ``peaking`` row on the
-       schematic is in R4. The row after extraction waits for part
-       ``pga_layout``.
+       ``ss_cold`` (at most 0.65 dB with the extracted gate lines). The gate
+       line resistance of the model is the extracted one, 7 ohm for array 1
+       and 8 ohm for array 2 (``pennant gateline``, checked against a hand
+       value by ``tests/flow/test_gateline.py``). The ``peaking`` row with the
+       extracted matrix is in ``doc/arrays.rst``. The row on the full
+       extracted block waits for part ``pga_layout``.
    * - R11
      - A schematic built from unit cells and a layout built from slices do
        not match in LVS.
@@ -185,8 +190,9 @@ the plan was reviewed again. These rows keep that review's findings.
        repeated 294 times without ``m=``, with one switch pair per switched
        tail-gate net.
      - ``netlist/pga_arrays.spice`` holds 294 ``pga_slice`` instances and
-       eight switch pairs. LVS of ``pga_slice`` and ``pga_arrays`` waits for
-       part ``pga_layout``.
+       eight switch pairs, and ``pennant layout`` places the same slice list.
+       LVS of ``pga_slice`` (3 devices) and ``pga_arrays`` (898 devices)
+       passes in ``signoff run``.
    * - R12
      - The bandwidth budget left out the off diode gates, the slice drains,
        the array 2 gate line, the output tracks, the PMOS drains and the off
@@ -194,16 +200,20 @@ the plan was reviewed again. These rows keep that review's findings.
      - medium
      - The sizing screen carries every load item and raises the unit current
        until at least 25 MHz is predicted at ``ss_hot``.
-     - ``pennant size pga`` predicts 25.6 MHz at ``ss_hot``. On the schematic
-       the ``bandwidth`` row gives 30.6 MHz there (``doc/pga.rst``). The
-       extracted figure waits for part ``pga_layout``.
+     - ``pennant size pga`` predicts 25.5 MHz at ``ss_hot``, and the schematic
+       gives 30.0 MHz there. With the extracted matrix the ``ac`` bench gives
+       less than 20 MHz (``doc/arrays.rst``), because the extracted wiring is
+       three to ten times the screen's estimates. The row is open, and the
+       screen's estimates wait for a layout that meets it.
    * - R13
      - Half of an 11-slice unit is 5.5 slices, and the rounding of the patch
        decides whether the fault is caught.
      - medium
      - The patch keeps five slices and one half slice at the same current
        density, predicted 1.10 dB, and the placer accepts the odd group.
-     - The ``[[fault]]`` entry in ``signoff run``, which waits for part
+     - The placer takes a group with a half slice, and
+       ``tests/test_placement.py`` places 60.5 slices in the fixed group of
+       array 1. The half slice cell and the ``[[fault]]`` entry wait for part
        ``fault_half_k_unit``.
 
 Cases from the second review

@@ -26,7 +26,9 @@ Results
 -------
 
 The figures come from ``pennant size unit`` and ``make drain-cap`` at commit
-2e693ee.
+2e693ee. The unit cell layout and the ``drain-cap`` target have since been
+replaced by the slice matrix, so this check is not run any more. The wiring
+capacitance of the matrix is in ``doc/arrays.rst``.
 
 .. list-table::
    :header-rows: 1

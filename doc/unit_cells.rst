@@ -4,7 +4,9 @@ Array unit cells
 Design
 ------
 
-The two transconductor arrays of the PGA are built from unit cells. Each unit
+The unit cells were the first layout of the PGA's arrays, and the array
+finger is still sized for them. The slice matrix of ``doc/arrays.rst`` has
+replaced their layout. The two transconductor arrays of the PGA were built from unit cells. Each unit
 is one NMOS differential pair with its own tail transistor and two tail-gate
 switches. ``pga_array1_unit`` is the array 1 unit with 22 fingers a side, and
 ``pga_array2_unit`` is the array 2 unit with 6 fingers a side. Both use the
@@ -178,42 +180,19 @@ The gate capacitance this length brings is large. One array 1 side has about
 Layout
 ------
 
-``pennant layout`` draws each device size once with Magic's sky130 generator
-(``layout/draw_devices.tcl``) and places and wires the cells with
-``klayout.db``. ``pennant layout`` and ``signoff run signoff/pga.toml`` at commit
-2e693ee gave these results.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Size (um)
-     - Area from ``signoff`` (um2)
-     - DRC
-     - LVS
-     - Extraction
-   * - ``pga_array1_unit``
-     - 141.81 x 14.73
-     - 2088.9
-     - pass
-     - pass
-     - pass
-   * - ``pga_array2_unit``
-     - 52.53 x 14.73
-     - 773.8
-     - pass
-     - pass
-     - pass
-
-The A and B centroids of each pair row agree to 0 nm in the placement test of
-``tests/test_layout.py``.
+The two unit cells were drawn, and passed DRC, LVS and extraction in
+``signoff run`` at commit 2e693ee. They could not form the block, since the
+42 units share no pitch and no group can have its centroid at the centre of
+the arrays. The slice matrix of ``doc/arrays.rst`` has replaced them, and
+``pennant layout`` no longer draws them. Their schematics stay, because the
+finger sizing above still comes from ``pennant size unit``.
 
 Known deviations
 ----------------
 
 The gm/ID tables are swept on a reference finger of 1 um. The drawn finger is
 1.68 um, and at the sizing's ``tt`` bias one array 2 side carries 7.65 uA in
-ngspice against the 7.15 uA of the tables (``make drain-cap``, both netlists).
+ngspice against the 7.15 uA of the tables (``doc/drain_cap.rst``, both netlists).
 The 7 % comes from the narrow-width dependence and the model bin of the wider
 finger. The full sizing should sweep the chosen finger width before it sets
 the tail currents.

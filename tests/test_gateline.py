@@ -196,7 +196,7 @@ def test_hand_finger_terms_share_each_branch():
     sheets = gateline.read_sheets(TECH)
     drawing = gateline.DRAWINGS["g2p"]
     terms = dict(gateline.hand_terms(drawing, sheets))
-    assert terms["stubs and vias"] == pytest.approx((5.0 + 0.1 * 1.6 / 0.26) / 126)
+    assert terms["stubs and vias"] == pytest.approx((5.0 + 0.1 * 1.0 / 0.26) / 126)
     assert terms["poly contacts and heads"] == pytest.approx(((10.0 + 150.0) / 7 + 50.0 * 0.19 / 2.5) / 126)
     assert terms["poly gates"] == pytest.approx(50.0 * 1.68 / 2.5 / 3 / 126)
 

@@ -6,7 +6,7 @@ import pytest
 
 from pennant import gateline
 
-NETLIST = Path("build/extracted/pga_arrays.spice")
+NETLIST = Path("build/signoff/pga/netlists/pga_arrays.spice")
 SIZING = Path("build/pga/sizing.json")
 SPEC = Path("specs/pga.toml")
 

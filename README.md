@@ -1,6 +1,6 @@
 # pennant
 
-`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the unit cells in `doc/unit_cells.rst`, and the specification is `signoff/pga.limits.toml`.
+`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the finger sizing in `doc/unit_cells.rst`, the slice matrix of the arrays in `doc/arrays.rst`, and the specification is `signoff/pga.limits.toml`.
 
 ## What is built
 
@@ -13,8 +13,9 @@
 | Full PGA schematic (294 slices, PMOS load units, CMFB with trim, bias, XNOR decoder, role switches) | schematics and netlists in `xschem/` and `netlist/`, see `doc/pga_sizing.rst` |
 | Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
 | Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
-| `pga_array1_unit` and `pga_array2_unit` (pair, tail, tail switches, dummies) | schematic, netlist and layout, with DRC, LVS and extraction passing in `signoff run` |
-| Full layout, fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
+| `pga_slice` and `pga_arrays`, both arrays as one common-centroid matrix of 294 slices with its dummy ring and tail-gate switches (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
+| Effective gate-line resistance of the extracted matrix (`pennant gateline`) and the `ac` bench with the extracted matrix at five corners (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
+| Layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
 
@@ -52,9 +53,10 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make views` | xschem schematics, symbols and SPICE netlists of both sizings, and the testbench decks, in `build/views/` |
 | `make operating` | the operating point report and the gain comparison at `tt` in `build/pga/operating/` |
 | `make update-views` | copies the rebuilt views over the committed ones in `xschem/`, `netlist/` and `benches/` |
-| `make layout` | `build/gds/pga_array1_unit.gds`, `build/gds/pga_array2_unit.gds` and the device cells |
+| `make layout` | `build/gds/pga_slice.gds`, `build/gds/pga_arrays.gds`, the device cells, the placement in `build/gds/pga_arrays_placement.json` and its report `build/layout/placement.rst` |
+| `make update-layout` | copies the rebuilt placement report over `doc/placement.rst` |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
-| `make drain-cap` | the drain capacitance check of `doc/drain_cap.rst` |
+| `make extracted-ac` | extracts `pga_arrays` and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about 25 to 40 minutes on one thread, so it is not part of `make pga` |
 
 Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
 
