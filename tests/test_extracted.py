@@ -195,7 +195,7 @@ def test_garbled_capacitor_fails(tmp_path):
     print("capacitor line with a value of 1x")
     path = tmp_path / "caps.spice"
     path.write_text((CASES / "extracted_caps.spice").read_text().replace("9.5e-16", "1x"))
-    with pytest.raises(KitError, match="has no capacitance value"):
+    with pytest.raises(KitError, match="unparsed capacitor line"):
         extracted.wiring_caps(path)
 
 

@@ -321,6 +321,19 @@ def spice_value(text):
     return value
 
 
+def element_value(words, path, number, kind):
+    # Read a positive element value
+    if len(words) != 4:
+        raise KitError(f"{path} line {number}: unparsed {kind} line, not 'name node node value': {' '.join(words)!r}")
+    try:
+        value = spice_value(words[3])
+    except ValueError:
+        raise KitError(f"{path} line {number}: unparsed {kind} line, {words[3]!r} is no value: {' '.join(words)!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{path} line {number}: {kind} {words[0]} has the value {words[3]}, not a positive one")
+    return value
+
+
 def net_of(node):
     # Name the net of an extracted node, which is NET or NET__...
     return node.split("__", 1)[0].lower()
@@ -340,12 +353,7 @@ def wiring_caps(path, partners=CAP_PARTNERS, ground=CAP_GROUND):
             continue
 
         # Read one capacitor
-        if len(words) != 4:
-            raise KitError(f"{path} line {line_number} is not 'Cname node node value': {line.strip()!r}")
-        try:
-            farads = spice_value(words[3])
-        except ValueError:
-            raise KitError(f"{path} line {line_number} has no capacitance value: {line.strip()!r}") from None
+        farads = element_value(words, path, line_number, "capacitor")
         count += 1
 
         # Add it to each port net on one side, leaving out one between two nodes of the same net

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pennant.cells import read_sizing_file
-from pennant.extracted import logical_lines, net_of, spice_value
+from pennant.extracted import element_value, logical_lines, net_of, spice_value
 from pennant.kit import KitError, kit_root, load_limits
 
 # Gate nets, array 1 first
@@ -62,19 +62,6 @@ class NetParts:
 
 
 # Extracted netlist
-
-def element_value(words, path, number, kind):
-    # Read a positive element value
-    if len(words) != 4:
-        raise KitError(f"{path} line {number}: unparsed {kind} line, not 'name node node value': {' '.join(words)!r}")
-    try:
-        value = spice_value(words[3])
-    except ValueError:
-        raise KitError(f"{path} line {number}: unparsed {kind} line, {words[3]!r} is no value: {' '.join(words)!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise KitError(f"{path} line {number}: {kind} {words[0]} has the value {words[3]}, not a positive one")
-    return value
-
 
 def gate_area(words, path, number):
     # Read a transistor's gate area
@@ -302,12 +289,13 @@ class Drawing:
     contact_cuts: int = 7
 
 
-# Each net's collectors sit 2.6 um farther out than the last net's, its bus
-# 2.3 um lower and its track 0.6 um higher. So g2p has a bus 10.4 um longer, a
-# collector 5.8 um longer and a stub 1.2 um longer than g1p.
+# Read the drawn lines off the layout code. The gate tracks run g1p, g2p, g1n, g2n
+# upward, each net's collectors sit 2.6 um farther out than the last net's and its
+# bus 2.3 um lower. The collector runs from the bus centre to the top interior
+# row's highest gate track, 189.725 um up.
 DRAWINGS = {
-    "g1p": Drawing("g1p", slices=231, collector_x=6.0, collector_length=189.0, bus_length=292.3, stub_length=0.4),
-    "g2p": Drawing("g2p", slices=63, collector_x=11.2, collector_length=194.8, bus_length=302.7, stub_length=1.6),
+    "g1p": Drawing("g1p", slices=231, collector_x=2.2, collector_length=191.2, bus_length=284.7, stub_length=0.4),
+    "g2p": Drawing("g2p", slices=63, collector_x=4.8, collector_length=193.5, bus_length=289.9, stub_length=1.0),
 }
 
 
