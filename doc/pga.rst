@@ -16,8 +16,9 @@ pair holds the output common mode near ``vcm``. The sizing is in
 ``doc/pga_sizing.rst``.
 
 Every figure in this draft is from the schematic netlist ``netlist/pga.spice``.
-The layout of the block is not drawn yet, so nothing here is extracted, and the
-datasheet of the extracted block replaces these tables when it is.
+Only the slice matrix of the arrays is drawn yet. Its first extracted figures
+are in ``doc/arrays.rst``, and the datasheet of the extracted block replaces
+these tables when the rest of the layout is drawn.
 
 Ports
 -----
@@ -102,7 +103,13 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/pga.toml`` in ``make pga`` at
-commit 4ba86c3, on the schematic netlist, and are read from
+commit 4ba86c3, on the schematic netlist. The sizing has since taken the
+extracted gate-line resistance, which narrowed the array 1 role switches (see
+``doc/arrays.rst``). In the ``signoff run`` of ``make pga`` on that sizing at
+commit b8c5b37, the rows moved only here. Peaking rose from 0.171 dB to
+0.193 dB at ``ss_cold``, the least code-31 bandwidth fell from 30.6 MHz to
+30.0 MHz at ``ss_hot``, and the input noise at ``ss_hot`` rose from 4.81 to
+4.87 nV/rtHz. The tables keep the figures of commit 4ba86c3. They are read from
 ``build/signoff/pga/spec/values.csv``. The predicted figures are those of
 ``pennant size pga`` in ``build/pga/sizing_report.txt`` of the same build. The
 reference's figures are its measurements in Section V and Table I, on a 0.18 um
@@ -373,7 +380,8 @@ The input noise at ``ss_hot`` is 4.81 nV/rtHz, 4 % under the stretch limit.
 Not run yet
 -----------
 
-Nothing here is extracted. DRC, LVS, extraction and every row after extraction
-wait for the layout of the slice matrix, and so do the planted fault that
-halves one k unit of array 1, the mismatch rows on the extracted block and the
-``area`` row. ``signoff/pending`` lists each of them.
+The block as a whole is not extracted. Every row after extraction waits for
+the layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell,
+and so do the planted fault that halves one k unit of array 1, the mismatch
+rows on the extracted block and the ``area`` row. ``signoff/pending`` lists
+each of them.
