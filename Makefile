@@ -32,7 +32,8 @@ size: $(SIZING) $(PGA_SIZING)
 $(SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/modelcheck.py
 	$(BIN)/pennant size unit --spec specs/pga.toml --tables build/gmid --out $(SIZING) --jobs $(JOBS)
 
-$(PGA_SIZING): build/gmid/done specs/pga.toml src/pennant/size.py src/pennant/pga.py src/pennant/pga_cells.py src/pennant/switches.py src/pennant/law.py
+$(PGA_SIZING): build/gmid/done specs/pga.toml specs/wiring.toml specs/mismatch.toml src/pennant/size.py src/pennant/pga.py \
+  src/pennant/pga_length.py src/pennant/pga_cells.py src/pennant/switches.py src/pennant/law.py src/pennant/wiring.py src/pennant/mismatch.py
 	$(BIN)/pennant size pga --spec specs/pga.toml --tables build/gmid --out $(PGA_SIZING) --jobs $(JOBS)
 
 # Schematics, symbols and netlists of the unit cells and of the whole block, and the testbench decks

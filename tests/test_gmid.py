@@ -70,9 +70,9 @@ def test_finger_diffusion_matches_magic_extraction():
 
 
 def test_default_lengths_follow_model_bins():
-    assert gmid.device_lengths("sky130_fd_pr__nfet_01v8") == (0.15, 0.5, 1.0, 2.0, 2.5, 3.0, 4.0)
-    assert gmid.device_lengths("sky130_fd_pr__pfet_01v8") == (0.15, 0.5, 1.0, 2.0, 2.5, 3.0, 4.0)
-    assert gmid.device_lengths("sky130_fd_pr__pfet_01v8_lvt") == (0.35, 0.5, 1.0, 2.0, 2.5, 3.0, 4.0)
+    assert gmid.device_lengths("sky130_fd_pr__nfet_01v8") == (0.15, 0.5, 0.8, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
+    assert gmid.device_lengths("sky130_fd_pr__pfet_01v8") == (0.15, 0.5, 0.8, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
+    assert gmid.device_lengths("sky130_fd_pr__pfet_01v8_lvt") == (0.35, 0.5, 0.8, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
     assert gmid.device_lengths("sky130_fd_pr__pfet_01v8_lvt", [2, 0.5, 2]) == (0.5, 2.0)
 
 

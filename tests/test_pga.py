@@ -41,6 +41,8 @@ def fake_choice():
         switch_width={"input1": 78.0, "input2": 16.0, "diode1": 153.0, "diode2": 27.0},
         cmfb={"trim_current": 50e-6, "trim_width": 86.0, "tail_current": 50e-6, "diode_width": 86.0,
               "pair_width": 22.0, "tail_width": 12.0, "swing": 0.32},
+        wiring={"output_ff": 900.0, "gate_ff": [1200.0, 400.0], "slice_um": [12.1, 12.69], "matrix_area_um2": 56506.0,
+                "matrices": 1},
     )
 
 
@@ -134,6 +136,34 @@ def test_each_array_takes_its_own_gate_line(tmp_path, lines):
     bottom = pga.half_circuit(choice, state, 0, design)
     assert bottom.r_input - 1 / (1e-4 * width["input2"]) == pytest.approx(lines[1])
     assert bottom.r_diode - 1 / (1e-4 * width["diode1"]) == pytest.approx(lines[0])
+
+
+@pytest.mark.parametrize("wiring", [(1500.0, 300.0), (300.0, 1500.0)])
+def test_each_array_takes_its_own_gate_wiring(wiring):
+    print(f"gate wiring of {wiring[0]} and {wiring[1]} fF at codes 31 and 0")
+    design = pga.load_pga_design(SPEC)
+    choice = fake_choice()
+    state = fake_state()
+    choice.wiring["gate_ff"] = [0.0, 0.0]
+    bare = {code: pga.half_circuit(choice, state, code, design) for code in (0, 31)}
+    choice.wiring["gate_ff"] = list(wiring)
+    wired = {code: pga.half_circuit(choice, state, code, design) for code in (0, 31)}
+
+    # Array 1 is the input at code 31 and the diode load at code 0
+    assert wired[31].c_input_line - bare[31].c_input_line == pytest.approx(wiring[0] * 1e-15)
+    assert wired[31].c_diode_line - bare[31].c_diode_line == pytest.approx(wiring[1] * 1e-15)
+    assert wired[0].c_input_line - bare[0].c_input_line == pytest.approx(wiring[1] * 1e-15)
+    assert wired[0].c_diode_line - bare[0].c_diode_line == pytest.approx(wiring[0] * 1e-15)
+
+
+def test_output_takes_the_output_wiring():
+    print("output wiring of 900 fF against none")
+    design = pga.load_pga_design(SPEC)
+    choice = fake_choice()
+    state = fake_state()
+    wired = pga.half_circuit(choice, state, 31, design).c_output
+    choice.wiring["output_ff"] = 0.0
+    assert wired - pga.half_circuit(choice, state, 31, design).c_output == pytest.approx(900e-15)
 
 
 def test_prediction_carries_the_code_31_line_capacitances():

@@ -23,7 +23,7 @@ DEVICES = (
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_lvt",
 )
-LENGTHS = (0.15, 0.5, 1.0, 2.0, 2.5, 3.0, 4.0)
+LENGTHS = (0.15, 0.5, 0.8, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
 VSB_VALUES = (0.0, 0.2, 0.4, 0.6)
 VGS_STEP = 0.01
 VDS_STEP = 0.1

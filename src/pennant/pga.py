@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pennant import law, pga_cells, size
-from pennant.gmid import load_tables
+from pennant import law, pga_cells, pga_length, size
+from pennant.gmid import REFERENCE_WIDTH, load_tables
 from pennant.kit import KitError, load_corners, load_limits
 from pennant.modelcheck import failing_variants
 from pennant.switches import characterise
@@ -36,8 +36,9 @@ PGA_KEYS = {
     "headroom_corner": str,
     "input_pole_factor": float,
     "gate_line_ohm": list,
-    "output_wiring_ff": float,
-    "gate_wiring_ff": float,
+    "wiring_model": str,
+    "wiring_matrices": int,
+    "mismatch_calibration": str,
     "scale_step": float,
 }
 
@@ -71,6 +72,14 @@ START_WIDTH = 50.0
 # Passes of switch sizing, since each switch loads the other half of the codes when off
 SWITCH_PASSES = 2
 
+# Width of the gm/ID tables, in um
+TABLE_WIDTH = REFERENCE_WIDTH
+
+# Unit current search: bounds on the factor and trials after the first three
+MIN_SCALE = 0.5
+MAX_SCALE = 4.0
+SCALE_TRIALS = 8
+
 
 @dataclass(frozen=True)
 class Law:
@@ -95,6 +104,11 @@ class Law:
     @property
     def units(self):
         return self.top + self.k
+
+    @property
+    def units_slices(self):
+        # Slices of each array
+        return self.units * self.slices[0], self.units * self.slices[1]
 
 
 @dataclass
@@ -148,6 +162,7 @@ class Choice:
     nominal: dict = field(default_factory=dict)
     switch_width: dict = field(default_factory=dict)
     cmfb: dict = field(default_factory=dict)
+    wiring: dict = field(default_factory=dict)
 
 
 def load_pga_design(path):
@@ -167,7 +182,7 @@ def load_pga_design(path):
             value = float(value)
         if isinstance(value, bool) or not isinstance(value, kind) or (kind is str and not value):
             raise KitError(f"design file {path}: [pga] '{key}' = {value!r} is not a {kind.__name__}")
-        if kind is float and not value > 0:
+        if kind in (float, int) and not value > 0:
             raise KitError(f"design file {path}: [pga] '{key}' must be positive")
         targets[key] = value
     lengths = targets["load_lengths_um"]
@@ -186,6 +201,11 @@ def load_pga_design(path):
         raise KitError(f"design file {path}: [pga] has unknown keys {unknown}")
     design["pga"] = targets
     design["rows"] = spec_rows(design["limits"])
+
+    # Read the wiring model and the mismatch calibration now, so that a bad file stops the run at once
+    from pennant import mismatch, wiring
+    design["wiring"] = wiring.load_coefficients(targets["wiring_model"])
+    design["mismatch"] = mismatch.load_calibration(targets["mismatch_calibration"])
     return design
 
 
@@ -203,10 +223,10 @@ def spec_rows(limits_path):
     return found
 
 
-def choose_law(design):
+def choose_law(design, share=None):
     # Take k by the span rule of the plan, then check the unit cells use the same law
     bits = design["lsb_bits"]
-    k = law.choose_k(bits, design["array_conductance_share"])
+    k = law.choose_k(bits, design["array_conductance_share"] if share is None else share)
     fingers = tuple(law.finger_counts(k, bits))
     if k != design["fixed_units"] or list(fingers) != design["finger_ratio"]:
         raise KitError(
@@ -314,6 +334,8 @@ class Nodes:
     c_diode_feed: float
     r_input: float
     r_diode: float
+    conductance_finger: float = 0.0
+    gm_loads: float = 0.0
 
 
 def gate_line(targets, array):
@@ -365,14 +387,15 @@ def half_circuit(choice, state_, code, design):
     loads = load_width_on * state_.load.cdrain_w + load_width_off * state_.load_off.cdrain_w + trim_width * state_.trim.cdrain_w
     sense = choice.cmfb["pair_width"] * state_.cmfb_pair.cgg_w
     switches = on_cap * width[f"diode{diode_array}"] + off_cap * width[f"diode{input_array}"]
-    c_output = 2 * design["load_pf"] * 1e-12 + drains + loads + sense + switches + targets["output_wiring_ff"] * 1e-15
+    c_output = 2 * design["load_pf"] * 1e-12 + drains + loads + sense + switches + choice.wiring["output_ff"] * 1e-15
 
-    # Gate lines
-    wiring = targets["gate_wiring_ff"] * 1e-15
-    c_input_line = gate_ground(input_array) + on_cap * width[f"input{input_array}"] + off_cap * width[f"diode{input_array}"] + wiring
-    c_diode_line = gate_ground(diode_array) + on_cap * width[f"diode{diode_array}"] + wiring
-    conductance = output_current * pair.gds_w / pair.id_w
-    conductance += output_current * targets["load_share"] * state_.load.gds_w / state_.load.id_w
+    # Gate lines with the wiring of each array's own lines
+    wiring = {array: choice.wiring["gate_ff"][array - 1] * 1e-15 for array in (1, 2)}
+    c_input_line = (gate_ground(input_array) + on_cap * width[f"input{input_array}"] + off_cap * width[f"diode{input_array}"]
+                    + wiring[input_array])
+    c_diode_line = gate_ground(diode_array) + on_cap * width[f"diode{diode_array}"] + wiring[diode_array]
+    finger = output_current * pair.gds_w / pair.id_w
+    conductance = finger + output_current * targets["load_share"] * state_.load.gds_w / state_.load.id_w
     conductance += trim_current * state_.trim.gds_w / state_.trim.id_w
     return Nodes(
         gm_input=side * on[input_array] * pair.gm_w,
@@ -388,6 +411,8 @@ def half_circuit(choice, state_, code, design):
         c_diode_feed=off_cap * width[f"input{diode_array}"],
         r_input=r_input,
         r_diode=r_diode,
+        conductance_finger=finger,
+        gm_loads=load_width_on * state_.load.gm_w + trim_width * state_.trim.gm_w,
     )
 
 
@@ -638,7 +663,12 @@ def headroom(tables, corner, choice, design, vcm):
     states = corner_states(tables, corner, replace(choice, vcm=vcm), design, {corner.name: None})
     pair, tail = states.pair, states.tail
     low = max(pair.vgs + tail.vdsat + margin, states.cmfb_pair.vgs + tail.vdsat + margin)
-    high = corner.vdd - max(states.load.vdsat, states.trim.vdsat) - margin
+    main_high = corner.vdd - max(states.load.vdsat, states.trim.vdsat) - margin
+
+    # Bound vcm from above by the CMFB branch too, since its sense pairs sit under the lvt diode loads (R14)
+    sense = states.cmfb_pair
+    cmfb_high = corner.vdd - states.cmfb_load.vgs + sense.vgs - sense.vdsat - margin
+    high = min(main_high, cmfb_high)
     return {
         "corner": corner.name,
         "vcm": vcm,
@@ -652,6 +682,8 @@ def headroom(tables, corner, choice, design, vcm):
         "cmfb_pair_margin": states.cmfb_pair.vds - states.cmfb_pair.vdsat,
         "low": low,
         "high": high,
+        "main_high": main_high,
+        "cmfb_high": cmfb_high,
         "window": high - low,
     }
 
@@ -828,22 +860,51 @@ def supply_budget(design):
 
 # Search
 
-def base_choice(design, tables, nominal, nominal_vdd):
-    # Take the array finger and the tail of the unit sizing
-    law_ = choose_law(design)
+def base_choice(design, tables, nominal, nominal_vdd, length, law_=None):
+    """Array finger of one length: the least gate area per gm that the tables and the kit can draw."""
+    law_ = law_ or choose_law(design)
     nfet = tables[NFET]
-    lengths = sorted(length for length in nfet[nominal].lengths if length >= 0.5)
-    _, length, gm_id, points, _ = size.ranked_fingers(nfet, nominal, design, lengths)[0]
-    width = size.finger_width(design, points[nominal])
-    unit_fingers = law_.fingers[1]
-    unit_side = width * unit_fingers * points[nominal].id_per_um
-    tail_gm_id, tail_width, _ = size.choose_tail(nfet, nominal, points, length, 2 * unit_side, unit_fingers)
-    return Choice(
-        law=law_, length=length, gm_id=gm_id, width=width, tail_gm_id=tail_gm_id, tail_width=tail_width,
-        scale=1.0, vcm=design["vcm"], load_length=design["pga"]["load_lengths_um"][0], load_width=0.0,
-        nominal_vdd=nominal_vdd,
-        nominal={"pair_density": points[nominal].id_per_um, "tail_density": 2 * unit_side / unit_fingers / tail_width},
+    candidates = size.screened_candidates(nfet, nominal, design, [length])
+    narrow = []
+    for _, _, gm_id, points, _ in sorted(candidates, key=lambda item: (item[0], item[2])):
+        width = size.finger_width(design, points[nominal])
+        if width < drawable_width():
+            narrow.append(width)
+            continue
+        unit_fingers = law_.fingers[1]
+        unit_side = width * unit_fingers * points[nominal].id_per_um
+        tail_gm_id, tail_width, _ = size.choose_tail(nfet, nominal, points, length, 2 * unit_side, unit_fingers)
+        return Choice(
+            law=law_, length=length, gm_id=gm_id, width=width, tail_gm_id=tail_gm_id, tail_width=tail_width,
+            scale=1.0, vcm=design["vcm"], load_length=design["pga"]["load_lengths_um"][0], load_width=0.0,
+            nominal_vdd=nominal_vdd,
+            nominal={"pair_density": points[nominal].id_per_um, "tail_density": 2 * unit_side / unit_fingers / tail_width},
+        )
+    raise KitError(
+        f"finger of L = {length:g} um is {max(narrow):.2f} um wide at best, narrower than the "
+        f"{drawable_width():g} um of the gm/ID tables" if narrow else f"no gm/ID at L = {length:g} um passes the screens"
     )
+
+
+def drawable_width():
+    # Hold a finger at the tables' width and the kit's least width, since the tables are swept at one width
+    return max(TABLE_WIDTH, size.MIN_WIDTH)
+
+
+def wiring_of(choice, design):
+    """Wiring of the outputs and gate lines from the model, for the matrices of the plan at this finger."""
+    from pennant import wiring
+    matrices = design["pga"]["wiring_matrices"]
+    outline = wiring.slice_size(choice.width, choice.length, choice.tail_width, choice.length, wiring.row_tracks(matrices))
+    geometry = wiring.matrix_geometry(outline, slices=choice.law.units_slices, matrices=matrices)
+    half = wiring.half_circuit(wiring.predict(design["wiring"], geometry))
+    return {
+        "output_ff": half["output_ff"],
+        "gate_ff": list(half["gate_ff"]),
+        "slice_um": list(outline),
+        "matrix_area_um2": geometry.area_um2,
+        "matrices": matrices,
+    }
 
 
 def settle(tables, corners, choice, design):
@@ -917,37 +978,24 @@ def widest(candidates):
     return max(candidates, key=lambda item: item[0])[1]
 
 
-def size_pga(design, tables, corners, characterise_switches, log=print):
-    screen(design)
-    nominal = corners[0]
-    base = base_choice(design, tables, nominal.name, nominal.vdd)
-    log(f"size pga: k = {base.law.k}, fingers {base.law.fingers[0]}:{base.law.fingers[1]}, "
-        f"finger L = {base.length} um, gm/ID = {base.gm_id}, w = {base.width} um")
-
-    # Choose vcm once for the switch characterisation, then bound the bandwidth the supply allows
-    first = replace(base, nominal=dict(base.nominal))
-    settle(tables, corners, first, design)
-    ceiling(tables, corners, first, design)
-    drop = design["pga"]["switch_node_drop_v"]
-    characterised = characterise_switches(lambda corner: first.vcm - drop)
-    characterised_vcm = first.vcm
-
-    # Try each PMOS load length at the unit cells' current
+def choose_load(tables, corners, base, design, switches, log):
+    # Try each PMOS load length at the base current, and keep the widest that holds the budgets
     candidates, rejections = [], []
     for length in design["pga"]["load_lengths_um"]:
         choice = replace(base, load_length=float(length), nominal=dict(base.nominal))
         try:
             rows, sizing_corner = settle(tables, corners, choice, design)
-            partner = partner_ratio(characterised, sizing_corner)
-            _, prediction = predict(tables, corners, choice, design, characterised, partner)
+            choice.wiring = wiring_of(choice, design)
+            partner = partner_ratio(switches.at(choice.vcm), sizing_corner)
+            _, prediction = predict(tables, corners, choice, design, switches.at(choice.vcm), partner)
         except KitError as error:
-            log(f"size pga: load L = {length} um rejected: {error}")
+            log(f"size pga: L = {base.length:g} um, load L = {length} um rejected: {error}")
             rejections.append(error)
             continue
         missed = shortfalls(prediction, design)
         worst = min(figures_["bw_top_mhz"] for figures_ in prediction.values())
-        log(f"size pga: load L = {length} um, vcm = {choice.vcm} V, code-31 bandwidth at least {worst:.1f} MHz"
-            + (f", misses {'; '.join(missed)}" if missed else ""))
+        log(f"size pga: L = {base.length:g} um, load L = {length} um, vcm = {choice.vcm} V, code-31 bandwidth at least "
+            f"{worst:.1f} MHz" + (f", misses {'; '.join(missed)}" if missed else ""))
         if not missed:
             candidates.append((worst, choice))
     if not candidates and len(rejections) == len(design["pga"]["load_lengths_um"]):
@@ -955,35 +1003,17 @@ def size_pga(design, tables, corners, characterise_switches, log=print):
     if not candidates:
         raise KitError("binding constraint: gain error; no PMOS load length keeps the predicted gain error within "
                        f"{design['pga']['gain_error_budget_db']} dB at every corner")
-    choice = widest(candidates)
+    return widest(candidates)
 
-    # Raise the unit current until the code-31 bandwidth holds at every corner
-    budget = supply_budget(design)
-    step = design["pga"]["scale_step"]
-    factor = 1.0
-    while True:
-        trial = scaled(choice, base, factor)
-        rows, sizing_corner = settle(tables, corners, trial, design)
-        if abs(trial.vcm - characterised_vcm) > 0.01:
-            characterised = characterise_switches(lambda corner: trial.vcm - drop)
-            characterised_vcm = trial.vcm
-        partner = partner_ratio(characterised, sizing_corner)
-        states, prediction = predict(tables, corners, trial, design, characterised, partner)
-        supply = max(figures_["supply_ma"] for figures_ in prediction.values())
-        short = bandwidth_short(prediction, design)
-        worst = min(figures_["bw_top_mhz"] for figures_ in prediction.values())
-        log(f"size pga: unit current x {factor:.2f}: code-31 bandwidth at least {worst:.1f} MHz, supply {supply:.3f} mA")
-        if supply > budget:
-            raise KitError(
-                f"binding constraint: supply current; {supply:.3f} mA passes the {budget:.3f} mA budget before the "
-                f"code-31 bandwidth reaches {design['pga']['bandwidth_target_mhz']} MHz (at most {worst:.1f} MHz at {', '.join(short)})"
-            )
-        missed = shortfalls(prediction, design)
-        if not short and not missed:
-            break
-        if missed and not short:
-            raise KitError(f"binding constraint: {missed[0]}")
-        factor = round(factor + step, 4)
+
+def trial_at(tables, corners, choice, base, design, switches, factor):
+    # Size every part at one unit current and predict its figures
+    trial = scaled(choice, base, factor)
+    rows, sizing_corner = settle(tables, corners, trial, design)
+    trial.wiring = wiring_of(trial, design)
+    characterised = switches.at(trial.vcm)
+    partner = partner_ratio(characterised, sizing_corner)
+    states, prediction = predict(tables, corners, trial, design, characterised, partner)
     return {
         "choice": trial,
         "states": states,
@@ -992,7 +1022,116 @@ def size_pga(design, tables, corners, characterise_switches, log=print):
         "sizing_corner": sizing_corner,
         "switch_characterisation": characterised,
         "partner": partner,
+        "factor": factor,
+        "bandwidth": min(figures_["bw_top_mhz"] for figures_ in prediction.values()),
+        "supply": max(figures_["supply_ma"] for figures_ in prediction.values()),
+        "missed": shortfalls(prediction, design),
     }
+
+
+def next_factor(points, target, step):
+    # Fit 1/BW = p/f + q through the last two trials, since gm grows with the current and only part of the load does
+    (f0, b0), (f1, b1) = points[-2:]
+    x0, x1, y0, y1 = 1 / f0, 1 / f1, 1 / b0, 1 / b1
+    if abs(x1 - x0) < 1e-12:
+        return f1 + step
+    slope = (y1 - y0) / (x1 - x0)
+    offset = y1 - slope * x1
+    if 1 / target - offset <= 0 or slope <= 0:
+        return None
+    return math.ceil(slope / (1 / target - offset) / step - 1e-9) * step
+
+
+def raise_current(tables, corners, choice, base, design, switches, log):
+    """Least unit current on the step grid whose code-31 bandwidth reaches the target at every corner."""
+    targets = design["pga"]
+    target = targets["bandwidth_target_mhz"]
+    budget = supply_budget(design)
+    step = targets["scale_step"]
+
+    # Hold the finger at the tables' width, which bounds the factor from below
+    least = max(MIN_SCALE, math.ceil(drawable_width() / base.width / step - 1e-9) * step)
+
+    def trial(factor):
+        result = trial_at(tables, corners, choice, base, design, switches, round(factor, 4))
+        log(f"size pga: L = {base.length:g} um, unit current x {result['factor']:.2f}: code-31 bandwidth at least "
+            f"{result['bandwidth']:.1f} MHz, supply {result['supply']:.3f} mA")
+        return result
+
+    # Bracket the target from two trials, then walk the grid
+    first = trial(max(1.0, least))
+    guess = round(min(max(round(first["factor"] * target / first["bandwidth"] / step) * step, least), MAX_SCALE), 4)
+    tried = {first["factor"]: first}
+    if guess not in tried:
+        tried[guess] = trial(guess)
+    points = [(key, tried[key]["bandwidth"]) for key in sorted(tried)]
+    if len(points) == 2:
+        estimate = next_factor(points, target, step)
+        if estimate is not None:
+            estimate = min(max(estimate, least), MAX_SCALE)
+            if round(estimate, 4) not in tried:
+                tried[round(estimate, 4)] = trial(estimate)
+    for _ in range(SCALE_TRIALS):
+        meeting = sorted(key for key, result in tried.items() if result["bandwidth"] >= target)
+        if meeting and (round(meeting[0] - step, 4) in tried or meeting[0] - step < least - 1e-9):
+            break
+        factor = meeting[0] - step if meeting else max(tried) + step
+        if factor > MAX_SCALE or (not meeting and tried[max(tried)]["supply"] > budget):
+            break
+        tried[round(factor, 4)] = trial(factor)
+    meeting = sorted(key for key, result in tried.items() if result["bandwidth"] >= target)
+    if meeting:
+        result = tried[meeting[0]]
+        result["reached"] = True
+    else:
+        within = [key for key, result in tried.items() if result["supply"] <= budget] or [min(tried)]
+        result = tried[max(within)]
+        result["reached"] = False
+    result["over_budget"] = result["supply"] > budget
+    return result
+
+
+def size_length(design, tables, corners, switches, length, log=print, law_=None):
+    """Whole-block sizing at one array finger length."""
+    nominal = corners[0]
+    base = base_choice(design, tables, nominal.name, nominal.vdd, length, law_)
+    log(f"size pga: L = {length:g} um, k = {base.law.k}, gm/ID = {base.gm_id}, w = {base.width} um")
+    first = replace(base, nominal=dict(base.nominal))
+    settle(tables, corners, first, design)
+    ceiling(tables, corners, first, design)
+    choice = choose_load(tables, corners, base, design, switches, log)
+    result = raise_current(tables, corners, choice, base, design, switches, log)
+    if result["choice"].width < drawable_width():
+        raise KitError(f"finger of L = {length:g} um is {result['choice'].width:.2f} um wide at its current, narrower "
+                       f"than the {drawable_width():g} um of the gm/ID tables")
+    return result
+
+
+class Switches:
+    """Role switch characterisation, run again where vcm moves by more than 10 mV."""
+
+    def __init__(self, characterise_switches, drop):
+        self.characterise_switches = characterise_switches
+        self.drop = drop
+        self.done = {}
+
+    def at(self, vcm):
+        for known, values in self.done.items():
+            if abs(known - vcm) <= 0.01:
+                return values
+        values = self.characterise_switches(fixed_node(vcm - self.drop))
+        self.done[vcm] = values
+        return values
+
+
+def fixed_node(value):
+    return lambda corner: value
+
+
+def size_pga(design, tables, corners, characterise_switches, log=print, jobs=1):
+    screen(design)
+    from pennant import pga_length
+    return pga_length.study(design, tables, corners, characterise_switches, log, jobs)
 
 
 # Report
@@ -1022,14 +1161,16 @@ def switch_table(result, design):
 
 
 def headroom_table(result):
-    lines = [f"{'corner':8} {'vcm':>6} {'pair VGS':>8} {'source':>7} {'tail':>6} {'load':>6} {'CMFB tail':>9} {'CMFB pair':>9} {'window':>7}",
-             f"{'':8} {'V':>6} {'V':>8} {'V':>7} {'mV':>6} {'mV':>6} {'mV':>9} {'mV':>9} {'mV':>7}"]
+    lines = [f"{'corner':8} {'vcm':>6} {'pair VGS':>8} {'source':>7} {'tail':>6} {'load':>6} {'CMFB tail':>9} {'CMFB pair':>9} "
+             f"{'low':>6} {'high':>6} {'CMFB high':>9} {'window':>7}",
+             f"{'':8} {'V':>6} {'V':>8} {'V':>7} {'mV':>6} {'mV':>6} {'mV':>9} {'mV':>9} {'V':>6} {'V':>6} {'V':>9} {'mV':>7}"]
     for row in result["headroom"]:
         lines.append(
             f"{row['corner']:8} {row['vcm']:6.3f} {row['pair_vgs']:8.3f} {row['source']:7.3f} {row['tail_margin'] * 1e3:6.0f} "
             f"{row['load_margin'] * 1e3:6.0f} {row['cmfb_tail_margin'] * 1e3:9.0f} {row['cmfb_pair_margin'] * 1e3:9.0f} "
-            f"{row['window'] * 1e3:7.0f}"
+            f"{row['low']:6.3f} {row['main_high']:6.3f} {row['cmfb_high']:9.3f} {row['window'] * 1e3:7.0f}"
         )
+    lines.append("high is the main path's upper bound on vcm and CMFB high the one of the CMFB branch; the window takes the lower.")
     return lines
 
 
@@ -1049,6 +1190,24 @@ def report_text(result, design):
         f"{ideal['lower_span_db']:.2f} and {ideal['upper_span_db']:.2f} dB, steps {ideal['smallest_step_db']:.3f} to "
         f"{ideal['largest_step_db']:.3f} dB (mean {ideal['mean_step_db']:.3f} dB)",
         f"  reference: 21 dB a half and a 1.31 dB step, compared and never gated",
+        f"  k rule run again at the chosen finger's conductance of {result['chosen']['finger_share']:.3f} array 2 unit gm "
+        f"({result['chosen']['finger_share_corner']}, NMOS arrays alone): k = {result['chosen']['k_rule']}; the rule "
+        f"keeps k = {law_.k} up to a share of {pga_length.flip_share(law_.bits, law_.k):.3f}",
+        "",
+        "Finger length study",
+        "  Each length is sized whole, with the wiring model for "
+        + ("the two matrices" if choice.wiring["matrices"] == 2 else "one matrix")
+        + " of the plan, and the length with the largest least margin is taken.",
+        *("  " + line for line in pga_length.table_lines(result["study"], result["chosen"])),
+        "  error is the predicted gain error at the worst corner, mism the one at tt with the mismatch spread, step the",
+        "  least step at tt and spread its mismatch spread, both scaled from the calibration run by Pelgrom. BW31 is the",
+        "  least code-31 bandwidth over the corners, noise the thermal input noise at ss_hot, matrix the area of the",
+        "  matrices without collectors, share the NMOS finger conductance at code 31 in array 2 unit gm at its worst",
+        "  corner and k the gain law's k at that share. margin is the least relative margin of the gain error (corners",
+        f"  and mismatch), the monotonic codes over mismatch and the bandwidth, against the rows; margins within {pga_length.TIE}",
+        "  of the best are a tie, which the lower supply current breaks.",
+        f"  chosen: L = {result['chosen']['length_um']:g} um, binding row {result['chosen']['binding']} "
+        f"(margin {result['chosen']['least_margin']:.3f})",
         "",
         "Choice",
         f"  array finger: L = {choice.length} um, w = {choice.width} um, gm/ID = {choice.gm_id} at tt, two fingers a side in a slice",
@@ -1060,6 +1219,9 @@ def report_text(result, design):
         f"  CMFB: {choice.cmfb['tail_current'] * 1e6:.1f} uA a pair, trim {choice.cmfb['trim_current'] * 1e6:.1f} uA a side, "
         f"trim to CMFB load ratio {choice.cmfb['trim_width'] / choice.cmfb['diode_width']:.2f}, "
         f"the trim moves {choice.cmfb['swing']:.0%} of the CMFB current between codes",
+        f"  wiring model: {choice.wiring['output_ff']:.0f} fF on each output, {choice.wiring['gate_ff'][0]:.0f} and "
+        f"{choice.wiring['gate_ff'][1]:.0f} fF on the array 1 and array 2 gate lines, slice "
+        f"{choice.wiring['slice_um'][0]:.2f} x {choice.wiring['slice_um'][1]:.2f} um",
         "",
         "Predicted figures",
         f"{'corner':8} {'span':>6} {'error':>6} {'mono':>4} {'peak':>5} {'BW31':>6} {'supply':>6} {'share':>5} {'PM':>5} {'over':>5} {'Cout':>5}",
@@ -1110,9 +1272,11 @@ def sizing_data(result, design, spec_path, cells):
             "cmfb": {key: float(value) for key, value in choice.cmfb.items()},
             "partner": result["partner"],
         },
+        "wiring": choice.wiring,
         "prediction": result["prediction"],
         "headroom": result["headroom"],
         "switch_characterisation": result["switch_characterisation"],
+        "length_study": result["study"],
         "cells": cells,
     }
 
@@ -1149,7 +1313,8 @@ def run(args):
     print(f"size pga: {len(corners)} corners, nominal {corners[0].name}", flush=True)
 
     # Size, build the cells and check that every device size loads in the models
-    result = size_pga(design, tables, corners, lambda node_of: characterise(corners, "sky130", node_of, args.jobs))
+    # Characterise the switches on one thread inside each worker of the length study
+    result = size_pga(design, tables, corners, lambda node_of: characterise(corners, "sky130", node_of, 1), jobs=args.jobs)
     cells = pga_cells.build(result["choice"], design, result["partner"])
     failures = failing_variants(cells, corners, "sky130", args.jobs)
     if failures:
