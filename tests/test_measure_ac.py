@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pennant import law
+from pennant import cli, law
 from pennant.benches import ac as ac_deck
 from pennant.measure import MeasureError, ac, figure_lines
 from pennant.operating import CODES
@@ -181,6 +181,35 @@ def test_repeated_code_fails(tmp_path):
     write_run(tmp_path, extra_line=f" 1.0e+09  3.0  -20.0 ")
     with pytest.raises(MeasureError, match="code 3 in two places"):
         ac.measure(tmp_path)
+
+
+def edit_frequency(folder, code, index, frequency):
+    # Write one frequency of one code's sweep
+    path = folder / ac_deck.GAIN_FILE
+    lines = path.read_text().splitlines()
+    row = [number for number, line in enumerate(lines) if float(line.split()[1]) == code][index]
+    words = lines[row].split()
+    lines[row] = f" {frequency:.10e}  {words[1]}  {words[2]} "
+    path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("code, first", [(0, 0.0), (0, -1e5), (7, 0.0)])
+def test_sweep_from_zero_or_below_fails(tmp_path, code, first):
+    print(f"code {code} swept from {first:g} Hz")
+    folder = edit_frequency(write_run(tmp_path), code, 0, first)
+    with pytest.raises(MeasureError, match=f"sweeps code {code} from {first:g} Hz"):
+        ac.measure(folder)
+
+
+def test_command_on_a_sweep_from_zero_fails_in_one_line(tmp_path, capsys):
+    print("pennant measure ac on a sweep of code 0 from 0 Hz")
+    folder = edit_frequency(write_run(tmp_path), 0, 0, 0.0)
+    assert cli.main(["measure", "ac", "--folder", str(folder)]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.count("\n") == 1 and error.startswith("pennant measure: error: gain file")
+    assert "from 0 Hz" in error
 
 
 def test_sweep_without_1_mhz_fails():

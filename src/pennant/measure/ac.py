@@ -29,6 +29,12 @@ def read_sweeps(path):
     """Frequencies and gains in dB of each code, from the deck's gain file."""
     sweeps = {code: tuple(record) for code, record in read_code_records(path, 3, "gain", CODES).items()}
 
+    # Refuse a sweep from 0 Hz or below, which divides the grid check by zero
+    for code, (frequencies, _) in sweeps.items():
+        if frequencies[0] <= 0:
+            raise MeasureError(f"gain file {path} sweeps code {code} from {frequencies[0]:g} Hz, "
+                               "and every frequency must be positive")
+
     # Hold every code to the grid of code 0
     grid = sweeps[0][0]
     for code, (frequencies, _) in sweeps.items():
