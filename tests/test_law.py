@@ -170,6 +170,28 @@ def test_bad_arguments_fail():
         choose_k(4, -0.5)
 
 
+@pytest.mark.parametrize("beta", [Fraction(999, 1000000), 0.000999, Fraction(1000001, 1000), 1000.001,
+                                  Fraction(1, 10 ** 400), Fraction(10 ** 400), 1e-300])
+def test_beta_just_past_the_range_fails(beta):
+    print(f"law of k = 6 at beta {float(beta) if abs(beta) < 1e300 else 'past a float'}")
+    with pytest.raises(ValueError, match="is outside 0.001 to 1000"):
+        gains_db(6, beta)
+
+
+@pytest.mark.parametrize("beta", [Fraction(1, 1000), 0.001, Fraction(1000), 1000.0])
+def test_beta_at_the_ends_of_the_range_gives_a_law(beta):
+    print(f"law of k = 6 at beta {float(beta):g}")
+    result = summary(gains_db(6, beta))
+    assert math.isfinite(result["span_db"]) and abs(result["span_db"]) < 200
+
+
+@pytest.mark.parametrize("beta", [float("inf"), float("nan")])
+def test_beta_that_is_not_finite_fails(beta):
+    print(f"law of k = 6 at beta {beta}")
+    with pytest.raises(ValueError, match="beta = .* is not a finite number"):
+        gains_db(6, beta)
+
+
 def test_beta_and_finger_counts():
     assert [beta_for(k, 4) for k in (5, 6, 7)] == [Fraction(21, 5), Fraction(22, 6), Fraction(23, 7)]
     assert [finger_counts(k, 4) for k in (5, 6, 7)] == [(42, 10), (22, 6), (46, 14)]
@@ -234,3 +256,21 @@ def test_command_bad_argument_fails(capsys):
     with pytest.raises(SystemExit):
         cli.main(["law", "--beta", "22/x"])
     assert "not a fraction or a decimal" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("beta", ["0.000999", "1000.001", "1e-300", "1e-400", "1e400"])
+def test_command_with_beta_past_the_range_fails_in_one_line(capsys, beta):
+    print(f"running pennant law --beta {beta}")
+    assert cli.main(["law", "--beta", beta]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.count("\n") == 1 and error.startswith("pennant law: error: beta = ")
+    assert "is outside 0.001 to 1000" in error
+
+
+@pytest.mark.parametrize("beta", ["0.001", "1000"])
+def test_command_with_beta_at_the_ends_of_the_range_runs(capsys, beta):
+    print(f"running pennant law --beta {beta}")
+    assert cli.main(["law", "--beta", beta]) == 0
+    span = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("span dB"))
+    assert abs(float(span.split()[2])) < 200

@@ -3,6 +3,7 @@
 import argparse
 import math
 import numbers
+from decimal import Decimal
 from fractions import Fraction
 
 # Published figures of the reference, compared and never gated
@@ -13,11 +14,18 @@ SPAN_TARGET_DB = 42.0
 SPAN_MARGIN_DB = 1.0
 K_CANDIDATES = range(1, 33)
 
+# Hold beta within 1/1000 to 1000. It is a ratio of finger counts, 22/6 in the
+# sizing, and a ratio past 1000 either way asks for a thousand fingers in one
+# array's unit for each finger of the other's. Far past it the gains leave the
+# range of a float, and at 1e-300 the span reads -11978 dB.
+BETA_LOWEST = Fraction(1, 1000)
+BETA_HIGHEST = Fraction(1000)
+
 
 def register(subparsers):
     parser = subparsers.add_parser("law", help="print the gain law of the PGA per code")
     parser.add_argument("--k", type=int, help="fixed units per array, chosen for the span when left out")
-    parser.add_argument("--beta", type=beta_argument, help="array 1 to array 2 unit ratio, such as 22/6 or 3.667")
+    parser.add_argument("--beta", type=beta_argument, help="array 1 to array 2 unit ratio, such as 22/6 or 3.667, within 1/1000 to 1000")
     parser.add_argument("--bits", type=int, default=4, help="LSBs that switch the array units")
     parser.add_argument("--share", type=float, default=0.0,
                         help="output conductance at the top code, in array 2 unit gm")
@@ -40,8 +48,24 @@ def check_counts(k, bits):
 
 
 def check_number(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+    # Take a fraction or whole number as finite, since isfinite would turn a huge one into a float and overflow
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} = {value!r} is not a finite number")
+    if not isinstance(value, numbers.Rational) and not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r} is not a finite number")
+
+
+def check_beta(beta):
+    check_number("beta", beta)
+    if beta <= 0:
+        raise ValueError(f"beta = {beta} must be positive")
+
+    # Spell the value in decimal, since a float would show 1e-400 as 0 and 1e400 as an overflow
+    if not BETA_LOWEST <= beta <= BETA_HIGHEST:
+        value = Fraction(beta)
+        shown = (Decimal(value.numerator) / Decimal(value.denominator)).normalize()
+        raise ValueError(f"beta = {shown:.10g} is outside {float(BETA_LOWEST):g} to {float(BETA_HIGHEST):g}, "
+                         "the range of finger count ratios the law takes")
 
 
 def code_counts(code, k, bits):
@@ -58,10 +82,8 @@ def code_counts(code, k, bits):
 
 def gains_db(k, beta, bits=4, share=0.0, array1_fixed=None):
     check_counts(k, bits)
-    check_number("beta", beta)
+    check_beta(beta)
     check_number("share", share)
-    if beta <= 0:
-        raise ValueError(f"beta = {beta} must be positive")
     if share < 0:
         raise ValueError(f"share = {share} must not be negative")
     if array1_fixed is None:
