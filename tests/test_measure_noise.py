@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from pennant import cli
 from pennant.benches import noise as noise_deck
 from pennant.kit import model_library, spice_init
 from pennant.measure import MeasureError, noise
@@ -23,8 +24,13 @@ VCM = 1.268
 FREQUENCIES = [1e5 * 10 ** (index / 10) for index in range(31)]
 
 
-def write_noise(folder, densities=None, frequencies=None, header=True, extra_line=None):
-    """Write the noise file as wrdata does, from densities in V/rtHz."""
+# Plot name ngspice gives the densities under sqrnoise, in V^2/Hz
+SQUARED_PLOT = f"{noise_deck.DENSITY_PLOT} - (V^2 or A^2)/Hz"
+
+
+def write_noise(folder, densities=None, frequencies=None, header=True, extra_line=None,
+                plot=noise_deck.DENSITY_PLOT):
+    """Write the noise file as wrdata does, from densities in V/rtHz, and the plot name file unless plot is None."""
     frequencies = FREQUENCIES if frequencies is None else frequencies
     if densities is None:
         densities = [3.5e-9 * (1 + 1e5 / frequency) for frequency in frequencies]
@@ -33,6 +39,8 @@ def write_noise(folder, densities=None, frequencies=None, header=True, extra_lin
     if extra_line is not None:
         lines.append(extra_line)
     (folder / noise_deck.NOISE_FILE).write_text("\n".join(lines) + "\n")
+    if plot is not None:
+        (folder / noise_deck.PLOT_FILE).write_text(plot + "\n")
     return folder
 
 
@@ -136,6 +144,105 @@ def test_sweep_without_1_mhz_fails(tmp_path):
         noise.measure(write_noise(tmp_path, [2e-9, 2e-9], frequencies=[2e6, 3e6]))
 
 
+# Unit of the densities
+
+def test_densities_under_a_squared_plot_name_fail(tmp_path):
+    print("the densities of 3.5 nV/rtHz written in V^2/Hz, under the plot name of sqrnoise")
+    densities = [(3.5e-9 * (1 + 1e5 / frequency)) ** 2 for frequency in FREQUENCIES]
+    with pytest.raises(MeasureError, match=r"so the densities are in V\^2/Hz"):
+        noise.measure(write_noise(tmp_path, densities, plot=SQUARED_PLOT))
+
+
+def test_squared_plot_name_fails_above_the_floor(tmp_path):
+    print("densities of 5 uV/rtHz written in V^2/Hz, 2.5e-11, which the floor alone lets through")
+    densities = [2.5e-11] * len(FREQUENCIES)
+    with pytest.raises(MeasureError, match=r"so the densities are in V\^2/Hz"):
+        noise.measure(write_noise(tmp_path, densities, plot=SQUARED_PLOT))
+
+
+def test_squared_densities_under_the_plain_plot_name_fail(tmp_path):
+    print("densities in V^2/Hz under the plot name of V/rtHz, as the probe wrote them")
+    densities = [1.75e-17] * len(FREQUENCIES)
+    with pytest.raises(MeasureError, match="under the floor of 1e-11 V/rtHz"):
+        noise.measure(write_noise(tmp_path, densities))
+
+
+@pytest.mark.parametrize("value, passes", [(0.99e-11, False), (1.01e-11, True)])
+def test_density_just_past_the_floor(tmp_path, value, passes):
+    print(f"one density of {value:g} V/rtHz at 10 MHz against the floor of {noise.DENSITY_FLOOR:g}")
+    densities = [value if abs(frequency / 1e7 - 1) < 1e-9 else 4e-9 for frequency in FREQUENCIES]
+    folder = write_noise(tmp_path, densities)
+    if passes:
+        assert noise.measure(folder)["input_nv_rthz"] == pytest.approx(4.0)
+    else:
+        with pytest.raises(MeasureError, match="at 1e\\+07 Hz, under the floor"):
+            noise.measure(folder)
+
+
+def test_missing_plot_file_fails(tmp_path):
+    print("noise file without the plot name file beside it")
+    with pytest.raises(MeasureError, match="unit of the densities is not known"):
+        noise.measure(write_noise(tmp_path, plot=None))
+
+
+@pytest.mark.parametrize("plot, message", [
+    ("", "holds 0 lines, not the one plot name"),
+    ("Integrated Noise", "names the plot 'Integrated Noise', not 'Noise Spectral Density Curves'"),
+    ("Noise Spectral Density Curves\nIntegrated Noise", "holds 2 lines, not the one plot name"),
+])
+def test_other_plot_name_fails(tmp_path, plot, message):
+    print(f"plot name file holding {plot!r}")
+    with pytest.raises(MeasureError, match=message):
+        noise.measure(write_noise(tmp_path, plot=plot))
+
+
+def test_command_on_squared_densities_fails_in_one_line(tmp_path, capsys):
+    print("pennant measure noise on densities in V^2/Hz")
+    densities = [1.75e-17] * len(FREQUENCIES)
+    folder = write_noise(tmp_path, densities, plot=SQUARED_PLOT)
+    assert cli.main(["measure", "noise", "--folder", str(folder)]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.count("\n") == 1 and error.startswith("pennant measure: error: noise plot file")
+
+
+def divider_deck(text):
+    """Deck of a 1 kohm over 1 kohm divider with the sqrnoise, plot name and write lines of a noise deck."""
+    lines = text.splitlines()
+    clear = [line for line in lines if line == "unset sqrnoise"]
+    write = [line for line in lines if line.startswith(("echo $curplotname", "wrdata"))]
+    assert len(write) == 2
+    return "\n".join(["* divider for the unit of the noise file", "vdiff in 0 dc 0 ac 1", "r1 in out 1k",
+                      "r2 out 0 1k", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      *clear,
+                      f"noise v(out) vdiff dec {noise_deck.POINTS_PER_DECADE} {noise_deck.START_HZ:g} "
+                      f"{noise_deck.STOP_HZ:g}",
+                      "setplot noise1", *write, ".endc", ".end"]) + "\n"
+
+
+def test_deck_lines_undo_sqrnoise_of_a_start_up_file(tmp_path):
+    print("divider run with the deck's lines under a start-up file that sets sqrnoise")
+    launcher = Launcher(find_ngspice(), "set sqrnoise\n")
+    launcher.run(tmp_path / "unset", "noise", divider_deck(noise_deck.deck(VCM)))
+    assert (tmp_path / "unset" / noise_deck.PLOT_FILE).read_text().strip() == noise_deck.DENSITY_PLOT
+
+    # Expect 4kT of 2 kohm, the 500 ohm of the divider referred through its gain of 1/2
+    expected = math.sqrt(4 * BOLTZMANN * TEMPERATURE * 2000) * 1e9
+    figure = noise.measure(tmp_path / "unset")["input_nv_rthz"]
+    print(f"divider input noise {figure:.4f} nV/rtHz against {expected:.4f} nV/rtHz")
+    assert figure == pytest.approx(expected, rel=1e-3)
+
+
+def test_squared_run_of_ngspice_fails(tmp_path):
+    print("divider run without unset sqrnoise under a start-up file that sets it")
+    text = noise_deck.deck(VCM).replace("\nunset sqrnoise\n", "\n")
+    launcher = Launcher(find_ngspice(), "set sqrnoise\n")
+    launcher.run(tmp_path / "squared", "noise", divider_deck(text))
+    print((tmp_path / "squared" / noise_deck.PLOT_FILE).read_text(), end="")
+    with pytest.raises(MeasureError, match=r"so the densities are in V\^2/Hz"):
+        noise.measure(tmp_path / "squared")
+
+
 # Deck text
 
 def test_deck_text():
@@ -153,6 +260,12 @@ def test_deck_text():
 
     # Keep the sparse solver and the models out
     assert not any(line.lower().startswith((".options klu", ".lib", ".include")) for line in lines)
+
+    # Clear sqrnoise before the analysis and name the plot before the densities
+    noise_line = lines.index("noise v(outp,outn) vdiff dec 10 100000 1e+08")
+    assert lines.index("unset sqrnoise") < noise_line
+    assert lines.index(f"echo $curplotname > {noise_deck.PLOT_FILE}") == noise_line + 2
+    assert lines.index(f"wrdata {noise_deck.NOISE_FILE} inoise_spectrum") == noise_line + 3
 
     # Hold 1 MHz on the grid of the sweep
     decades = math.log10(1e6 / noise_deck.START_HZ) * noise_deck.POINTS_PER_DECADE

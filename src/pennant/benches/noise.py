@@ -17,6 +17,12 @@ INPUT_SOURCE = "vdiff"
 NOISE_FILE = "noise_input.txt"
 NOISE_HEADER = ("frequency", "inoise_spectrum")
 
+# File that names the plot of the densities, and the name ngspice gives it in V/rtHz.
+# Under sqrnoise ngspice writes the densities in V^2/Hz under the same vector names
+# and adds " - (V^2 or A^2)/Hz" to the plot name, which is the one sign of the unit.
+PLOT_FILE = "noise_plot.txt"
+DENSITY_PLOT = "Noise Spectral Density Curves"
+
 
 def deck(vcm):
     """ngspice deck that runs the noise analysis of the differential output at code 31."""
@@ -41,9 +47,13 @@ def deck(vcm):
         f"let code = {CODE}",
         *code_lines(indent=""),
         "",
+        "* Clear sqrnoise, which a start-up file may set, so that the densities come in V/rtHz",
+        "unset sqrnoise",
+        "",
         "* Run the noise analysis and write the input-referred density",
         f"noise v(outp,outn) {INPUT_SOURCE} dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
         "setplot noise1",
+        f"echo $curplotname > {PLOT_FILE}",
         f"wrdata {NOISE_FILE} {NOISE_HEADER[1]}",
         ".endc",
         "",

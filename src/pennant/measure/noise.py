@@ -2,12 +2,31 @@
 
 import math
 
-from pennant.benches.noise import NOISE_FILE, NOISE_HEADER
+from pennant.benches.noise import DENSITY_PLOT, NOISE_FILE, NOISE_HEADER, PLOT_FILE
 from pennant.measure import MeasureError, read_rows
 from pennant.operating import GAIN_FREQUENCY
 
 # Relative distance within which a sweep point is the 1 MHz point
 GRID_TOLERANCE = 1e-6
+
+# Refuse a density under 0.01 nV/rtHz, the thermal noise of 6 milliohm at 300 K,
+# since only a density in V^2/Hz of a noise under 3 uV/rtHz comes out that small
+DENSITY_FLOOR = 1e-11
+
+
+def check_plot(path):
+    """Refuse a plot name file that is missing or names a plot other than the densities in V/rtHz."""
+    if not path.is_file():
+        raise MeasureError(f"noise plot file {path} does not exist, so the unit of the densities is not known")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise MeasureError(f"noise plot file {path} holds {len(lines)} lines, not the one plot name {DENSITY_PLOT!r}")
+    if lines[0] == DENSITY_PLOT:
+        return
+    if lines[0].startswith(DENSITY_PLOT) and "^2" in lines[0]:
+        raise MeasureError(f"noise plot file {path} names the plot {lines[0]!r}, so the densities are in V^2/Hz "
+                           "and not V/rtHz; run the deck with sqrnoise unset")
+    raise MeasureError(f"noise plot file {path} names the plot {lines[0]!r}, not {DENSITY_PLOT!r}")
 
 
 def read_density(path):
@@ -19,6 +38,9 @@ def read_density(path):
         if frequency <= 0 or density <= 0:
             raise MeasureError(f"noise file {path} gives {density:g} V/rtHz at {frequency:g} Hz, "
                                "and both must be positive")
+        if density < DENSITY_FLOOR:
+            raise MeasureError(f"noise file {path} gives {density:g} V/rtHz at {frequency:g} Hz, under the floor "
+                               f"of {DENSITY_FLOOR:g} V/rtHz, as a density in V^2/Hz would be")
         frequencies.append(frequency)
         densities.append(density)
     return frequencies, densities
@@ -41,6 +63,7 @@ def density_at(frequencies, densities, frequency=GAIN_FREQUENCY):
 
 
 def measure(folder):
+    check_plot(folder / PLOT_FILE)
     frequencies, densities = read_density(folder / NOISE_FILE)
     print(f"measure noise: {len(frequencies)} points from {frequencies[0]:g} to {frequencies[-1]:g} Hz", flush=True)
     return {"input_nv_rthz": density_at(frequencies, densities) * 1e9}
