@@ -1,5 +1,6 @@
 """Slice matrix placement tests."""
 
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -13,6 +14,7 @@ from pennant.placement import (
     Site,
     centroids,
     check_centroids,
+    check_placement,
     groups_from_names,
     place,
     read_placement,
@@ -171,6 +173,129 @@ def test_worst_group_is_picked_in_either_order(letters, worst):
     assert centroid.offset_pitch == pytest.approx(1 / 3)
 
 
+# Groups against the slice list
+
+def default_groups():
+    return groups_from_names(slice_names(LAW))
+
+
+def changed(placement, change):
+    # Apply change to every site, a None keeping the site as it is
+    sites = [change(site) or site for site in placement.sites]
+    return Placement(placement.columns, placement.rows, placement.pitch_x_um, placement.pitch_y_um, sites)
+
+
+def as_dummy(site):
+    return replace(site, kind="dummy", array=None, group=None, name=None)
+
+
+def test_default_placement_holds_the_slice_list():
+    print("default placement against its own slice list")
+    placement = default_placement()
+    assert check_placement(placement, default_groups()) == check_centroids(placement)
+
+
+def test_group_turned_into_dummies_fails():
+    print("every slice of array 1 group 3 drawn as a spare dummy")
+    placement = changed(default_placement(),
+                        lambda site: as_dummy(site) if (site.array, site.group) == (1, "3") else None)
+
+    # Show that the centroids alone still pass, since the group's mirror pairs leave together
+    check_centroids(placement)
+    with pytest.raises(KitError, match="array 1 group 3 has none of its 88 slices placed"):
+        check_placement(placement, default_groups())
+
+
+def test_group_renamed_fails():
+    print("array 2 group 0 placed as array 2 group 9")
+    placement = changed(default_placement(),
+                        lambda site: replace(site, group="9") if (site.array, site.group) == (2, "0") else None)
+    check_centroids(placement)
+    with pytest.raises(KitError, match="array 2 group 0 has none of its 3 slices placed; "
+                                       "array 2 group 9 is placed with 3 slices but is not in the slice list"):
+        check_placement(placement, default_groups())
+
+
+def test_one_slice_short_fails():
+    print("one slice of array 1 group f drawn as a spare dummy")
+    name = next(site.name for site in default_placement().sites if (site.array, site.group) == (1, "f"))
+    placement = changed(default_placement(), lambda site: as_dummy(site) if site.name == name else None)
+    with pytest.raises(KitError, match="array 1 group f has 65 slices placed, the slice list gives 66"):
+        check_placement(placement, default_groups())
+
+
+def test_renamed_slice_fails():
+    print("one slice of array 1 group 2 placed under another name")
+    placement = changed(default_placement(),
+                        lambda site: replace(site, name="XS12_999") if site.name == "XS12_001" else None)
+    check_centroids(placement)
+    with pytest.raises(KitError, match="array 1 group 2 places XS12_999, which the slice list does not name in it"):
+        check_placement(placement, default_groups())
+
+
+@pytest.mark.parametrize("first, second", [("XS11_001", "XS21_001"), ("XS21_001", "XS11_001")])
+def test_slices_swapped_between_arrays_fail_in_both_orders(first, second):
+    print(f"{first} and {second} placed under each other's names")
+    names = {first: second, second: first}
+    placement = changed(default_placement(),
+                        lambda site: replace(site, name=names[site.name]) if site.name in names else None)
+    with pytest.raises(KitError, match="array 1 group 1 places XS21_001, which the slice list does not name in it; "
+                                       "array 2 group 1 places XS11_001, which the slice list does not name in it"):
+        check_placement(placement, default_groups())
+
+
+def fault_groups():
+    # Array 1 fixed group of 60.5 slices, its half slice last
+    names = [entry for entry in slice_names(LAW)
+             if not (entry[1] == 1 and entry[2] == "f" and int(entry[0][-3:]) > 60)]
+    names.append(("XS1F_061H", 1, "f", 0.5))
+    return groups_from_names(names)
+
+
+def test_half_slice_and_whole_slice_swapped_fail():
+    print("the half slice of array 1 group f drawn whole and one whole slice drawn as the half")
+    groups = fault_groups()
+    placement = place(groups, PITCH_X_UM, PITCH_Y_UM)
+    check_placement(placement, groups)
+    kinds = {"XS1F_061H": "slice", "XS1F_001": "half"}
+    placement = changed(placement,
+                        lambda site: replace(site, kind=kinds[site.name]) if site.name in kinds else None)
+    with pytest.raises(KitError, match="array 1 group f places XS1F_001 as a half, XS1F_061H as a slice, "
+                                       "against the kinds of the slice list"):
+        check_placement(placement, groups)
+
+
+def test_half_slice_drawn_whole_fails():
+    print("the half slice of array 1 group f drawn whole, half a slice past the count")
+    groups = fault_groups()
+    placement = changed(place(groups, PITCH_X_UM, PITCH_Y_UM),
+                        lambda site: replace(site, kind="slice") if site.kind == "half" else None)
+    with pytest.raises(KitError, match="array 1 group f has 61 slices placed, the slice list gives 60.5"):
+        check_placement(placement, groups)
+
+
+def test_empty_slice_list_fails():
+    print("default placement against an empty slice list")
+    with pytest.raises(KitError, match="the slice list is empty"):
+        check_placement(default_placement(), [])
+
+
+# Pitches
+
+@pytest.mark.parametrize("pitch", [float("nan"), float("inf"), 0.0, -12.6])
+def test_pitch_that_is_not_finite_and_positive_fails(pitch):
+    print(f"x pitch of {pitch}")
+    with pytest.raises(KitError, match="must be finite and positive"):
+        check_centroids(drawn([".a.a."], pitch_x_um=pitch))
+    with pytest.raises(KitError, match="must be finite and positive"):
+        place(default_groups(), PITCH_X_UM, pitch)
+
+
+def test_small_positive_pitch_passes():
+    print("x pitch of 1 nm, just above 0")
+    check_centroids(drawn([".a.a."], pitch_x_um=1e-3))
+
+
 def test_reading_a_missing_file_fails(tmp_path):
     print("placement file that does not exist")
     with pytest.raises(KitError, match="placement file .*absent.json does not exist"):
@@ -183,6 +308,7 @@ def test_reading_a_missing_file_fails(tmp_path):
     ("placement_repeated_site.json", "site at column 0, row 0 is repeated"),
     ("placement_missing_site.json", "site at column 1, row 1 is missing"),
     ("placement_unknown_kind.json", "kind 'filler'"),
+    ("placement_nan_pitch.json", "pitches nan um by 14.2 um must be finite and positive"),
 ])
 def test_reading_a_broken_file_fails(name, message):
     print(f"reading {name}")

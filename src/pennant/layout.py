@@ -99,7 +99,7 @@ def draw_cells(sizing_path, out, report_folder, written):
     # Place the slices of the schematic's slice list
     groups = placement.groups_from_names(slice_names(law))
     matrix = placement.place(groups, frame.width / 1000, frame.height / 1000)
-    worst = placement.check_centroids(matrix)
+    worst = placement.check_placement(matrix, groups)
     array, group, centroid = worst
     print(f"layout: pga_arrays: {matrix.columns} x {matrix.rows} sites, worst centroid offset "
           f"{centroid.offset_pitch:.3f} pitch (array {array} group {group})", flush=True)

@@ -165,10 +165,16 @@ def interior_size(pairs, leftovers, pitch_x_um, pitch_y_um, aspect_max):
     return best[1], best[2]
 
 
+def check_pitches(pitch_x_um, pitch_y_um, where):
+    # Refuse a pitch of nan, which passes every comparison with 0
+    for pitch in (pitch_x_um, pitch_y_um):
+        if isinstance(pitch, bool) or not isinstance(pitch, (int, float)) or not math.isfinite(pitch) or pitch <= 0:
+            raise KitError(f"{where}: pitches {pitch_x_um} um by {pitch_y_um} um must be finite and positive")
+
+
 def place(groups, pitch_x_um, pitch_y_um, aspect_max=1.5):
     """Place the groups point-symmetric about the centre of a ringed matrix."""
-    if pitch_x_um <= 0 or pitch_y_um <= 0:
-        raise KitError(f"slice pitches {pitch_x_um} um by {pitch_y_um} um must be positive")
+    check_pitches(pitch_x_um, pitch_y_um, "slice matrix")
 
     # Split each group into mirror pairs and leftover sites
     pair_names = []
@@ -292,8 +298,7 @@ def check_sites(placement, where):
     columns, rows = placement.columns, placement.rows
     if columns < 3 or rows < 3:
         raise KitError(f"{where}: a matrix of {columns} by {rows} sites has no room inside its ring")
-    if placement.pitch_x_um <= 0 or placement.pitch_y_um <= 0:
-        raise KitError(f"{where}: pitches {placement.pitch_x_um} um by {placement.pitch_y_um} um must be positive")
+    check_pitches(placement.pitch_x_um, placement.pitch_y_um, where)
     seen = set()
     names = set()
     for site in placement.sites:
@@ -329,6 +334,8 @@ def check_centroids(placement, tolerance_pitch=CENTROID_TOLERANCE_PITCH):
     """The group farthest off the centre, as (array, group, Centroid).
 
     Fails when any group's centroid lies more than tolerance_pitch from the centre.
+    It checks the sites and centroids only, and check_placement also holds the
+    groups to the slice list.
     """
     check_sites(placement, "placement")
     found = centroids(placement)
@@ -350,6 +357,66 @@ def check_centroids(placement, tolerance_pitch=CENTROID_TOLERANCE_PITCH):
         raise KitError(f"centroid offset past the tolerance of {tolerance_pitch} pitches: {listed}")
     (array, group), centroid = worst
     return array, group, centroid
+
+
+def check_groups(placement, groups):
+    """Hold the placed groups, their slice counts and slice names to the groups of the slice list.
+
+    groups is the list of groups_from_names, whose half slice comes last in its group.
+    """
+    # Name each slice's kind, as the slice list gives it and as it is placed
+    wanted = {}
+    for array, group, count, names in groups:
+        whole = math.floor(count)
+        kinds = {name: "slice" for name in names[:whole]}
+        kinds.update((name, "half") for name in names[whole:])
+        wanted[(int(array), str(group))] = (float(count), kinds)
+    placed = {key: (sum(WEIGHTS[site.kind] for site in sites), {site.name: site.kind for site in sites})
+              for key, sites in placement.groups().items()}
+    if not wanted:
+        raise KitError("the slice list is empty, so the placement cannot be checked against it")
+
+    # Compare every group of either side
+    problems = []
+    for key in sorted(set(wanted) | set(placed), key=group_order):
+        label = f"array {key[0]} group {key[1]}"
+        if key not in placed:
+            problems.append(f"{label} has none of its {number(wanted[key][0])} slices placed")
+            continue
+        if key not in wanted:
+            problems.append(f"{label} is placed with {number(placed[key][0])} slices but is not in the slice list")
+            continue
+        (count, kinds), (placed_count, placed_kinds) = wanted[key], placed[key]
+        if placed_count != count:
+            problems.append(f"{label} has {number(placed_count)} slices placed, the slice list gives {number(count)}")
+            continue
+        strangers = sorted(set(placed_kinds) - set(kinds))
+        if strangers:
+            problems.append(f"{label} places {listed(strangers)}, which the slice list does not name in it")
+            continue
+        changed = [f"{name} as a {placed_kinds[name]}" for name, kind in sorted(kinds.items())
+                   if placed_kinds[name] != kind]
+        if changed:
+            problems.append(f"{label} places {listed(changed)}, against the kinds of the slice list")
+    if problems:
+        raise KitError(f"placement does not match the slice list: {'; '.join(problems)}")
+
+
+def listed(names, most=3):
+    # Name the first few of a list of slices
+    shown = ", ".join(names[:most])
+    return shown if len(names) <= most else f"{shown} and {len(names) - most} more"
+
+
+def check_placement(placement, groups, tolerance_pitch=CENTROID_TOLERANCE_PITCH):
+    """The group farthest off the centre, as check_centroids gives it, of a placement that holds the slice list.
+
+    Fails on a broken site, on a group, slice count or slice name that differs
+    from groups, and on a centroid past tolerance_pitch.
+    """
+    check_sites(placement, "placement")
+    check_groups(placement, groups)
+    return check_centroids(placement, tolerance_pitch)
 
 
 def write_placement(placement, path, command="pennant layout"):
