@@ -25,7 +25,8 @@ BETA_HIGHEST = Fraction(1000)
 def register(subparsers):
     parser = subparsers.add_parser("law", help="print the gain law of the PGA per code")
     parser.add_argument("--k", type=int, help="fixed units per array, chosen for the span when left out")
-    parser.add_argument("--beta", type=beta_argument, help="array 1 to array 2 unit ratio, such as 22/6 or 3.667, within 1/1000 to 1000")
+    parser.add_argument("--beta", type=beta_argument,
+                        help="array 1 to array 2 unit ratio, such as 22/6 or 3.667, within 1/1000 to 1000")
     parser.add_argument("--bits", type=int, default=4, help="LSBs that switch the array units")
     parser.add_argument("--share", type=float, default=0.0,
                         help="output conductance at the top code, in array 2 unit gm")
