@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pennant import extracted
+from pennant import cli, extracted
 from pennant.kit import Corner, KitError
 from pennant.measure import MeasureError
 from pennant.operating import CODES, Launcher
@@ -202,7 +202,32 @@ def test_garbled_capacitor_fails(tmp_path):
 def test_port_net_without_capacitors_fails(tmp_path):
     print("no capacitor on g2n")
     path = tmp_path / "caps.spice"
-    lines = [line for line in (CASES / "extracted_caps.spice").read_text().splitlines() if "g2n" not in line]
+    lines = [line for line in (CASES / "extracted_caps.spice").read_text().splitlines()
+             if not (line.startswith("C") and "g2n" in line)]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(KitError, match="touches net g2n"):
         extracted.wiring_caps(path)
+
+
+def test_caps_of_a_netlist_cut_before_its_ends_fail():
+    print("extracted_caps.spice cut after Cw10, before Cw11, Cw12 and the .ends")
+    with pytest.raises(KitError, match="extracted_caps_cut.spice ends inside .subckt pga_arrays, with no .ends"):
+        extracted.wiring_caps(CASES / "extracted_caps_cut.spice")
+
+
+def test_caps_of_a_netlist_without_a_subckt_fail(tmp_path):
+    print("extracted_caps.spice without its .subckt and .ends lines")
+    path = tmp_path / "caps.spice"
+    path.write_text("".join(line + "\n" for line in (CASES / "extracted_caps.spice").read_text().splitlines()
+                            if not line.startswith((".subckt", ".ends"))))
+    with pytest.raises(KitError, match="has no .subckt"):
+        extracted.wiring_caps(path)
+
+
+def test_caps_command_on_a_cut_netlist_fails_in_one_line(capsys):
+    print("pennant extracted --caps on extracted_caps_cut.spice")
+    assert cli.main(["extracted", "--caps", str(CASES / "extracted_caps_cut.spice")]) == 1
+    captured = capsys.readouterr()
+    print(captured.err, end="")
+    assert captured.err.count("\n") == 1 and "with no .ends" in captured.err
+    assert "wiring capacitance" not in captured.out

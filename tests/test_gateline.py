@@ -115,6 +115,53 @@ def test_broken_line_fails(tmp_path, old, new, message):
         gateline.measure(path, ["g1p"])
 
 
+def test_netlist_cut_before_its_ends_fails(tmp_path):
+    print("gateline_cut.spice, the netlist of two gates cut after the first gate's resistor")
+
+    # Close the cut netlist first, which gives the two-gate figure
+    whole = tmp_path / "whole.spice"
+    whole.write_text((CASES / "gateline_cut.spice").read_text()
+                     + "X1 d g1p__b s vss sky130_fd_pr__nfet_01v8 w=3 l=1\nRw1 g1p g1p__b 40\n.ends cut\n")
+    assert gateline.measure(whole, ["g1p"])["g1p"].resistance_ohm == pytest.approx(10 / 16 + 40 * 9 / 16)
+    with pytest.raises(KitError, match="gateline_cut.spice ends inside .subckt cut, with no .ends"):
+        one_net("gateline_cut.spice")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends one", "", "ends inside .subckt one, with no .ends"),
+    (".ends one", ".ends one\n.subckt more a b\nRm a b 1", "ends inside .subckt more, with no .ends"),
+    (".subckt one g1p d s vss", "", "line 8 has an .ends without a .subckt"),
+])
+def test_netlist_without_a_closed_subckt_fails(tmp_path, old, new, message):
+    print(f"gateline_one.spice with {old!r} made {new!r}")
+    with pytest.raises(KitError, match=message):
+        gateline.measure(edited(tmp_path, "gateline_one.spice", old, new), ["g1p"])
+
+
+def test_netlist_without_a_subckt_fails(tmp_path):
+    print("gateline_one.spice without its .subckt and .ends lines")
+    path = edited(tmp_path, "gateline_one.spice", ".subckt one g1p d s vss", "")
+    path.write_text(path.read_text().replace(".ends one", ""))
+    with pytest.raises(KitError, match="has no .subckt"):
+        gateline.measure(path, ["g1p"])
+
+
+def test_ends_without_a_name_closes_the_subckt(tmp_path):
+    print("gateline_one.spice closed by a bare .ENDS")
+    path = edited(tmp_path, "gateline_one.spice", ".ends one", ".ENDS")
+    assert gateline.measure(path, ["g1p"])["g1p"].resistance_ohm == pytest.approx(10.0)
+
+
+def test_command_on_a_cut_netlist_fails_in_one_line(capsys):
+    print("pennant gateline on gateline_cut.spice")
+    code = cli.main(["gateline", "--netlist", str(CASES / "gateline_cut.spice"), "--nets", "g1p", "--tech", str(TECH)])
+    captured = capsys.readouterr()
+    print(captured.err, end="")
+    assert code == 1
+    assert captured.err.count("\n") == 1 and "with no .ends" in captured.err
+    assert "R_eff" not in captured.out
+
+
 # Kit values
 
 def test_tech_file_reads_the_nominal_variant():

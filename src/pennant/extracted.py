@@ -119,6 +119,13 @@ def subckt_blocks(text, where):
     return lines, blocks
 
 
+def check_closed(text, where):
+    """Refuse a netlist without a .subckt or with one that has no .ends, as a file cut short would be."""
+    _, blocks = subckt_blocks(text, where)
+    if not blocks:
+        raise KitError(f"{where} has no .subckt")
+
+
 def one_block(blocks, name, where):
     # Find exactly one block of the name
     found = blocks.get(name, [])
@@ -344,10 +351,12 @@ def wiring_caps(path, partners=CAP_PARTNERS, ground=CAP_GROUND):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"extracted netlist {path} does not exist")
+    text = path.read_text(errors="replace")
+    check_closed(text, f"extracted netlist {path}")
     sums = {net: [0.0, 0.0, 0.0] for net in partners}
     touched = set()
     count = 0
-    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0][0] not in "cC":
             continue

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pennant.cells import read_sizing_file
-from pennant.extracted import element_value, logical_lines, net_of, spice_value
+from pennant.extracted import check_closed, element_value, logical_lines, net_of, spice_value
 from pennant.kit import KitError, kit_root, load_limits
 
 # Gate nets, array 1 first
@@ -86,8 +86,10 @@ def read_nets(path, nets):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"extracted netlist {path} does not exist")
+    text = path.read_text(errors="replace")
+    check_closed(text, f"extracted netlist {path}")
     parts = {net: NetParts(resistors=[], gates={}) for net in nets}
-    _, logical = logical_lines(path.read_text(errors="replace"))
+    _, logical = logical_lines(text)
     for first, _, words in logical:
         if not words or words[0][0] in "*.":
             continue
