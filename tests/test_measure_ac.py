@@ -1,6 +1,7 @@
 """AC bench measurement tests."""
 
 import math
+import re
 
 import pytest
 
@@ -210,6 +211,68 @@ def test_command_on_a_sweep_from_zero_fails_in_one_line(tmp_path, capsys):
     print(error, end="")
     assert error.count("\n") == 1 and error.startswith("pennant measure: error: gain file")
     assert "from 0 Hz" in error
+
+
+def drop_frequency(folder, frequency, codes=CODES):
+    # Take one frequency out of the sweeps of the given codes
+    path = folder / ac_deck.GAIN_FILE
+    lines = [line for line in path.read_text().splitlines()
+             if not (abs(float(line.split()[0]) / frequency - 1) < 1e-9 and int(float(line.split()[1])) in codes)]
+    path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_sweep_of_one_code_without_its_peak_point_fails(tmp_path):
+    print("code 5 with a bump of 0.9 dB at 100 MHz, whose point is missing")
+    gains = ideal_gains()
+    shape = [gains[5] + (0.9 if abs(frequency / 1e8 - 1) < 1e-6 else 0.0) for frequency in FREQUENCIES]
+    folder = drop_frequency(write_run(tmp_path, shapes={5: shape}), 1e8, codes=[5])
+    with pytest.raises(MeasureError, match="sweeps code 5 on 80 points, and the deck asks for 81"):
+        ac.measure(folder)
+
+
+def test_every_code_without_the_same_point_fails(tmp_path):
+    print("100 MHz missing from every code, which leaves every code on the grid of code 0")
+    folder = drop_frequency(write_run(tmp_path), 1e8)
+    with pytest.raises(MeasureError, match="sweeps code 0 on 80 points, and the deck asks for 81"):
+        ac.measure(folder)
+
+
+def test_sweep_with_a_point_past_the_deck_fails(tmp_path):
+    print("code 31 with an 82nd point at 1.1 GHz")
+    folder = write_run(tmp_path)
+    path = folder / ac_deck.GAIN_FILE
+    path.write_text(path.read_text() + f" 1.1000000000e+09  3.1000000000e+01  {-30.0:.10e} \n")
+    with pytest.raises(MeasureError, match="sweeps code 31 on 82 points, and the deck asks for 81"):
+        ac.measure(folder)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+@pytest.mark.parametrize("index, end, wanted", [(0, "from", ac_deck.START_HZ), (-1, "to", ac_deck.STOP_HZ)])
+@pytest.mark.parametrize("offset, passes", [(-2e-6, False), (-0.5e-6, True), (0.5e-6, True), (2e-6, False)])
+def test_sweep_ends_just_past_the_deck(tmp_path, code, index, end, wanted, offset, passes):
+    print(f"code {code} swept {end} {offset:+g} of {wanted:g} Hz away from the deck's end")
+    folder = edit_frequency(write_run(tmp_path), code, index, wanted * (1 + offset))
+    if passes:
+        assert ac.measure(folder)["span_db"] == pytest.approx(44.3, abs=0.05)
+    else:
+        message = f"sweeps code {code} {end} .* Hz, " + re.escape(f"and the deck sweeps {end} {wanted:g} Hz")
+        with pytest.raises(MeasureError, match=message):
+            ac.measure(folder)
+
+
+def test_command_on_a_short_sweep_fails_in_one_line(tmp_path, capsys):
+    print("pennant measure ac with 100 MHz missing from code 5")
+    folder = drop_frequency(write_run(tmp_path), 1e8, codes=[5])
+    assert cli.main(["measure", "ac", "--folder", str(folder)]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.count("\n") == 1 and "sweeps code 5 on 80 points" in error
+
+
+def test_deck_sweep_holds_the_measured_point_count():
+    print("point count of ac dec 20 100000 1e+09")
+    assert ac_deck.SWEEP_POINTS == len(FREQUENCIES) == 81
 
 
 def test_sweep_without_1_mhz_fails():

@@ -59,8 +59,8 @@ def test_density_on_the_1_mhz_point(tmp_path):
 
 
 def test_density_between_points_is_interpolated_in_log_frequency(tmp_path):
-    print("4 nV/rtHz at 0.5 MHz and 6 nV/rtHz at 2 MHz give 5 nV/rtHz at 1 MHz")
-    folder = write_noise(tmp_path, [4e-9, 6e-9], frequencies=[0.5e6, 2e6])
+    print("4 nV/rtHz at 0.5 MHz and 6 nV/rtHz at 2 MHz give 5 nV/rtHz at 1 MHz, on a sweep that ends at 100 MHz")
+    folder = write_noise(tmp_path, [4e-9, 6e-9, 6e-9], frequencies=[0.5e6, 2e6, 1e8])
     assert noise.measure(folder)["input_nv_rthz"] == pytest.approx(5.0, abs=1e-9)
 
 
@@ -142,6 +142,34 @@ def test_sweep_without_1_mhz_fails(tmp_path):
     print("sweep from 2 MHz up")
     with pytest.raises(MeasureError, match="does not hold 1 MHz"):
         noise.measure(write_noise(tmp_path, [2e-9, 2e-9], frequencies=[2e6, 3e6]))
+
+
+def test_sweep_that_stops_just_after_1_mhz_fails(tmp_path):
+    print("sweep cut at 1.26 MHz, the first point after 1 MHz")
+    frequencies = [frequency for frequency in FREQUENCIES if frequency < 1.3e6]
+    with pytest.raises(MeasureError, match="sweeps to 1258925 Hz, and the deck sweeps to 1e\\+08 Hz"):
+        noise.measure(write_noise(tmp_path, frequencies=frequencies))
+
+
+@pytest.mark.parametrize("offset, passes", [(-2e-6, False), (-0.5e-6, True), (0.5e-6, True), (2e-6, False)])
+def test_upper_frequency_just_past_the_deck(tmp_path, offset, passes):
+    print(f"sweep that ends {offset:+g} of 100 MHz away from the deck's upper frequency")
+    frequencies = FREQUENCIES[:-1] + [noise_deck.STOP_HZ * (1 + offset)]
+    folder = write_noise(tmp_path, frequencies=frequencies)
+    if passes:
+        assert noise.measure(folder)["input_nv_rthz"] == pytest.approx(3.5 * 1.1)
+    else:
+        with pytest.raises(MeasureError, match="and the deck sweeps to 1e\\+08 Hz"):
+            noise.measure(folder)
+
+
+def test_command_on_a_short_sweep_fails_in_one_line(tmp_path, capsys):
+    print("pennant measure noise on a sweep cut at 1.26 MHz")
+    folder = write_noise(tmp_path, frequencies=[frequency for frequency in FREQUENCIES if frequency < 1.3e6])
+    assert cli.main(["measure", "noise", "--folder", str(folder)]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.count("\n") == 1 and error.startswith("pennant measure: error: noise file")
 
 
 # Unit of the densities

@@ -1,5 +1,7 @@
 """AC bench deck."""
 
+import math
+
 from pennant.benches import block_lines, code_lines, header
 from pennant.operating import GAIN_BITS, INPUT_AMPLITUDE
 
@@ -7,6 +9,9 @@ from pennant.operating import GAIN_BITS, INPUT_AMPLITUDE
 POINTS_PER_DECADE = 20
 START_HZ = 1e5
 STOP_HZ = 1e9
+
+# Points ngspice gives the sweep, both ends included
+SWEEP_POINTS = round(math.log10(STOP_HZ / START_HZ) * POINTS_PER_DECADE) + 1
 
 # Files the deck writes into its run folder
 SUPPLY_FILE = "ac_supply.txt"

@@ -3,7 +3,7 @@
 import math
 
 from pennant import law
-from pennant.benches.ac import GAIN_FILE, SUPPLY_FILE
+from pennant.benches.ac import GAIN_FILE, START_HZ, STOP_HZ, SUPPLY_FILE, SWEEP_POINTS
 from pennant.measure import MeasureError, check_codes, read_code_records, read_rows, whole_number
 from pennant.operating import CODES, GAIN_FREQUENCY
 
@@ -34,6 +34,16 @@ def read_sweeps(path):
         if frequencies[0] <= 0:
             raise MeasureError(f"gain file {path} sweeps code {code} from {frequencies[0]:g} Hz, "
                                "and every frequency must be positive")
+
+    # Hold every code to the point count and the ends of the deck's sweep
+    for code, (frequencies, _) in sweeps.items():
+        if len(frequencies) != SWEEP_POINTS:
+            raise MeasureError(f"gain file {path} sweeps code {code} on {len(frequencies)} points, "
+                               f"and the deck asks for {SWEEP_POINTS}")
+        for end, value, wanted in (("from", frequencies[0], START_HZ), ("to", frequencies[-1], STOP_HZ)):
+            if abs(value / wanted - 1) > GRID_TOLERANCE:
+                raise MeasureError(f"gain file {path} sweeps code {code} {end} {value:.7g} Hz, "
+                                   f"and the deck sweeps {end} {wanted:g} Hz")
 
     # Hold every code to the grid of code 0
     grid = sweeps[0][0]

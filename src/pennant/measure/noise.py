@@ -2,7 +2,7 @@
 
 import math
 
-from pennant.benches.noise import DENSITY_PLOT, NOISE_FILE, NOISE_HEADER, PLOT_FILE
+from pennant.benches.noise import DENSITY_PLOT, NOISE_FILE, NOISE_HEADER, PLOT_FILE, STOP_HZ
 from pennant.measure import MeasureError, read_rows
 from pennant.operating import GAIN_FREQUENCY
 
@@ -64,6 +64,13 @@ def density_at(frequencies, densities, frequency=GAIN_FREQUENCY):
 
 def measure(folder):
     check_plot(folder / PLOT_FILE)
-    frequencies, densities = read_density(folder / NOISE_FILE)
+    path = folder / NOISE_FILE
+    frequencies, densities = read_density(path)
     print(f"measure noise: {len(frequencies)} points from {frequencies[0]:g} to {frequencies[-1]:g} Hz", flush=True)
-    return {"input_nv_rthz": density_at(frequencies, densities) * 1e9}
+    density = density_at(frequencies, densities)
+
+    # Refuse a sweep that ends short of or past the deck's upper frequency
+    if abs(frequencies[-1] / STOP_HZ - 1) > GRID_TOLERANCE:
+        raise MeasureError(f"noise file {path} sweeps to {frequencies[-1]:.7g} Hz, "
+                           f"and the deck sweeps to {STOP_HZ:g} Hz")
+    return {"input_nv_rthz": density * 1e9}
