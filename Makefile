@@ -8,7 +8,7 @@ LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
-.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac clean
+.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extracted-c clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -83,3 +83,14 @@ extracted-ac: layout
 	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
 	  --replace pga_arrays=build/extracted/pga_arrays.spice --out build/extracted_ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted/pga_arrays.spice
+
+# The same with the arrays extracted with capacitance alone, from a copy of the configuration in build/
+extracted-c: layout
+	mkdir -p build/extracted_c
+	sed 's/^parasitics = "rc"/parasitics = "c"/' signoff/pga.toml > build/extracted_c/pga.toml
+	grep -q '^parasitics = "c"' build/extracted_c/pga.toml
+	signoff extract build/extracted_c/pga.toml pga_arrays
+	cp build/extracted/pga_arrays.spice build/extracted_c/pga_arrays.spice
+	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
+	  --replace pga_arrays=build/extracted_c/pga_arrays.spice --out build/extracted_c/ac --jobs $(JOBS)
+	$(BIN)/pennant extracted --caps build/extracted_c/pga_arrays.spice

@@ -310,11 +310,11 @@ def test_least_margin_in_both_orders():
     assert pga.least_margin(margins[::-1])[0] == 64.5
 
 
-def test_widest_load_in_both_orders():
-    print("widest worst-corner bandwidth, both orders")
-    candidates = [(23.7, "L = 2.5"), (25.1, "L = 2")]
-    assert pga.widest(candidates) == "L = 2"
-    assert pga.widest(candidates[::-1]) == "L = 2"
+def test_best_load_in_both_orders():
+    print("largest least margin, both orders")
+    candidates = [(0.237, "L = 2.5"), (0.251, "L = 2")]
+    assert pga.best_load(candidates) == "L = 2"
+    assert pga.best_load(candidates[::-1]) == "L = 2"
 
 
 # Switch characterisation output

@@ -895,14 +895,17 @@ def wiring_of(choice, design):
     """Wiring of the outputs and gate lines from the model, for the matrices of the plan at this finger."""
     from pennant import wiring
     matrices = design["pga"]["wiring_matrices"]
+    law_ = choice.law
     outline = wiring.slice_size(choice.width, choice.length, choice.tail_width, choice.length, wiring.row_tracks(matrices))
-    geometry = wiring.matrix_geometry(outline, slices=choice.law.units_slices, matrices=matrices)
+    geometry = wiring.matrix_geometry(outline, (choice.length, choice.length), slices=law_.units_slices,
+                                      group_slices=wiring.group_slices(law_.k, law_.bits, law_.slices), matrices=matrices)
     half = wiring.half_circuit(wiring.predict(design["wiring"], geometry))
+    area = sum(matrix.columns * matrix.rows for matrix in geometry.matrices) * geometry.pitch_x_um * geometry.pitch_y_um
     return {
         "output_ff": half["output_ff"],
         "gate_ff": list(half["gate_ff"]),
         "slice_um": list(outline),
-        "matrix_area_um2": geometry.area_um2,
+        "matrix_area_um2": area,
         "matrices": matrices,
     }
 
@@ -973,13 +976,13 @@ def ceiling(tables, corners, choice, design):
             )
 
 
-def widest(candidates):
-    # Take the load length with the widest worst-corner bandwidth
+def best_load(candidates):
+    # Take the load length with the largest least margin
     return max(candidates, key=lambda item: item[0])[1]
 
 
 def choose_load(tables, corners, base, design, switches, log):
-    # Try each PMOS load length at the base current, and keep the widest that holds the budgets
+    # Try each PMOS load length at the base current, and keep the one with the largest least margin
     candidates, rejections = [], []
     for length in design["pga"]["load_lengths_um"]:
         choice = replace(base, load_length=float(length), nominal=dict(base.nominal))
@@ -994,16 +997,17 @@ def choose_load(tables, corners, base, design, switches, log):
             continue
         missed = shortfalls(prediction, design)
         worst = min(figures_["bw_top_mhz"] for figures_ in prediction.values())
+        binding, margin = pga_length.load_margin(choice, prediction, design)
         log(f"size pga: L = {base.length:g} um, load L = {length} um, vcm = {choice.vcm} V, code-31 bandwidth at least "
-            f"{worst:.1f} MHz" + (f", misses {'; '.join(missed)}" if missed else ""))
+            f"{worst:.1f} MHz, least margin {margin:.3f} on {binding}" + (f", misses {'; '.join(missed)}" if missed else ""))
         if not missed:
-            candidates.append((worst, choice))
+            candidates.append((margin, choice))
     if not candidates and len(rejections) == len(design["pga"]["load_lengths_um"]):
         raise KitError(f"{rejections[0]} (at every PMOS load length)")
     if not candidates:
         raise KitError("binding constraint: gain error; no PMOS load length keeps the predicted gain error within "
                        f"{design['pga']['gain_error_budget_db']} dB at every corner")
-    return widest(candidates)
+    return best_load(candidates)
 
 
 def trial_at(tables, corners, choice, base, design, switches, factor):

@@ -89,6 +89,21 @@ def least(margins):
     return name, margins[name]
 
 
+def load_margin(choice, prediction, design):
+    """Binding row and least margin of one PMOS load length at the base current."""
+    calibration = design["mismatch"]
+    ratio = mismatch.area_ratio(calibration, choice.width, choice.length, choice.tail_width, choice.length)
+    nominal = next(iter(prediction))
+    found = {
+        "gain_error_db": max(figures_["gain_error_db"] for figures_ in prediction.values()),
+        "gain_error_mismatch_db": prediction[nominal]["gain_error_db"] + calibration["sigmas"] * calibration["gain_error_sigma_db"] * ratio,
+        "smallest_step_db": smallest_step(prediction[nominal]["gain_db"]),
+        "step_spread_db": calibration["sigmas"] * calibration["step_sigma_db"] * ratio,
+        "bandwidth_mhz": min(figures_["bw_top_mhz"] for figures_ in prediction.values()),
+    }
+    return least(margins_of(found, design))
+
+
 def row_of(result, design, corners, pga):
     """Figures of one length for the table."""
     choice = result["choice"]
