@@ -8,7 +8,7 @@ LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
-.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac clean
+.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac wiring clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -82,3 +82,20 @@ extracted-ac: layout
 	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
 	  --replace pga_arrays=build/extracted/pga_arrays.spice --out build/extracted_ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted/pga_arrays.spice
+
+# Wiring model: the drawn matrix and the matrix at two trial finger lengths, each extracted with
+# capacitance alone, then the fit. Each extraction takes under a minute on one core.
+WIRING_TRIALS := 1.0 0.5
+
+wiring: layout
+	$(BIN)/pennant wiring config --out build/wiring/pga_c.toml
+	signoff extract build/wiring/pga_c.toml pga_arrays pga_slice --to build/wiring/drawn
+	for length in $(WIRING_TRIALS); do \
+	  folder=build/wiring/l$$(echo $$length | tr . p); \
+	  $(BIN)/pennant wiring trial --sizing $(PGA_SIZING) --length $$length --out $$folder || exit 1; \
+	  signoff extract $$folder/pga_c.toml pga_arrays pga_slice --to $$folder/extracted || exit 1; \
+	done
+	$(BIN)/pennant wiring fit --netlist build/wiring/drawn/pga_arrays.spice \
+	  --slice-netlist build/wiring/drawn/pga_slice.spice --placement build/gds/pga_arrays_placement.json \
+	  --sizing $(PGA_SIZING) $(foreach length,$(WIRING_TRIALS),--trial build/wiring/l$(subst .,p,$(length))) \
+	  --out specs/wiring.toml

@@ -19,6 +19,7 @@ COMMANDS = {
     "spread": "pennant.spread",
     "extracted": "pennant.extracted",
     "gateline": "pennant.gateline",
+    "wiring": "pennant.wiring",
 }
 
 
