@@ -15,6 +15,7 @@
 | Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
 | `pga_slice` and `pga_arrays`, both arrays as one common-centroid matrix of 294 slices with its dummy ring and tail-gate switches (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
 | Effective gate-line resistance of the extracted matrix (`pennant gateline`) and the `ac` bench with the extracted matrix at five corners (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
+| Wiring capacitance model of the slice matrix, fitted to the matrix extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
 | Layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
@@ -57,6 +58,7 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make update-layout` | copies the rebuilt placement report over `doc/placement.rst` |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
 | `make extracted-ac` | extracts `pga_arrays` and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about 25 to 40 minutes on one thread, so it is not part of `make pga` |
+| `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrix at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, in under a minute of extraction for each matrix |
 
 Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
 
