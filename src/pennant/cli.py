@@ -20,6 +20,7 @@ COMMANDS = {
     "extracted": "pennant.extracted",
     "gateline": "pennant.gateline",
     "mismatch": "pennant.mismatch",
+    "wiring": "pennant.wiring",
 }
 
 
