@@ -209,6 +209,14 @@ def netlist_device(name):
     raise AssertionError(f"{name} is not in {NETLIST}")
 
 
+def segment_total_width(parameters):
+    # Multiply the finger width by the copies, since the netlist writes a device as one finger times m
+    width = re.search(r"\bW=(\S+)", parameters)
+    copies = re.search(r"\bm=(\d+)\b", parameters)
+    assert width and copies, f"no W or m in {parameters!r}"
+    return float(width.group(1)) * int(copies.group(1))
+
+
 def device_noise(folder, name, bias):
     """Thermal and flicker drain current density in A2/Hz at 1 MHz of one device alone at its bias."""
     model, parameters = netlist_device(name)
@@ -265,8 +273,7 @@ def test_simulated_density_against_hand_referral(tmp_path):
     thermal = 4 * BOLTZMANN * TEMPERATURE
     side = {"id": 0.0, "1overf": 0.0}
     reference_segment = "xmp13p"
-    segment_width = {name: float(re.search(r"\bW=(\S+)", netlist_device(name)[1]).group(1))
-                     for name in SEGMENTS}
+    segment_width = {name: segment_total_width(netlist_device(name)[1]) for name in SEGMENTS}
     alone = {name: device_noise(tmp_path, path.split(".")[-1], values[name])
              for name, (path, _, _) in SIDE_DEVICES.items()}
     alone[reference_segment] = device_noise(tmp_path, reference_segment, values[reference_segment])

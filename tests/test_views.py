@@ -2,14 +2,17 @@
 
 import copy
 import json
+import re
 import time
 from pathlib import Path
 import pytest
 
 from pennant.cells import load_cells
-from pennant.kit import KitError
+from pennant.kit import KitError, model_library, spice_init
+from pennant.operating import Launcher, find_ngspice
 from pennant.units import load_unit_sizing
-from pennant.views import check_netlist, clean_netlist, schematic_text, write_cell_views, write_views
+from pennant.views import (check_netlist, clean_netlist, device_sizes, schematic_text, write_cell_views,
+                           write_views)
 
 CASE = "tests/cases/unit_sizing.json"
 TWO_LEVEL = "tests/cases/two_level_cells.json"
@@ -127,9 +130,17 @@ def test_two_level_netlist(tmp_path):
     assert not any("m=" in line for line in legs)
 
     print("checking the pfet terminals and the bias nfet")
-    assert any(line.startswith("XMP out bias vdd well sky130_fd_pr__pfet_01v8 L=0.5 W=3.78 nf=3 ") for line in lines)
-    assert any(line.startswith("XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.68 nf=2 ") for line in lines)
-    assert any(line.startswith("XMT bias bias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=2 ") for line in lines)
+    joined = text.replace("\n+ ", " ").splitlines()
+    assert any(line.startswith("XMP out bias vdd well sky130_fd_pr__pfet_01v8 L=0.5 W=1.26 nf=1 ")
+               and line.endswith(" mult=3 m=3") for line in joined)
+    assert any(line.startswith("XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ")
+               and line.endswith(" mult=2 m=2") for line in joined)
+    assert any(line.startswith("XMT bias bias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ")
+               and line.endswith(" mult=2 m=2") for line in joined)
+
+    print("checking that the netlist carries the finger's share of the diffusion")
+    tail = next(line for line in joined if line.startswith("XMT "))
+    assert " ad=0.145 as=0.29 pd=1.29 ps=2.58 " in tail
 
     print("checking the leg netlist on its own")
     leg = (tmp_path / "netlist" / "leg.spice").read_text()
@@ -209,8 +220,8 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
 GOOD_STAGE = """** stage: netlisted by xschem
 .subckt stage out1 out2 out3 in bias vdd vss
 *.PININFO out1:B out2:B out3:B in:B bias:B vdd:B vss:B
-XMT bias bias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
-+ sa=0 mult=1 m=1
+XMT bias bias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
++ sa=0 mult=2 m=2
 XL1 out1 in bias vdd vdd vss leg
 XL2 out2 in bias vdd vdd vss leg
 XL3 out3 in bias
@@ -219,8 +230,8 @@ XL3 out3 in bias
 
 ** sch_path: xschem/leg.sch
 .subckt leg out in bias vdd well vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.68 nf=2 mult=1 m=1
-XMP out bias vdd well sky130_fd_pr__pfet_01v8 L=0.5 W=3.78 nf=3 mult=1 m=1
+XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 mult=2 m=2
+XMP out bias vdd well sky130_fd_pr__pfet_01v8 L=0.5 W=1.26 nf=1 ad=0.2436 as=0.2436 pd=2.06667 ps=2.06667 mult=3 m=3
 .ends
 """
 
@@ -240,12 +251,17 @@ def test_good_netlist_passes():
         ("XL2 out2 in bias vdd vdd vss leg", "XL1 out1 in bias vdd vdd vss leg", "XL1 is written twice"),
         ("** stage: netlisted", ".ends\n** stage: netlisted", ".ends without .subckt"),
         ("XMP out bias vdd well", "XMP vdd bias out well", "device line XMP vdd bias out well"),
-        ("W=3.78 nf=3", "W=1.26 nf=3", "carry L=0.5 W=3.78 nf=3"),
+        ("W=1.26 nf=1", "W=3.78 nf=3", "carry L=0.5 W=1.26 ad=0.2436"),
+        ("W=1.26 nf=1", "W=1.26 nf=3", "carry L=0.5 W=1.26 ad=0.2436"),
+        ("mult=3 m=3", "mult=3 m=1", "carry L=0.5 W=1.26 ad=0.2436"),
+        ("mult=3 m=3", "mult=1 m=3", "carry L=0.5 W=1.26 ad=0.2436"),
+        ("ad=0.2436 as=0.2436 pd=2.06667", "ad=0.3654 as=0.2436 pd=2.06667", "carry L=0.5 W=1.26 ad=0.2436"),
         ("sky130_fd_pr__pfet_01v8 ", "sky130_fd_pr__nfet_01v8 ", "device line XMP"),
         (".subckt leg out in bias vdd well vss", ".subckt leg out in bias vdd vss well", "ports"),
         (".subckt leg", ".subckt other", r"subcircuits \['leg'\] are missing and \['other'\]"),
         ("\n.ends\n\n**", "\n\n**", ".subckt leg starts inside .subckt stage"),
-        ("XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.68 nf=2 mult=1 m=1\nXMP", "XMP", r"\['XMN'\] are missing"),
+        ("XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 mult=2 m=2\nXMP",
+         "XMP", r"\['XMN'\] are missing"),
     ],
 )
 def test_bad_netlist_fails(old, new, message):
@@ -293,3 +309,80 @@ def test_clean_netlist_refuses_stray_absolute_path(tmp_path):
     text = f"** sch_path: {folder}/stage.sch\n.subckt stage a\n.include {folder}/leg.spice\n.ends\n"
     with pytest.raises(KitError, match="carries the absolute path"):
         clean_netlist(text, folder / "stage.sch", "stage")
+
+
+def test_one_finger_keeps_the_symbol_diffusion():
+    print("sizing one finger of 0.42 um")
+    sizes = device_sizes({"w": 0.42, "l": 0.15, "nf": 1})
+    assert sizes == {"L": "0.15", "W": "0.42", "nf": "1", "ad": "0.1218", "as": "0.1218", "pd": "1.42",
+                     "ps": "1.42", "mult": "1"}
+
+
+@pytest.mark.parametrize("fingers", [2, 3, 4, 132])
+def test_fingers_keep_the_diffusion_of_the_whole_device(fingers):
+    print(f"sizing {fingers} fingers of 1.992 um")
+    width = 1.992
+    sizes = device_sizes({"w": width, "l": 2.0, "nf": fingers})
+    assert (sizes["W"], sizes["nf"], sizes["mult"]) == ("1.992", "1", str(fingers))
+
+    # Compare the copies with the symbol's formulas for W = width * nf at nf fingers
+    total = width * fingers
+    drains = int((fingers + 1) / 2)
+    sources = int((fingers + 2) / 2)
+    whole = {"ad": drains * total / fingers * 0.29, "as": sources * total / fingers * 0.29,
+             "pd": 2 * drains * (total / fingers + 0.29), "ps": 2 * sources * (total / fingers + 0.29)}
+    for key, value in whole.items():
+        assert fingers * float(sizes[key]) == pytest.approx(value, rel=1e-5), key
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 2.0, True, None])
+def test_garbled_finger_count_fails(fingers):
+    with pytest.raises(KitError, match="nf"):
+        device_sizes({"w": 1.0, "l": 1.0, "nf": fingers})
+
+
+def threshold_deck(process, temperature):
+    # Put the finger form beside two single fingers and the total-width form of one tail
+    finger = " ".join(f"{key}={value}" for key, value in device_sizes({"w": 0.56, "l": 2.5, "nf": 2}).items())
+    single = "L=2.5 W=0.56 nf=1 ad=0.0812 as=0.1624 pd=0.85 ps=1.7"
+    lines = [f"* threshold of a two-finger tail at {process}", f'.lib "{model_library("sky130")}" {process}',
+             f".temp {temperature}", "vg g 0 0.9", "vd d 0 0.5",
+             f"xform d g 0 0 sky130_fd_pr__nfet_01v8 {finger} m=2",
+             f"xone d g 0 0 sky130_fd_pr__nfet_01v8 {single}",
+             f"xtwo d g 0 0 sky130_fd_pr__nfet_01v8 {single}",
+             "xwide d g 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=1.12 nf=2 ad=0.1624 as=0.3248 pd=1.7 ps=3.4",
+             ".control", "op"]
+    for name in ("xform", "xone", "xwide"):
+        lines.append(f"print @m.{name}.msky130_fd_pr__nfet_01v8[vth] @m.{name}.msky130_fd_pr__nfet_01v8[id]")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_values(output):
+    # Read the printed threshold and current of each device
+    found = {}
+    for name, quantity, value in re.findall(r"^@m\.(\w+)\.\S+\[(vth|id)\] = (\S+)$", output, re.MULTILINE):
+        found.setdefault(name, {})[quantity] = float(value)
+    if sorted(found) != ["xform", "xone", "xwide"] or any(len(values) != 2 for values in found.values()):
+        raise AssertionError(f"ngspice printed {found}")
+    return found
+
+
+@pytest.mark.parametrize("process, temperature, wide_shift_mv", [("ss", 85, 3.0), ("tt", 27, 0.0)])
+def test_finger_form_matches_the_extracted_fingers(tmp_path, process, temperature, wide_shift_mv):
+    print(f"running one tail three ways at {process}")
+    launcher = Launcher(find_ngspice(), spice_init("sky130") + "set num_threads=1\n")
+    output, _ = launcher.run(tmp_path / process, "threshold", threshold_deck(process, temperature))
+    values = device_values(output)
+
+    # Hold the finger form to two single fingers, as Magic extracts them
+    assert values["xform"]["vth"] == pytest.approx(values["xone"]["vth"], abs=1e-5)
+    assert values["xform"]["id"] == pytest.approx(2 * values["xone"]["id"], rel=1e-4)
+
+    # Show the shift that the total-width form misses where the corner moves the threshold
+    shift_mv = (values["xone"]["vth"] - values["xwide"]["vth"]) * 1e3
+    print(f"{process}: the single fingers sit {shift_mv:.2f} mV above the total-width form")
+    if wide_shift_mv:
+        assert shift_mv > wide_shift_mv
+    else:
+        assert abs(shift_mv) < 0.01

@@ -22,6 +22,9 @@ ROW_PITCH = 300
 ROW_ORDER = ("pair", "tail", "switch")
 DEVICES_PER_ROW = 16
 
+# Length of a drain or source strip in the kit symbol's diffusion formulas, in um
+DIFFUSION_LENGTH = 0.29
+
 # Grid of subcell instances below the device rows
 INSTANCE_PITCH = 400
 INSTANCES_PER_ROW = 16
@@ -94,11 +97,8 @@ def schematic_text(cell, cells, sizing_path):
             y = row_index * ROW_PITCH
             symbol = device["model"].removeprefix("sky130_fd_pr__")
             pins = PFET_PINS if symbol.startswith("pfet") else NFET_PINS
-            width = format_number(device["w"] * device["nf"])
-            attributes = (
-                f"name={device['name']} L={format_number(device['l'])} W={width} nf={device['nf']} "
-                f"mult=1 model={symbol} spiceprefix=X"
-            )
+            sizes = " ".join(f"{key}={value}" for key, value in device_sizes(device).items())
+            attributes = f"name={device['name']} {sizes} model={symbol} spiceprefix=X"
             lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}\n")
             for terminal, (dx, dy) in pins.items():
                 label += 1
@@ -313,14 +313,45 @@ def check_section(section, cell, cells, where):
     for device in body.get("devices", []):
         words = found["X" + device["name"]]
         terminals = [device[terminal] for terminal in ("d", "g", "s", "b")] + [device["model"]]
-        sizes = {
-            f"L={format_number(device['l'])}",
-            f"W={format_number(device['w'] * device['nf'])}",
-            f"nf={device['nf']}",
-        }
+        sizes = {f"{key}={value}" for key, value in device_sizes(device).items()}
+        sizes.add(f"m={device['nf']}")
         if words[1:6] != terminals or not sizes <= set(words[6:]):
             raise KitError(f"{where}: device line {' '.join(words[:9])} should start with X{device['name']} "
                            f"{' '.join(terminals)} and carry {' '.join(sorted(sizes))}")
+
+
+def device_sizes(device):
+    """Size attributes of one kit device, written as nf copies of one finger.
+
+    Write the finger width with nf = 1 and carry the fingers in mult, since the
+    kit's models take the corner shift of the threshold from the instance width
+    and Magic extracts each finger as a device of its own width. The kit symbol
+    prints mult as m, the multiplier of ngspice and LVS, and the models take the
+    mismatch area from w * mult, which stays the device's whole area. Each copy
+    carries its share of the diffusion that the symbol's formulas give the whole
+    device.
+    """
+    fingers = device.get("nf")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise KitError(f"device {device.get('name', '')} has nf = {fingers!r}, not a positive whole number")
+    width = device["w"]
+    drains = (fingers + 1) // 2
+    sources = (fingers + 2) // 2
+    return {
+        "L": format_number(device["l"]),
+        "W": format_number(width),
+        "nf": "1",
+        "ad": format_area(drains * width * DIFFUSION_LENGTH / fingers),
+        "as": format_area(sources * width * DIFFUSION_LENGTH / fingers),
+        "pd": format_area(2 * drains * (width + DIFFUSION_LENGTH) / fingers),
+        "ps": format_area(2 * sources * (width + DIFFUSION_LENGTH) / fingers),
+        "mult": str(fingers),
+    }
+
+
+def format_area(value):
+    # Print diffusion areas and perimeters to six digits
+    return f"{value:.6g}"
 
 
 def format_number(value):
