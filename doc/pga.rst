@@ -115,6 +115,21 @@ commit b8c5b37, the rows moved only here. Peaking rose from 0.171 dB to
 reference's figures are its measurements in Section V and Table I, on a 0.18 um
 process at 1.5 V, and are printed for comparison only.
 
+Since commit 45600fa, ``pennant views`` writes each multi-finger device as
+copies of one finger, so that the schematic sees the corner threshold shift of
+the extracted fingers (``doc/arrays.rst``, "Gain drop at ss_hot"). In
+``signoff run signoff/pga.toml --only spec,rebuilt,lvs`` on that commit's
+build, the rows moved at the ``ss`` and ``ff`` corners. The least span rose
+from 42.95 to 43.06 dB at ``ss_hot``, the worst gain error over the corners
+fell from 0.568 to 0.550 dB, and the gain spread fell from 0.765 to 0.631 dB.
+The peaking at ``ss_cold``, at code 0 near 200 MHz, rose from 0.193 to
+0.435 dB. The largest supply current fell from 1.294 mA at ``ff_cold`` to
+1.283 mA at ``ff_hot``. The gain error over the 30 mismatch samples rose from
+0.505 to 0.508 dB. The least code-31 bandwidth rose from 30.0 to 30.1 MHz
+at ``ss_hot``, the common-mode overshoot fell from 0.379 to 0.374 %, and the
+noise and IIP3 rows moved by less than 0.01 of their units. The tables below
+keep the figures of commit 4ba86c3.
+
 .. list-table:: Binding rows at each corner
    :header-rows: 1
 
