@@ -614,7 +614,7 @@ def side_current(choice, code, state_=None):
 def supply_current(choice, code, design):
     cmfb = choice.cmfb
     reference = design["pga"]["ibias_ua"] * 1e-6
-    return 2 * side_current(choice, code) + 2 * cmfb["tail_current"] + design["pga"]["bias_branch_ua"] * 1e-6 + reference
+    return 2 * side_current(choice, code) + 2 * cmfb["tail_current"] + pga_cells.bias_branch(choice, design) + reference
 
 
 def size_cmfb(choice, states, design):

@@ -114,8 +114,7 @@ def loads_cell(choice):
     # One PMOS segment a side for each group of each array, switched with it
     law_ = choice.law
     bits = law_.bits
-    fingers = max(1, math.ceil(choice.load_width / 2.5 - 1e-9))
-    finger = choice.load_width / fingers
+    finger, fingers = load_finger(choice)
     ports = ["outp", "outn", "vbp"] + [f"a{bit}" for bit in range(bits)] + [f"ab{bit}" for bit in range(bits)]
     ports += ["vdd", "vss"]
     devices = []
@@ -159,20 +158,37 @@ def cmfb_cell(choice, design):
     return {"ports": ["outp", "outn", "vcm", "vbn", "vdd", "vss"], "devices": devices, "instances": []}
 
 
+def load_finger(choice):
+    # Finger of the PMOS segments, no wider than 2.5 um
+    fingers = max(1, math.ceil(choice.load_width / 2.5 - 1e-9))
+    return choice.load_width / fingers, fingers
+
+
+def bias_branch(choice, design):
+    """Current of the PMOS bias branch in A, a whole number of segment fingers at their density."""
+    finger, _ = load_finger(choice)
+    finger_current = finger * choice.nominal["load_density"]
+    return max(1, round(design["pga"]["bias_branch_ua"] * 1e-6 / finger_current)) * finger_current
+
+
 def bias_cell(choice, design):
     # Mirror ibias into the PMOS unit bias, and let its diode be the tail bias line
     targets = design["pga"]
     reference = targets["ibias_ua"] * 1e-6
-    branch = targets["bias_branch_ua"] * 1e-6
     tail_density = choice.nominal["tail_density"]
     fingers = max(1, round(reference / (tail_density * choice.tail_width)))
     finger = reference / (tail_density * fingers)
+    branch = bias_branch(choice, design)
     branch_fingers = max(1, round(branch / (tail_density * finger)))
-    load_width = branch / choice.nominal["load_density"]
+
+    # Draw the PMOS diode from the segments' own finger, since the kit's corner shift of the
+    # threshold follows the finger width and a wider diode finger moved every segment's current
+    load, _ = load_finger(choice)
+    diode_fingers = max(1, round(branch / (choice.nominal["load_density"] * load)))
     devices = [
         device("MBN", NFET, finger, choice.length, fingers, "ibias", "ibias", "vss", "vss", "bias"),
-        device("MBM", NFET, finger, choice.length, branch_fingers, "vbp", "ibias", "vss", "vss", "bias"),
-        split("MBP", PFET, load_width, choice.load_length, "vbp", "vbp", "vdd", "vdd", "bias", 2.5),
+        device("MBM", NFET, branch / (tail_density * branch_fingers), choice.length, branch_fingers, "vbp", "ibias", "vss", "vss", "bias"),
+        device("MBP", PFET, load, choice.load_length, diode_fingers, "vbp", "vbp", "vdd", "vdd", "bias"),
     ]
     return {"ports": ["ibias", "vbp", "vdd", "vss"], "devices": devices, "instances": []}
 

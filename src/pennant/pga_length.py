@@ -186,8 +186,20 @@ def size_one(length):
     except KitError as error:
         return length, None, {"length_um": length, "rejected": str(error)}
     row = row_of(result, design, corners, pga)
-    row["rejected"] = rejection(row)
+    row["rejected"] = rejection(row) or model_bins(result, design, corners)
     return length, result, row
+
+
+def model_bins(result, design, corners):
+    # Reject a length whose devices do not all load in the kit's model bins
+    from pennant import pga_cells
+    from pennant.modelcheck import failing_variants
+    cells = pga_cells.build(result["choice"], design, result["partner"])
+    failures = failing_variants(cells, corners, "sky130", 1)
+    if not failures:
+        return None
+    return "no model bin for " + "; ".join(f"{model.removeprefix('sky130_fd_pr__')} L={l} W={w} nf={nf}"
+                                           for (model, l, w, nf), _ in failures)
 
 
 def study(design, tables, corners, characterise_switches, log=print, jobs=1):
