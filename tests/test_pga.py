@@ -466,3 +466,24 @@ def test_screen_just_past_the_bound():
     design["pga"]["bandwidth_target_mhz"] = bound * 1.001
     with pytest.raises(KitError, match="binding constraint: code-31 bandwidth"):
         pga.screen(design)
+
+
+def test_pmos_diode_is_drawn_from_the_segment_finger():
+    print("finger of the PMOS bias diode against the finger of the load segments")
+    design = pga.load_pga_design(SPEC)
+    built = pga_cells.build(fake_choice(), design, 0.0)
+    bias = {device["name"]: device for device in built["pga_bias"]["devices"]}
+    loads = [device for device in built["pga_loads"]["devices"] if device["role"] == "load"]
+    assert {device["w"] for device in loads} == {bias["MBP"]["w"]}
+    assert bias["MBP"]["l"] == loads[0]["l"]
+
+
+@pytest.mark.parametrize("target, fingers", [(10.0, 8), (1.8, 1), (1.85, 2), (0.1, 1)])
+def test_bias_branch_is_whole_segment_fingers(tmp_path, target, fingers):
+    print(f"branch target {target} uA")
+    design = pga.load_pga_design(spec_copy(tmp_path, change={"bias_branch_ua": target}))
+    choice = fake_choice()
+    finger, _ = pga_cells.load_finger(choice)
+    per_finger = finger * choice.nominal["load_density"]
+    branch = pga_cells.bias_branch(choice, design)
+    assert branch == pytest.approx(fingers * per_finger)

@@ -524,11 +524,18 @@ def input_switch_width(choice, states, design, array):
     return snap_width(needed)
 
 
+def bare(choice):
+    # The same choice without wiring, as the schematic is simulated
+    return replace(choice, wiring={**choice.wiring, "output_ff": 0.0, "gate_ff": [0.0, 0.0]})
+
+
 def worst_peaking(choice, states, design, array):
+    # Hold the peaking with the modelled wiring and without it, since the wiring damps the diode loop
     worst = 0.0
-    for state_ in states.values():
-        for code in codes_of(choice.law, array, "diode"):
-            worst = max(worst, figures(half_circuit(choice, state_, code, design))[2])
+    for variant in (choice, bare(choice)):
+        for state_ in states.values():
+            for code in codes_of(choice.law, array, "diode"):
+                worst = max(worst, figures(half_circuit(variant, state_, code, design))[2])
     return worst
 
 
