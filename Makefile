@@ -8,7 +8,7 @@ LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
-.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extracted-c wiring clean
+.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extract-c extracted-c wiring clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -72,6 +72,7 @@ pga: install gmid size views layout operating signoff
 test: install
 	$(BIN)/pytest -q tests --ignore=tests/flow
 	$(MAKE) pga
+	$(MAKE) extract-c
 	$(BIN)/pytest -q tests/flow
 
 clean:
@@ -84,10 +85,13 @@ extracted-ac: layout
 	  --replace pga_arrays=build/extracted/pga_arrays.spice --out build/extracted_ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted/pga_arrays.spice
 
-# The same with the arrays extracted with capacitance alone, from a copy of the configuration in build/
-extracted-c: layout
+# The arrays extracted with capacitance alone, from a copy of the configuration in build/
+extract-c: layout
 	$(BIN)/pennant wiring config --out build/extracted_c/pga_c.toml
 	signoff extract build/extracted_c/pga_c.toml pga_arrays --to build/extracted_c/netlists
+
+# The ac deck at every corner with that extraction in place of the arrays' schematic
+extracted-c: extract-c
 	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
 	  --replace pga_arrays=build/extracted_c/netlists/pga_arrays.spice --out build/extracted_c/ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_arrays.spice

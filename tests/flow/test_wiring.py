@@ -7,15 +7,17 @@ import pytest
 from pennant import wiring
 
 NETLIST = Path("build/signoff/pga/netlists/pga_arrays.spice")
+C_NETLIST = Path("build/extracted_c/netlists/pga_arrays.spice")
 SLICE_NETLIST = Path("build/signoff/pga/netlists/pga_slice.spice")
 PLACEMENT = Path("build/gds/pga_arrays_placement.json")
 SIZING = Path("build/pga/sizing.json")
 COEFFICIENTS = Path("specs/wiring.toml")
 C_TABLE = Path("tests/cases/wiring_extracted.tsv")
 
-# Largest difference of the model from the extraction, and of the capacitors of the
-# extraction with resistance from those of the one with capacitance alone
-MODEL_TOLERANCE = 0.10
+# Largest difference of the model from the drawn extraction, the plan's refit mark, since the
+# drawn finger may differ from the fitted one (the unit tests hold the fit itself within 10 %),
+# and of the capacitors of the extraction with resistance from those of the one with capacitance alone
+MODEL_TOLERANCE = 0.15
 VIEW_TOLERANCE = 0.03
 
 
@@ -29,16 +31,14 @@ def sample():
 
 
 def test_capacitors_with_resistance_sum_to_the_extraction_with_capacitance_alone(sample):
-    # The table holds the extraction with capacitance alone of the build that the model was fitted to
-    rows = [line.split("\t") for line in C_TABLE.read_text().splitlines() if line and not line.startswith("#")]
-    table = {net: (float(ground), float(partner)) for net, ground, partner in rows[1:]}
-    assert set(table) == set(wiring.arrays_nets())
-    for net, (ground, partner) in table.items():
+    # Compare with the same layout extracted with capacitance alone by make extract-c
+    assert C_NETLIST.is_file(), f"{C_NETLIST} does not exist; make extract-c builds it"
+    alone = wiring.read_extraction(C_NETLIST, wiring.arrays_nets())
+    for net in wiring.arrays_nets():
         print(f"{net}: with resistance {sample.extraction.ground(net):.2f} + {sample.extraction.partner(net):.2f} fF, "
-              f"capacitance alone {ground:.2f} + {partner:.2f} fF")
-        assert sample.extraction.ground(net) == pytest.approx(ground, rel=VIEW_TOLERANCE), (
-            f"{net}: if the layout changed, run make wiring and rewrite the tables of tests/cases")
-        assert sample.extraction.partner(net) == pytest.approx(partner, rel=VIEW_TOLERANCE, abs=1e-9), net
+              f"capacitance alone {alone.ground(net):.2f} + {alone.partner(net):.2f} fF")
+        assert sample.extraction.ground(net) == pytest.approx(alone.ground(net), rel=VIEW_TOLERANCE), net
+        assert sample.extraction.partner(net) == pytest.approx(alone.partner(net), rel=VIEW_TOLERANCE, abs=1e-9), net
 
 
 def test_model_gives_every_port_net_of_the_extracted_matrix(sample):
