@@ -63,21 +63,23 @@ Findings of the first review
      - Output conductance scales with the array current. At one array 2 unit
        gm at code 31 it adds 0.24 dB, and the gain-error budget sums to 0.93 dB.
      - medium
-     - ``k = 6`` and ``beta = 22/6``. ``pennant size unit`` chooses gm/ID and L
-       of the array finger so that the NMOS arrays' output conductance at code
-       31 stays under half an array 2 unit gm at every corner.
-     - ``pennant size unit`` and ``tests/test_size.py``. The sizing at commit
-       2e693ee chose L = 2.5 um and gm/ID 14, which holds the NMOS arrays at
-       0.415 to 0.424 of a unit gm over the five corners (``doc/unit_cells.rst``).
-       ``pennant size pga`` adds the PMOS loads and the trim, which bring the
-       total to 0.56 to 1.12 of a unit gm, above the plan's half. It predicts
-       the gain per code with that conductance, 0.49 to 0.60 dB of gain error
-       against its 0.6 dB budget. ``pennant operating`` puts the simulated gain
-       of the schematic at ``tt`` beside the prediction, and every code agrees
-       within 0.03 dB (``doc/pga_sizing.rst``). On the schematic the ``ac``
-       bench gives 0.475 to 0.568 dB over the corners and 0.468 to 0.505 dB
-       over 30 mismatch samples at ``tt`` (``doc/pga.rst``). The extracted
-       figures belong to part ``mismatch``.
+     - ``k = 6`` and ``beta = 22/6``. The first sizing held the NMOS arrays'
+       output conductance at code 31 under half an array 2 unit gm, which chose
+       L = 2.5 um. That rule is retired. After the slice matrix was extracted,
+       its wiring cost 43 % of the code-31 bandwidth, while the gain error kept
+       about 0.4 dB to its row, so a shorter finger buys back capacitance at a
+       cost in conductance that the rows can carry. ``pennant size pga`` now
+       predicts the gain per code with the conductance of the NMOS arrays, the
+       PMOS segments and the trim at every corner, and the finger length is
+       chosen from the rows (R16, R17). ``pennant size unit`` keeps the old
+       rule only for the unit-cell views.
+     - The length table of ``doc/pga_sizing.rst`` and
+       ``tests/test_length_study.py``. At commit 00495c8 the study takes
+       L = 0.8 um, where the NMOS arrays alone hold 0.69 of a unit gm at
+       ``ss_hot`` and all three parts 0.75 to 1.03. The predicted gain error is
+       0.528 to 0.580 dB over the corners, and ``pennant operating`` puts every
+       code at ``tt`` within 0.032 dB of the prediction. On the schematic the
+       ``ac`` bench gives 0.498 to 0.535 dB over the corners.
    * - R4
      - The diode-side role switch makes the load an active inductor. The
        response peaks 8 dB at codes 15 and 16 and 19 dB at code 0.
@@ -237,3 +239,68 @@ Cases from the second review
        at each of the five corners, and fail on any difference.
      - Built. ``tests/flow/test_ac_second_methods.py`` compares the gains at
        each of the five corners and fails on a difference of 1e-4 dB.
+
+Findings of the review of the finger length and the two matrices
+-------------------------------------------------------------------
+
+After the slice matrix was extracted, the plan chose the finger length from
+the rows with a wiring model fitted to the extraction and split the arrays into
+two matrices. The findings below came from that review. R15 belongs to the
+two-matrix layout and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R14
+     - A ``pfet_01v8`` CMFB diode needs 1.13 to 1.26 V at ``ss_cold``, which
+       leaves the sense pairs no drain-source voltage and the common-mode loop
+       no gain.
+     - high
+     - The CMFB diodes and the trim are ``pfet_01v8_lvt``. The headroom window
+       from which ``vcm`` is taken now holds the CMFB branch as an upper bound
+       beside the main path's, also after the finger changes.
+     - ``tests/test_length_study.py`` computes the window at ``ss_cold`` with
+       an lvt diode of 0.70 V, where the main path bounds it, and with a
+       standard diode of 1.20 V, where the CMFB branch closes it. The headroom
+       table of the sizing report gives both bounds. At commit 00495c8 the CMFB
+       bound at ``ss_cold`` is 1.559 V against 1.419 V for the main path, and
+       ``pennant operating`` finds every device saturated at every code and
+       corner.
+   * - R16
+     - A shorter finger has less gate area, so the mismatch term of the gain
+       error grows, and at short lengths the finger falls under the width of
+       the gm/ID tables and of the kit.
+     - medium
+     - The length study scales the spread of the gain error and of each code
+       step with the square root of the gate area of the pair and of the tail,
+       the worse of the two, calibrated on the 30-sample run of the drawn
+       finger (``specs/mismatch.toml``). A finger narrower than the 1 um of
+       the tables is rejected.
+     - ``tests/test_mismatch.py`` checks the calibration against a hand value
+       and ``tests/test_length_study.py`` rejects a 0.99 um finger and takes a
+       1.01 um one. The run of commit 89f1e7f at L = 2.5 um gave a gain-error
+       sigma of 0.0086 dB. Scaled to L = 0.8 um it predicted 0.020 dB, while
+       the 30 samples of commit dd0c9e0 gave 0.062 dB, with one sample at
+       0.829 dB. The calibration now comes from those samples, and the study
+       predicts 0.729 dB over mismatch at 0.8 um, where it binds. The samples
+       of commit 00495c8 give 0.460 to 0.592 dB, and all 32 codes rise in
+       each. The tail finger is 0.51 um, under the tables' width, which the
+       rule does not hold (see ``doc/pga_sizing.rst``).
+   * - R17
+     - Step 1 chose ``k`` with half an array 2 unit gm, but a shorter finger
+       has more.
+     - low
+     - The span rule runs again at the conductance of the NMOS arrays of each
+       length at its worst corner, and a length at which it gives another
+       ``k`` is rejected.
+     - ``tests/test_length_study.py`` finds the share at which the rule flips
+       from ``k = 6`` to ``k = 5`` (1.095) and rejects a length just past it.
+       At commit 00495c8 the chosen finger holds 0.686 at ``ss_hot``, so
+       ``k = 6`` stands. With the PMOS segments and the trim the share is 1.03
+       at ``ss_hot``, which is still under the flip.

@@ -43,7 +43,7 @@ Ports
      - gain word at CMOS levels, ``g4`` is the MSB
    * - ``vcm``
      - input
-     - common-mode reference, 1.268 V from the sizing
+     - common-mode reference, 1.213 V from the sizing
    * - ``ibias``
      - input
      - 10 uA reference current sunk into the block
@@ -55,11 +55,11 @@ Normal operation
 ----------------
 
 You set the gain with the 5-bit word. The gain rises with the word across all
-32 codes, from -22.25 dB at code 0 to 21.30 dB at code 31 at ``tt``. Codes 0 to
+32 codes, from -22.23 dB at code 0 to 21.04 dB at code 31 at ``tt``. Codes 0 to
 15 are the lower half, where array 2 is the input, and codes 16 to 31 the upper
 half, where array 1 is the input. The step is not uniform. It is smallest in the
 middle of each half (0.80 dB) and largest at its ends (1.76 dB), and its mean is
-1.405 dB at ``tt``.
+1.396 dB at ``tt``.
 
 .. list-table:: Gain at 1 MHz of selected codes, dB
    :header-rows: 1
@@ -71,64 +71,47 @@ middle of each half (0.80 dB) and largest at its ends (1.76 dB), and its mean is
      - ``ff_cold``
      - ``ff_hot``
    * - 0
-     - -22.25
-     - -22.26
-     - -22.31
-     - -22.24
+     - -22.23
+     - -22.17
+     - -22.23
+     - -22.23
      - -22.25
    * - 15
-     - -0.58
+     - -0.62
+     - -0.62
+     - -0.67
+     - -0.62
      - -0.63
-     - -0.80
-     - -0.56
-     - -0.57
    * - 16
-     - 0.22
+     - 0.18
+     - 0.18
+     - 0.13
+     - 0.18
      - 0.17
-     - -0.01
-     - 0.25
-     - 0.24
    * - 31
-     - 21.30
-     - 21.09
-     - 20.64
-     - 21.40
-     - 21.36
+     - 21.04
+     - 21.05
+     - 20.86
+     - 21.14
+     - 21.04
 
 The supply current follows the number of conducting units. At ``tt`` it is
-0.710 mA at codes 15 and 16 and 1.269 mA at code 0, reference current
-included, and it changes by about 37 uA a code in between.
+0.620 mA at codes 15 and 16 and 1.075 mA at code 31, reference current
+included, and it changes by about 30 uA a code in between.
 
 Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/pga.toml`` in ``make pga`` at
-commit 4ba86c3, on the schematic netlist. The sizing has since taken the
-extracted gate-line resistance, which narrowed the array 1 role switches (see
-``doc/arrays.rst``). In the ``signoff run`` of ``make pga`` on that sizing at
-commit b8c5b37, the rows moved only here. Peaking rose from 0.171 dB to
-0.193 dB at ``ss_cold``, the least code-31 bandwidth fell from 30.6 MHz to
-30.0 MHz at ``ss_hot``, and the input noise at ``ss_hot`` rose from 4.81 to
-4.87 nV/rtHz. The tables keep the figures of commit 4ba86c3. They are read from
+commit 00495c8, on the schematic netlist, at the finger of L = 0.8 um that the
+length study of ``doc/pga_sizing.rst`` took. They are read from
 ``build/signoff/pga/spec/values.csv``. The predicted figures are those of
-``pennant size pga`` in ``build/pga/sizing_report.txt`` of the same build. The
-reference's figures are its measurements in Section V and Table I, on a 0.18 um
-process at 1.5 V, and are printed for comparison only.
-
-Since commit 45600fa, ``pennant views`` writes each multi-finger device as
-copies of one finger, so that the schematic sees the corner threshold shift of
-the extracted fingers (``doc/arrays.rst``, "Gain drop at ss_hot"). In
-``signoff run signoff/pga.toml --only spec,rebuilt,lvs`` on that commit's
-build, the rows moved at the ``ss`` and ``ff`` corners. The least span rose
-from 42.95 to 43.06 dB at ``ss_hot``, the worst gain error over the corners
-fell from 0.568 to 0.550 dB, and the gain spread fell from 0.765 to 0.631 dB.
-The peaking at ``ss_cold``, at code 0 near 200 MHz, rose from 0.193 to
-0.435 dB. The largest supply current fell from 1.294 mA at ``ff_cold`` to
-1.283 mA at ``ff_hot``. The gain error over the 30 mismatch samples rose from
-0.505 to 0.508 dB. The least code-31 bandwidth rose from 30.0 to 30.1 MHz
-at ``ss_hot``, the common-mode overshoot fell from 0.379 to 0.374 %, and the
-noise and IIP3 rows moved by less than 0.01 of their units. The tables below
-keep the figures of commit 4ba86c3.
+``pennant size pga`` in ``build/pga/sizing_report.txt`` of the same build,
+which count the wiring of the two matrices of the plan, so the predicted
+bandwidth lies under the schematic's, which holds no wiring. The reference's
+figures are its measurements in Section V and Table I, on a 0.18 um process at
+1.5 V, and are printed for comparison only. The figures of the first finger,
+L = 2.5 um, are in this page's history at commit 89f1e7f.
 
 .. list-table:: Binding rows at each corner
    :header-rows: 1
@@ -153,79 +136,81 @@ keep the figures of commit 4ba86c3.
      - not stated
    * - ``span`` (dB)
      - at least 36
-     - 43.55
-     - 43.35
-     - 42.95
-     - 43.65
-     - 43.61
-     - 42.97 to 43.62
+     - 43.27
+     - 43.22
+     - 43.08
+     - 43.37
+     - 43.29
+     - 43.06 to 43.39
      - 42
    * - ``gain_error`` (dB)
      - at most 1.0
-     - 0.491
+     - 0.515
+     - 0.498
+     - 0.535
+     - 0.498
      - 0.517
-     - 0.568
-     - 0.475
-     - 0.481
-     - 0.489 to 0.595
+     - 0.528 to 0.580
      - 0.54
    * - ``gain_spread`` (dB)
      - at most 2.0
-     - 0.765
+     - 0.280
      -
      -
      -
      -
-     - 0.71
+     - 0.33
      - 0.85 over 0 to 100 C
    * - ``peaking`` (dB)
      - at most 1.0
-     - 0.003
-     - 0.171
-     - 0.005
+     - 0.068
+     - 0.768
+     - 0.166
+     - 0.024
      - 0.002
-     - 0.004
-     - 0.06 to 0.68
+     - 0.00 to 0.33
      - not stated
    * - ``bandwidth`` (MHz)
      - at least 20
-     - 35.3
-     - 38.5
-     - 30.6
-     - 42.5
-     - 33.3
-     - 25.6 to 34.0
+     - 49.2
+     - 53.3
+     - 42.7
+     - 59.4
+     - 47.6
+     - 26.0 to 35.2 with wiring
      - 60
    * - ``supply_current`` (mA)
      - at most 2.0
-     - 1.269
-     - 1.246
-     - 1.245
-     - 1.294
-     - 1.291
-     - 1.298
+     - 1.075
+     - 1.052
+     - 1.070
+     - 1.077
+     - 1.093
+     - 1.103
      - 2.1
    * - ``cm_overshoot`` (%)
      - at most 20
-     - 0.009
-     - 0.379
-     - 0.129
-     - 0.002
-     - 0.010
-     - 0.0
+     - 11.509
+     - 0.008
+     - 0.406
+     - 13.890
+     - 18.366
+     - 0.0 to 1.5
      - not stated
 
-``gain_spread`` is one figure across the five corners, the range of the gain of
-code 31 from ``ss_hot`` (20.64 dB) to ``ff_cold`` (21.40 dB). The reference
-gives no corner figure, and its nearest one is the gain deviation over 0 to
-100 C. The predicted overshoot is that of a two-pole loop with the predicted
-common-mode phase margin, 75.2 to 78.7 degrees, which is 0.0 % at every corner.
-The largest peaking is at code 16 at ``ss_cold``, the code and corner that the
-sizing predicts as the worst.
+``gain_spread`` is one figure across the five corners, the widest range of a
+code's gain over them. The reference gives no corner figure, and its nearest
+one is the gain deviation over 0 to 100 C. The predicted overshoot is that of
+a two-pole loop with the predicted common-mode phase margin, 69.9 to 74.6
+degrees. The bench gives 11.5 % at ``tt``, 13.9 % at ``ff_cold`` and 18.4 % at
+``ff_hot``, close to the 20 % row and far above the prediction. At the first
+finger, L = 2.5 um, it gave at most 0.38 %. The model of the common-mode loop
+misses a part of the loop at the shorter finger, and the cause is not traced
+(``tests/flow/test_cmstep_prediction.py`` lists the three corners as misses).
 
 The rows ``codes_monotonic`` and ``gain_error`` also hold over 30 mismatch
 samples at ``tt``, with fixed seeds. Every sample has 32 rising codes, and the
-gain error of the samples runs from 0.468 to 0.505 dB.
+gain error of the samples runs from 0.460 to 0.592 dB.
 
 .. list-table:: Stretch rows, compared with the reference
    :header-rows: 1
@@ -241,31 +226,31 @@ gain error of the samples runs from 0.468 to 0.505 dB.
      - State
    * - ``input_noise`` (nV/rtHz)
      - at most 5.0
-     - 4.135
-     - 3.504
-     - 4.808
-     - 3.387
-     - 4.670
-     - 4.14 at ``tt``, referred in closed form
-     - met
+     - 5.730
+     - 5.216
+     - 6.421
+     - 4.964
+     - 6.115
+     - 4.27 at ``ss_hot``, thermal noise of the sizing's half circuit
+     - missed by 1.42 nV/rtHz
    * - ``iip3_top`` (dBm)
      - at least -11.5
-     - -20.05
+     - -21.99
      -
      -
      -
      -
      - none
-     - missed by 8.5 dB
+     - missed by 10.5 dB
    * - ``iip3_bottom`` (dBm)
      - at least 14
-     - 0.87
+     - -1.36
      -
      -
      -
      -
      - none
-     - missed by 13.1 dB
+     - missed by 15.4 dB
    * - ``area`` (um2)
      - at most 78,000
      -
@@ -274,7 +259,7 @@ gain error of the samples runs from 0.468 to 0.505 dB.
      -
      -
      - none
-     - not measured, no layout
+     - not measured, no layout of the block
 
 The 5 nV/rtHz row is the reference's noise figure of 15 dB at 21 dB gain,
 referred to a 50 ohm source. The IIP3 rows are judged at ``tt`` alone, as the
@@ -327,7 +312,10 @@ Second methods
 --------------
 
 Each kind of figure that the project computes is compared once with a hand
-calculation or a second simulation.
+calculation or a second simulation. The results column keeps the figures of
+commit 4ba86c3 at L = 2.5 um. At commit 00495c8 the flow tests that carry
+these comparisons pass, except the overshoot at ``tt``, ``ff_cold`` and
+``ff_hot``, which stays as a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +342,18 @@ calculation or a second simulation.
    * - overshoot
      - the predicted common-mode phase margin, through the step response of a
        two-pole loop (``tests/flow/test_cmstep_prediction.py``)
-     - agree at every corner
+     - agree at every corner at L = 2.5 um. At L = 0.8 um the bench gives
+       11.5 to 18.4 % at ``tt``, ``ff_cold`` and ``ff_hot`` against at most
+       1.5 % predicted, a listed miss
+   * - mismatch spread of the length study
+     - the 30 samples of ``signoff run`` at the drawn finger
+     - scaled from L = 2.5 um, 0.020 dB of sigma predicted against 0.062 dB
+       simulated at L = 0.8 um (commit dd0c9e0), a miss. The calibration now
+       comes from the drawn finger (``doc/pga_sizing.rst``)
+   * - thermal input noise of the length study
+     - the ``noise`` bench at ``ss_hot``
+     - 4.27 nV/rtHz predicted against 6.42 nV/rtHz at L = 0.8 um, 34 % under,
+       since the estimate leaves out flicker noise, a miss
    * - IIP3
      - records of a known cubic, ``y = a x + b x^3``, of both signs, at both
        codes (``tests/test_measure_iip3.py``)
@@ -377,20 +376,23 @@ code 0. The reference gives its figures at 50 MHz in a 0.18 um process at
 1.5 V, and this block has 0.3 V of PMOS headroom and no source degeneration. No
 attempt to raise the IIP3 has been made yet.
 
-The common-mode step settles in two parts. The outputs reach half the step in
-2.9 to 10.7 ns and 72 to 94 % of it 50 ns after the step, and the rest comes
-over several hundred nanoseconds. The settled value is the mean of the last
-20 % of the 2 us record, and the largest figure, 0.379 % at code 0 at
-``ss_cold``, comes from that slow part still rising at the end of the record,
-not from a ringing loop. A fast overshoot smaller than the slow part would not
-show in the figure.
+The common-mode step settles in two parts, a fast one and a slow rise over
+several hundred nanoseconds that follows the bias lines. The settled value is
+the mean of the last 20 % of the 2 us record. At L = 2.5 um the largest
+figure, 0.379 % at code 0 at ``ss_cold``, came from that slow part still rising
+at the end of the record.
 
-The bandwidth on the schematic is 19 to 25 % above the prediction, because the
-sizing counts the output tracks of the layout, which the schematic does not
-hold. The peaking is lower than predicted, since the sizing also adds 28 ohm
-of gate-line routing to each diode-side switch.
+The bandwidth on the schematic is far above the prediction, because the
+sizing counts the wiring of the two matrices of the plan, which the schematic
+does not hold. ``doc/arrays.rst`` gives the bandwidth with the extracted slice
+matrix beside the prediction for that matrix.
 
-The input noise at ``ss_hot`` is 4.81 nV/rtHz, 4 % under the stretch limit.
+The input noise at ``ss_hot`` is 6.42 nV/rtHz at L = 0.8 um, above the 5.0
+nV/rtHz stretch limit, where the first finger of L = 2.5 um gave 4.87. The
+shorter finger carries 15 % less current and more flicker noise.
+
+The common-mode step overshoots up to 18.4 % at ``ff_hot``, under the 20 %
+row with a margin of 1.6 % of the step.
 
 Not run yet
 -----------

@@ -91,38 +91,226 @@ the output common mode follows ``vcm``.
 Sizing
 ------
 
-``pennant size pga`` reads ``specs/pga.toml`` and the limits of
-``signoff/pga.limits.toml``, and carries out the six steps of the plan.
+``pennant size pga`` reads ``specs/pga.toml``, the wiring model
+``specs/wiring.toml``, the mismatch calibration ``specs/mismatch.toml`` and
+the limits of ``signoff/pga.limits.toml``, and carries out the six steps of the
+plan.
 
 1. It takes ``k`` by the span rule, the largest ``k`` whose span with half a
    unit gm of conductance stays at 43 dB or more, which gives ``k = 6`` and
-   fingers of 22 and 6 (``pennant law``).
-2. It takes the array finger of ``pennant size unit``, L = 2.5 um at gm/ID 14,
-   which holds the NMOS arrays under half an array 2 unit gm.
-3. It raises the unit current in steps of 5 % until the predicted code-31
-   bandwidth is at least 25 MHz at every corner.
-4. It derives the tails, the PMOS segments (``pfet_01v8`` at gm/ID 10, with L
-   chosen among 0.5 to 4 um for the widest bandwidth within the gain error
-   budget), the trim and the CMFB. It centres ``vcm`` in the headroom window
-   at ``ss_cold`` and checks that every corner's window holds it.
+   fingers of 22 and 6 (``pennant law``). After step 2 it runs the rule again
+   at the conductance of the chosen finger.
+2. It sizes the whole block at every finger length of the gm/ID tables from
+   0.5 to 4 um, one length in each worker, and takes the length whose least
+   margin against the rows is largest (the length study below).
+3. At each length it takes the gm/ID with the least gate area per gm whose
+   finger is at least the 1 um of the tables wide, then the unit current on a
+   5 % grid that gives at least 25 MHz at code 31 at every corner with the
+   wiring of the two matrices of the plan. The finger never narrows below
+   1 um, which bounds the current from below.
+4. It derives the tails, the PMOS segments (``pfet_01v8`` at gm/ID 10, L
+   chosen among 2 to 4 um for the largest least margin, 85 % of the array
+   current), the trim and the
+   CMFB. It centres ``vcm`` in the headroom window at ``ss_cold``, whose upper
+   bound is the lower of the main path's and the CMFB branch's, and checks
+   that every corner's window holds it.
 5. It characterises the role switch devices in ngspice and sizes each input
    switch so that its pole with the Miller term lies above five times the
    code's bandwidth, capped at the 25 MHz target, and each diode switch for at
-   most 0.7 dB of peaking at every code and corner.
-6. It predicts the figures below and writes ``sizing.json`` and
-   ``sizing_report.txt``.
+   most 0.7 dB of peaking at every code and corner, both with the modelled
+   wiring and without it.
+6. It predicts the figures below, checks that every device loads in the kit's
+   model bins, and writes ``sizing.json`` and ``sizing_report.txt``.
 
 The small-signal model is the half circuit with three nodes, the input gate
 line behind its switch, the output, and the diode gate line behind its switch,
 with the gate-drain capacitance bridging each switch. The drain rows carry each
 array's drain transcapacitance ``cdg`` rather than its gate-drain capacitance,
-since a saturated channel's drain charge follows the gate. At L = 2.5 um this
-is about a third of the gate capacitance, and it takes damping from the diode
-load. Every figure comes from the gm/ID tables at each corner, carried at the
-nominal current density.
+since a saturated channel's drain charge follows the gate. The output and each
+array's gate line carry the wiring that the model of ``doc/arrays.rst`` gives
+for the geometry of the slices at the length under study. Every figure comes
+from the gm/ID tables at each corner, carried at the nominal current density.
 
 The figures in this note come from ``make size`` and ``make operating`` on
-commit de8f596.
+commit 00495c8.
+
+Length study
+~~~~~~~~~~~~
+
+Each row is the whole block sized at one finger length. The margin of a row is
+its relative distance from the limit, and the least of the four rows below is
+the figure of merit.
+
+.. list-table:: Rows of the margin
+   :header-rows: 1
+
+   * - Row
+     - Margin
+   * - ``gain_error`` at every corner
+     - (1 dB - predicted gain error at the worst corner) / 1 dB
+   * - ``gain_error_mismatch``
+     - (1 dB - gain error at ``tt`` - three sigma of the scaled spread) / 1 dB
+   * - ``codes_monotonic_mismatch``
+     - 1 - three sigma of the scaled step spread / least step at ``tt``
+   * - ``bandwidth``
+     - (code-31 bandwidth at the worst corner - 20 MHz) / 20 MHz
+
+The mismatch spread comes from the 30 samples at ``tt`` of the L = 2.5 um
+build of commit 89f1e7f, a gain-error sigma of 0.0086 dB and a step sigma of
+0.027 dB. It is scaled by the square root of the ratio of gate areas of the
+pair and of the tail, whichever is larger. Margins within 0.01 of the best are
+a tie, which the lower supply current breaks.
+
+.. list-table:: Length table of commit 00495c8
+   :header-rows: 1
+
+   * - L (um)
+     - gm/ID
+     - Finger w (um)
+     - Load L (um)
+     - Gain error, worst corner (dB)
+     - Over mismatch (dB)
+     - Step spread (dB)
+     - BW31, worst corner (MHz)
+     - Supply (mA)
+     - Noise, ``ss_hot`` (nV/rtHz)
+     - Slice (um2)
+     - Matrices (um2)
+     - Least margin
+     - Outcome
+   * - 0.5
+     - 19.5
+     - 1.21
+     - 4
+     - 0.580
+     - 0.799
+     - 0.607
+     - 25.5
+     - 1.065
+     - 4.35
+     - 35.0
+     - 14,234
+     - 0.201
+     - gain error mismatch binds
+   * - 0.8
+     - 17.0
+     - 1.02
+     - 2.5
+     - 0.580
+     - 0.729
+     - 0.462
+     - 26.0
+     - 1.103
+     - 4.27
+     - 44.4
+     - 17,677
+     - 0.271
+     - chosen, gain error mismatch binds
+   * - 1.0
+     - 16.0
+     - 1.05
+     - 2.5
+     - 0.604
+     - 0.739
+     - 0.456
+     - 25.4
+     - 1.176
+     - 4.11
+     - 50.8
+     - 20,199
+     - 0.261
+     - no model bin for a CMFB or tail device
+   * - 1.5
+     - 14.0
+     - 1.10
+     - 2
+     - 0.620
+     - 0.682
+     - 0.355
+     - 25.4
+     - 1.405
+     - 3.78
+     - 68.1
+     - 27,180
+     - 0.268
+     - bandwidth binds
+   * - 2.0
+     - 14.0
+     - 1.84
+     - 2
+     - 0.620
+     - 0.637
+     - 0.271
+     - 25.4
+     - 1.801
+     - 3.05
+     - 93.7
+     - 37,397
+     - 0.268
+     - over the supply budget
+   * - 2.5
+     - 14.0
+     - 3.02
+     - 2
+     - 0.606
+     - 0.585
+     - 0.186
+     - 25.0
+     - 2.400
+     - 2.47
+     - 131.6
+     - 52,528
+     - 0.250
+     - over the supply budget
+   * - 3.0
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - the whole supply budget reaches 24.4 MHz at ``ss_hot``
+   * - 4.0
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - no gm/ID passes the unit screen
+
+With the mismatch spread of the 0.8 um finger itself, the gain error over
+mismatch binds at 0.5 to 1 um, where the finger sits at the 1 um floor with
+more current than the bandwidth asks, and the bandwidth binds from 1.5 um up,
+where the current search stops at the 25 MHz target. 0.8 um gives the largest
+least margin, 0.271, against 0.268 at 1.5 um, which needs 27 % more supply
+current. The noise column is the thermal noise of the half circuit with a
+channel factor of 2/3, without flicker noise. The slice and matrix areas are
+those of the two matrices of the plan, without collectors.
+
+A first pass of the study, with the spread calibrated at L = 2.5 um (sigma
+0.0086 dB) and 1 um loads, also took 0.8 um. Its 30 samples then gave a
+gain-error sigma of 0.062 dB at 0.8 um, against the 0.020 dB that the Pelgrom
+scaling predicted, with one sample at 0.829 dB whose gain rose 1.13 dB at code
+31. The calibration now comes from those samples (commit dd0c9e0). With 15 %
+of the array current in the trim in place of 10 %, the 30 samples of commit
+00495c8 spread the gain error from 0.460 to 0.592 dB (sigma 0.032 dB) and the
+outlier is gone.
+
+The span rule, run again at the chosen finger, sees 0.686 of a unit gm from
+the NMOS arrays at ``ss_hot``. The rule keeps ``k = 6`` up to 1.095.
 
 .. list-table:: Choice
    :header-rows: 1
@@ -130,20 +318,23 @@ commit de8f596.
    * - Item
      - Value
    * - Array finger
-     - L = 2.5 um, w = 1.68 um, gm/ID 14 at ``tt``, the unit cells' current
+     - L = 0.8 um, w = 1.02 um, gm/ID 17 at ``tt``
    * - Slice side current
-     - 2.384 uA
+     - 1.952 uA
    * - Tail finger
-     - L = 2.5 um, w = 0.56 um, gm/ID 6
+     - L = 0.8 um, w = 0.51 um, gm/ID 11
    * - PMOS load segments
-     - L = 2 um, 3.985 um a slice side
+     - L = 2.5 um, 3.907 um a slice side, 85 % of the array current
    * - CMFB and trim
-     - 45.1 uA a pair, trim 45.1 uA a side, ``pfet_01v8_lvt`` at L = 1 um
+     - 55.3 uA a pair, trim 55.3 uA a side, ``pfet_01v8_lvt`` at L = 1 um
    * - Role switch widths
-     - input 124 um (array 1) and 24 um (array 2), diode 115 um (array 1) and
-       18 um (array 2)
+     - input 36 um (array 1) and 8 um (array 2), diode 48 um (array 1) and
+       8 um (array 2)
+   * - Wiring of the model, two matrices
+     - 1237 fF on each output, 1078 fF on the array 1 gate line and 329 fF on
+       the array 2 gate line
    * - ``vcm``
-     - 1.268 V
+     - 1.213 V
 
 .. list-table:: Predicted figures
    :header-rows: 1
@@ -157,91 +348,110 @@ commit de8f596.
      - Conductance share
      - CM phase margin (deg)
    * - ``tt``
-     - 43.52
-     - 0.504
-     - 0.22
-     - 28.8
-     - 1.298
-     - 0.64
-     - 76.9
-   * - ``ss_cold``
      - 43.29
-     - 0.542
-     - 0.68
-     - 32.2
-     - 1.298
-     - 0.84
-     - 78.7
+     - 0.544
+     - 0.00
+     - 29.6
+     - 1.103
+     - 0.83
+     - 72.2
+   * - ``ss_cold``
+     - 43.24
+     - 0.552
+     - 0.33
+     - 33.4
+     - 1.103
+     - 0.88
+     - 74.6
    * - ``ss_hot``
-     - 42.97
-     - 0.595
-     - 0.17
-     - 25.6
-     - 1.298
-     - 1.12
-     - 78.4
+     - 43.06
+     - 0.580
+     - 0.00
+     - 26.0
+     - 1.103
+     - 1.03
+     - 73.7
    * - ``ff_cold``
-     - 43.62
-     - 0.489
-     - 0.31
-     - 34.0
-     - 1.298
-     - 0.56
-     - 75.8
+     - 43.39
+     - 0.528
+     - 0.00
+     - 35.2
+     - 1.103
+     - 0.75
+     - 70.9
    * - ``ff_hot``
-     - 43.58
-     - 0.495
-     - 0.06
-     - 27.0
-     - 1.298
-     - 0.59
-     - 75.2
+     - 43.31
+     - 0.542
+     - 0.00
+     - 27.8
+     - 1.103
+     - 0.82
+     - 69.9
 
 The conductance share is the output conductance at code 31, with the NMOS
-arrays, the PMOS segments and the trim, in array 2 unit gm. The phase margin is
-the least at codes 0, 15, 16 and 31. The reference reports 21 dB a half and a
-1.31 dB step, and the law gives 21.76 dB a half and a mean step of 1.43 dB.
-These are compared and never gated.
+arrays, the PMOS segments and the trim, in array 2 unit gm. The peaking column
+is the one with the modelled wiring. The phase margin is the least at codes 0,
+15, 16 and 31. The reference reports 21 dB a half and a 1.31 dB step, and the
+law gives 21.76 dB a half and a mean step of 1.43 dB. These are compared and
+never gated.
 
-.. list-table:: Headroom, drain margins above VDSAT
+.. list-table:: Headroom, drain margins above VDSAT, and the bounds on ``vcm``
    :header-rows: 1
 
    * - Corner
      - Pair VGS (V)
      - Tail (mV)
      - Load (mV)
-     - CMFB tail (mV)
+     - CMFB pair (mV)
+     - Low (V)
+     - Main path high (V)
+     - CMFB branch high (V)
      - Window (mV)
    * - ``tt``
-     - 0.778
-     - 216
-     - 361
-     - 218
-     - 477
+     - 0.749
+     - 310
+     - 418
+     - 700
+     - 0.972
+     - 1.581
+     - 1.863
+     - 608
    * - ``ss_cold``
-     - 0.830
-     - 205
-     - 200
-     - 200
-     - 300
-   * - ``ss_hot``
-     - 0.773
-     - 176
-     - 157
-     - 176
-     - 233
-   * - ``ff_cold``
-     - 0.792
+     - 0.808
+     - 275
      - 256
-     - 568
-     - 258
-     - 724
+     - 396
+     - 1.007
+     - 1.419
+     - 1.559
+     - 412
+   * - ``ss_hot``
+     - 0.741
+     - 289
+     - 215
+     - 500
+     - 0.996
+     - 1.378
+     - 1.663
+     - 382
+   * - ``ff_cold``
+     - 0.766
+     - 325
+     - 623
+     - 894
+     - 0.954
+     - 1.786
+     - 2.057
+     - 832
    * - ``ff_hot``
-     - 0.734
-     - 232
-     - 527
-     - 238
-     - 657
+     - 0.700
+     - 340
+     - 584
+     - 999
+     - 0.941
+     - 1.743
+     - 2.162
+     - 801
 
 .. list-table:: Role switches
    :header-rows: 1
@@ -252,33 +462,35 @@ These are compared and never gated.
      - Array 1 input (Ohm)
      - Array 1 diode (Ohm)
    * - ``tt``
-     - 7.63
-     - 112
-     - 61.5
-     - 66.3
+     - 8.43
+     - 35.9
+     - 234.2
+     - 175.6
    * - ``ss_cold``
-     - 8.34
+     - 9.61
      - over 100,000
-     - 67.2
-     - 72.5
+     - 266.9
+     - 200.2
    * - ``ss_hot``
-     - 9.16
-     - 5,700
-     - 73.8
-     - 79.6
+     - 10.09
+     - 1,681
+     - 280.2
+     - 210.1
    * - ``ff_cold``
-     - 6.03
-     - 3.3
-     - 48.6
-     - 52.4
+     - 6.69
+     - 2.2
+     - 185.8
+     - 139.3
    * - ``ff_hot``
-     - 7.28
-     - 4.2
-     - 58.7
-     - 63.3
+     - 7.90
+     - 3.1
+     - 219.4
+     - 164.5
 
 The nfet partner is off at ``ss_cold``, where the switches are sized, so the
-tool leaves it out. The model adds 28 Ohm of gate line to every switch.
+tool leaves it out. The model adds 7 and 8 Ohm of gate line to the switches of
+array 1 and array 2, the effective resistance that ``pennant gateline`` gave
+for the extracted matrix at L = 2.5 um, rounded up.
 
 Simulated results
 -----------------
@@ -301,44 +513,44 @@ its region at every code and its least margin.
      - CMFB (mV)
      - Bias (mV)
    * - ``tt``
-     - 658
-     - 212
-     - 274
-     - 346
-     - 231
-     - 356
-   * - ``ss_cold``
-     - 723
-     - 211
-     - 145
-     - 209
-     - 216
-     - 119
-   * - ``ss_hot``
      - 626
-     - 166
-     - 80
-     - 153
-     - 178
-     - 188
+     - 282
+     - 378
+     - 420
+     - 285
+     - 488
+   * - ``ss_cold``
+     - 659
+     - 211
+     - 251
+     - 288
+     - 248
+     - 230
+   * - ``ss_hot``
+     - 573
+     - 231
+     - 189
+     - 230
+     - 247
+     - 339
    * - ``ff_cold``
-     - 698
-     - 253
-     - 492
-     - 552
-     - 273
-     - 517
+     - 680
+     - 315
+     - 580
+     - 619
+     - 312
+     - 627
    * - ``ff_hot``
-     - 600
-     - 221
-     - 427
-     - 495
-     - 203
-     - 522
+     - 586
+     - 333
+     - 521
+     - 562
+     - 216
+     - 535
 
 The same command runs the gain at 1 MHz at ``tt`` at every code and puts it
-beside the prediction. Every code agrees within 0.03 dB, so no code passes the
-0.3 dB mark of the comparison.
+beside the prediction. Every code agrees within 0.032 dB, so no code passes
+the 0.3 dB mark of the comparison.
 
 .. list-table:: Gain at 1 MHz at ``tt``
    :header-rows: 1
@@ -347,94 +559,92 @@ beside the prediction. Every code agrees within 0.03 dB, so no code passes the
      - Predicted
      - Simulated
    * - Code 0
-     - -22.24 dB
-     - -22.25 dB
+     - -22.26 dB
+     - -22.23 dB
    * - Code 15
-     - -0.55 dB
-     - -0.58 dB
+     - -0.59 dB
+     - -0.62 dB
    * - Code 16
-     - 0.25 dB
-     - 0.22 dB
+     - 0.21 dB
+     - 0.17 dB
    * - Code 31
-     - 21.28 dB
-     - 21.30 dB
+     - 21.03 dB
+     - 21.04 dB
    * - Span
-     - 43.52 dB
-     - 43.55 dB
+     - 43.29 dB
+     - 43.27 dB
    * - Gain error
-     - 0.504 dB
-     - 0.491 dB
+     - 0.544 dB
+     - 0.515 dB
    * - Codes rising
      - 32
      - 32
 
 These runs are on the schematic, and nothing here is extracted. The benches of
-the specification and their figures on the schematic are in ``doc/pga.rst``.
+the specification and their figures on the schematic are in ``doc/pga.rst``,
+and the figures with the extracted slice matrix in ``doc/arrays.rst``.
 
 Known deviations
 ----------------
 
-The total output conductance at code 31 is 0.56 to 1.12 of an array 2 unit gm,
-against the plan's half. The NMOS arrays alone hold 0.42, and the PMOS segments
-add the rest, since the headroom leaves them no cascode. The sizing counts this
-conductance in every predicted gain and holds the predicted gain error within
-0.6 dB, which leaves 0.4 dB of the 1 dB row for mismatch, corners and
-extraction. At ``ss_hot`` the prediction is 0.595 dB, so the budget is nearly
-spent there.
+The total output conductance at code 31 is 0.75 to 1.03 of an array 2 unit gm.
+The NMOS arrays alone hold 0.69 at ``ss_hot``, and the PMOS segments and the
+trim add the rest, since the headroom leaves them no cascode. The sizing counts
+this conductance in every predicted gain.
 
-The narrowest window is at ``ss_hot`` (233 mV), not at ``ss_cold`` (300 mV).
-``vcm`` sits at the centre of the ``ss_cold`` window as the plan asks, 126 mV
-above the bottom of the ``ss_hot`` window and 107 mV below its top.
+The tail finger is 0.51 um wide, under the 1 um width at which the gm/ID tables
+are swept. The rule of R16 holds only the array finger to the tables' width.
+The operating point check and the benches run the drawn width, so the tails'
+figures on the schematic are the kit's own, but the sizing's tail prediction
+rests on a table of another width.
+
+The study takes PMOS load lengths of 2 um and more. A trial with 1 um loads,
+which the margins ranked first at L = 0.8 um, left the CMFB off at ``ff_cold``
+and ``ff_hot`` at codes 17 to 31 (107 findings of ``pennant operating``), and,
+with the PMOS bias diode drawn from the segments' finger, the tails of array 2
+in triode at ``ss_cold`` (48 findings). The sizing predicts each load at the
+drain voltage of its corner but does not model the mirror's error between the
+diode's drain voltage and the segments', which a shorter load makes larger.
+The bias mirrors are drawn from the fingers of the devices they copy, since
+the kit's corner shift of the threshold follows the finger width.
 
 The trim is one device a side, while the array current changes 1.93 times
 with the code, so the CMFB pairs move 32 % of their current between codes and
 the output common mode moves with them. ``pennant operating`` reads it from the
-fixed PMOS segments, against ``vcm`` = 1.268 V. It sits 14 to 96 mV above
-``vcm``, which leaves the PMOS segments 80 mV of margin at ``ss_hot``.
+fixed PMOS segments, against ``vcm`` = 1.213 V.
 
 .. list-table:: Output common mode on the schematic
    :header-rows: 1
 
    * - Corner
-     - Lowest (code 0)
-     - Highest (code 16)
+     - Lowest
+     - Highest
    * - ``tt``
-     - 1.305 V
-     - 1.354 V
+     - 1.181 V (code 31)
+     - 1.256 V (code 16)
    * - ``ss_cold``
-     - 1.282 V
-     - 1.327 V
+     - 1.140 V (code 31)
+     - 1.227 V (code 16)
    * - ``ss_hot``
-     - 1.298 V
-     - 1.349 V
+     - 1.154 V (code 31)
+     - 1.247 V (code 16)
    * - ``ff_cold``
-     - 1.297 V
-     - 1.342 V
+     - 1.198 V (code 31)
+     - 1.258 V (code 16)
    * - ``ff_hot``
-     - 1.307 V
-     - 1.364 V
+     - 1.202 V (code 31)
+     - 1.276 V (code 16)
+
+The diode switches are sized for the peaking budget both with the modelled
+wiring and without it. With the switches sized for the wiring alone
+(commit 12539b3), the schematic, which holds no wiring, peaked 2.16 dB at
+``ss_cold`` in the ``ac`` bench, while the slice matrix extracted with
+capacitance alone peaked 0.64 dB there.
 
 A standard ``pfet_01v8`` pass switch cannot carry ``vbp``, which sits near
-0.36 V at ``ss_cold``. The first schematic had one, and at ``ss_cold`` the
-switched PMOS segment gates floated, the outputs fell to 0.1 V at code 31 and
-``pennant operating`` listed 9,023 findings. The segment gates now pass through
-an ``nfet_01v8``, and the tail-gate nets, which carry ``vbn`` near 0.9 V,
-through an ``nfet_01v8_lvt``.
+0.36 V at ``ss_cold``. The segment gates pass through an ``nfet_01v8``, and the
+tail-gate nets, which carry ``vbn``, through an ``nfet_01v8_lvt``.
 
 An off slice's source floats up under its gate. In one ngspice run of a slice
 at ``ss_hot`` it settled at 1.0 V under a 1.26 V gate, so the model takes an
-off device 0.35 V below threshold, where its gate capacitance is 16.6 fF a
-slice side against 43 fF when it conducts.
-
-The 28 Ohm of gate line comes from the design review of the slice matrix, and
-the output and gate line wiring (300 fF and 200 fF) are estimates, until the
-matrix is extracted.
-
-The first ``ac`` bench run on the schematic, with the sizing of commit
-e978a8d, peaked 2.1 dB at code 0 near 280 MHz and 1.1 dB at code 16, where
-the model predicted 0.03 dB. The model had put the gate-drain capacitance in
-the drain rows and so left out the drain transcapacitance. The tables now
-record ``cdg``, the model carries it, and the sizing widened the diode
-switches from 77 um and 16 um to 115 um and 18 um. The bandwidth screen then
-held 25 MHz at the unit cells' current, so the slices are back to the unit
-cells' 1.68 um finger.
+off device 0.35 V below threshold.

@@ -1,6 +1,6 @@
 # pennant
 
-`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the finger sizing in `doc/unit_cells.rst`, the slice matrix of the arrays in `doc/arrays.rst`, and the specification is `signoff/pga.limits.toml`.
+`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the first finger sizing in `doc/unit_cells.rst`, the block sizing and the finger length study in `doc/pga_sizing.rst`, the slice matrix of the arrays in `doc/arrays.rst`, and the specification is `signoff/pga.limits.toml`.
 
 ## What is built
 
@@ -8,8 +8,9 @@
 |---|---|
 | gm/ID tables of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt` at the five corners | built by `pennant gmid` |
 | Gain law of the reference, beside its published figures (`pennant law`) | built |
-| Array finger sizing (`pennant size unit`) | built |
-| Whole-block sizing from the specification (`pennant size pga`) | built, with its report in `build/pga/sizing_report.txt` |
+| Unit-cell sizing with the first conductance rule (`pennant size unit`), kept for the unit-cell views | built |
+| Whole-block sizing from the specification (`pennant size pga`), with the finger length study over the lengths of the tables | built, with its report in `build/pga/sizing_report.txt` and the length table in `doc/pga_sizing.rst` |
+| Mismatch calibration of the finger from a 30-sample run (`pennant mismatch`, `specs/mismatch.toml`) | built, from the run of commit 89f1e7f |
 | Full PGA schematic (294 slices, PMOS load units, CMFB with trim, bias, XNOR decoder, role switches) | schematics and netlists in `xschem/` and `netlist/`, see `doc/pga_sizing.rst` |
 | Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
 | Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
@@ -37,7 +38,7 @@ Two commands cover the project:
 
 ```sh
 make pga     # the main job: tables, sizing, views, layout, operating point and signoff run
-make test    # the unit tests, then make pga, then the tests that read what it built; this is what CI runs
+make test    # the unit tests, then make pga and make extract-c, then the tests that read what it built; this is what CI runs
 ```
 
 `make pga` ends with the verdict of `signoff run signoff/pga.toml`. Before it, `make operating` fails when a device that must be saturated is not, unless a row `op:CORNER:DEVICE` of `signoff/pending` lists it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off.
@@ -58,6 +59,8 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make update-layout` | copies the rebuilt placement report over `doc/placement.rst` |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
 | `make extracted-ac` | extracts `pga_arrays` and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about 25 to 40 minutes on one thread, so it is not part of `make pga` |
+| `make extract-c` | extracts `pga_arrays` with capacitance alone into `build/extracted_c/netlists/`, which the flow tests compare with the extraction with resistance |
+| `make extracted-c` | extracts `pga_arrays` with capacitance alone and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about three minutes on one thread |
 | `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrix at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, in under a minute of extraction for each matrix |
 
 Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
