@@ -205,15 +205,11 @@ def tech_path():
     return path
 
 
-def read_sheets(path):
-    """{name: ohm} of TECH_ENTRIES, from the nominal variant of the first extract style of a Magic tech file.
-
-    The file gives sheet resistances in milliohm a square and contacts in milliohm a cut.
-    """
+def extract_lines(path):
+    """(line number, words, nominal) of each statement of the first extract style of a Magic tech file."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"Magic technology file {path} does not exist")
-    found = {}
     section, styles, nominal = False, 0, True
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
@@ -225,17 +221,27 @@ def read_sheets(path):
             section = words == ["extract"]
             continue
         if words == ["end"]:
-            break
+            return
         if words[0] == "style":
             styles += 1
             nominal = True
             if styles > 1:
-                break
+                return
             continue
         if words[0] == "variants":
             listed = "".join(words[1:]).split(",")
             nominal = "*" in listed or "()" in listed
             continue
+        yield number, words, nominal
+
+
+def read_sheets(path):
+    """{name: ohm} of TECH_ENTRIES, from the nominal variant of the first extract style of a Magic tech file.
+
+    The file gives sheet resistances in milliohm a square and contacts in milliohm a cut.
+    """
+    found = {}
+    for number, words, nominal in extract_lines(path):
         if not nominal or words[0] not in ("resist", "contact") or len(words) < 3:
             continue
 

@@ -13,6 +13,7 @@ import numpy as np
 from pennant import placement as placing
 from pennant.cells import load_cells, read_sizing_file
 from pennant.extracted import element_value, logical_lines, net_of
+from pennant.gateline import extract_lines
 from pennant.kit import KitError, kit_root
 from pennant.layout_arrays import (
     BUS_PITCH,
@@ -758,32 +759,8 @@ def read_tech(path):
 
     Areas are in aF/um2, fringes in aF/um, and the sidewall is (aF/um, offset um).
     """
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"Magic technology file {path} does not exist")
     found = {}
-    section, styles, nominal = False, 0, True
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-
-        # Follow the first style's nominal variant
-        if not section:
-            section = words == ["extract"]
-            continue
-        if words == ["end"]:
-            break
-        if words[0] == "style":
-            styles += 1
-            nominal = True
-            if styles > 1:
-                break
-            continue
-        if words[0] == "variants":
-            listed = "".join(words[1:]).split(",")
-            nominal = "*" in listed or "()" in listed
-            continue
+    for number, words, nominal in extract_lines(path):
         if words[0] == "sidehalo" and len(words) == 2 and "sidehalo" not in found:
             try:
                 found["sidehalo"] = (float(words[1]),)
@@ -800,7 +777,7 @@ def read_tech(path):
             try:
                 found[name] = tuple(float(word) for word in words[3:5] if not word.startswith("#"))
             except ValueError:
-                raise KitError(f"{path} line {number}: garbled {keyword} value in {line.strip()!r}") from None
+                raise KitError(f"{path} line {number}: garbled {keyword} value in {' '.join(words)!r}") from None
     missing = [name for name in TECH_ENTRIES if name not in found]
     if missing:
         raise KitError(f"{path} has no nominal extract value for {', '.join(missing)}")
