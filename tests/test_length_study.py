@@ -226,3 +226,13 @@ def test_next_factor_of_an_unreachable_target_is_none():
     # The same curve never passes a / c = 66.7 MHz
     bandwidth = lambda factor: 40.0 * factor / (1 + 0.6 * factor)
     assert pga.next_factor([(1.0, bandwidth(1.0)), (2.0, bandwidth(2.0))], 70.0, 0.05) is None
+
+
+def test_length_that_misses_a_budget_is_rejected():
+    row = {"k": 6, "k_rule": 6, "finger_share": 0.7, "finger_share_corner": "ss_hot", "reached": True,
+           "over_budget": False, "bandwidth_mhz": 25.0, "supply_ma": 1.0,
+           "missed": ["gain error 0.812 dB at ss_hot against 0.8 dB"]}
+    print(f"a length that {row['missed'][0]}")
+    assert "gain error 0.812 dB" in pga_length.rejection(row)
+    row["missed"] = []
+    assert pga_length.rejection(row) is None

@@ -128,6 +128,7 @@ def row_of(result, design, corners, pga):
         "scale": choice.scale,
         "reached": result["reached"],
         "over_budget": result["over_budget"],
+        "missed": list(result["missed"]),
         "gain_error_db": prediction[error_corner]["gain_error_db"],
         "gain_error_corner": error_corner,
         "gain_error_mismatch_db": prediction[nominal]["gain_error_db"] + calibration["sigmas"] * calibration["gain_error_sigma_db"] * ratio,
@@ -155,6 +156,8 @@ def row_of(result, design, corners, pga):
 
 def rejection(row):
     # Reason a sized length cannot be taken, or None
+    if row.get("missed"):
+        return "misses " + "; ".join(row["missed"])
     if row["k_rule"] != row["k"]:
         return (f"the span rule gives k = {row['k_rule']} at its finger conductance of {row['finger_share']:.2f} "
                 f"array 2 unit gm ({row['finger_share_corner']}), not the k = {row['k']} of the design file")
