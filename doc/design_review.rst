@@ -202,11 +202,13 @@ the plan was reviewed again. These rows keep that review's findings.
      - medium
      - The sizing screen carries every load item and raises the unit current
        until at least 25 MHz is predicted at ``ss_hot``.
-     - ``pennant size pga`` predicts 25.5 MHz at ``ss_hot``, and the schematic
-       gives 30.0 MHz there. With the extracted matrix the ``ac`` bench gives
-       less than 20 MHz (``doc/arrays.rst``), because the extracted wiring is
-       three to ten times the screen's estimates. The row is open, and the
-       screen's estimates wait for a layout that meets it.
+     - ``pennant size pga`` counts the wiring that the model of
+       ``doc/arrays.rst`` gives for the two matrices of the plan, and at commit
+       00495c8 predicts 26.0 MHz at ``ss_hot``. The single matrix at
+       L = 0.8 um, extracted with capacitance alone, gives 23.7 MHz there with
+       the schematic of the rest, against 17.1 MHz at L = 2.5 um, and the
+       sizing's prediction for that matrix is 22.7 MHz. The row waits for the
+       two matrices and the rest of the layout.
    * - R13
      - Half of an 11-slice unit is 5.5 slices, and the rounding of the patch
        decides whether the fault is caught.
