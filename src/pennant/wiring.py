@@ -13,8 +13,8 @@ import numpy as np
 from pennant import placement as placing
 from pennant.cells import load_cells, read_sizing_file
 from pennant.extracted import element_value, logical_lines, net_of
-from pennant.gateline import extract_lines
-from pennant.kit import KitError, kit_root
+from pennant.gateline import extract_lines, tech_path
+from pennant.kit import KitError
 from pennant.layout_arrays import (
     BUS_PITCH,
     BUS_TOP,
@@ -126,8 +126,7 @@ PER_SLICE = ("output.crossing_ff", "output.site_outp_ff", "output.site_outn_ff",
              "tail.stub_ff", "tail.bar_ff", "tail.tap_ff")
 SLOPE = "_per_length"
 
-# Tech file of the kit and the entries of the fixed part
-TECH_FILE = Path("libs.tech") / "magic" / "sky130A.tech"
+# Tech file entries of the fixed part
 TECH_ENTRIES = {
     "met1_area": ("defaultareacap", "allm1"),
     "met1_fringe": ("defaultperimeter", "allm1"),
@@ -745,14 +744,6 @@ def read_capacitances(source, nets):
 
 
 # Kit values
-
-def tech_path():
-    # Find the kit's Magic tech file
-    path = kit_root("sky130") / TECH_FILE
-    if not path.is_file():
-        raise KitError(f"Magic technology file {path} is missing")
-    return path
-
 
 def read_tech(path):
     """{name: (values)} of TECH_ENTRIES, from the nominal variant of the first extract style.
