@@ -17,7 +17,7 @@ from pennant.pga_cells import slice_names
 # Cells written by the last run, beside the device GDS
 RECORD = Path("devices") / "cells.txt"
 
-# Placement of the matrix and its report, beside the GDS
+# Placement of the matrices and its report, beside the GDS
 PLACEMENT_FILE = "pga_arrays_placement.json"
 REPORT_FILE = "placement.rst"
 
@@ -25,7 +25,7 @@ CELLS = ("pga_slice", "pga_arrays")
 
 
 def register(subparsers):
-    parser = subparsers.add_parser("layout", help="draw the PGA slice and the slice matrix of both arrays as GDS")
+    parser = subparsers.add_parser("layout", help="draw the PGA slice and one slice matrix of each array as GDS")
     parser.add_argument("--sizing", default="build/pga/sizing.json", help="sizing file of 'pennant size pga'")
     parser.add_argument("--out", default="build/gds", help="folder for the cell GDS, with the device GDS in devices/")
     parser.add_argument("--report", help="folder for the placement report (default: the GDS folder)")
@@ -96,23 +96,30 @@ def draw_cells(sizing_path, out, report_folder, written):
     layout, frame = build_slices(cells["pga_slice"], device_folder)
     print(f"layout: pga_slice: {frame.width / 1000:.3f} um x {frame.height / 1000:.3f} um", flush=True)
 
-    # Place the slices of the schematic's slice list
+    # Place each array's slices of the schematic's slice list in a matrix of its own
     groups = placement.groups_from_names(slice_names(law))
-    matrix = placement.place(groups, frame.width / 1000, frame.height / 1000)
-    worst = placement.check_placement(matrix, groups)
-    array, group, centroid = worst
-    print(f"layout: pga_arrays: {matrix.columns} x {matrix.rows} sites, worst centroid offset "
-          f"{centroid.offset_pitch:.3f} pitch (array {array} group {group})", flush=True)
+    matrices = {}
+    for array in (1, 2):
+        own = [group for group in groups if group[0] == array]
+        matrix = placement.place(own, frame.width / 1000, frame.height / 1000)
+        _, group, centroid = placement.check_placement(matrix, own)
+        print(f"layout: pga_array{array}: {matrix.columns} x {matrix.rows} sites, worst centroid offset "
+              f"{centroid.offset_pitch:.3f} pitch (group {group})", flush=True)
+        matrices[array] = matrix
+
+    # Build the matrices, mirrored about the axis between them
+    top, size, mirror_x = build_arrays(layout, frame, matrices, cells, device_folder)
+    arranged = [placement.Placed(1, 0.0, 0.0, False, matrices[1]), placement.Placed(2, mirror_x / 1000, 0.0, True, matrices[2])]
+    print(f"layout: pga_arrays: matrix centres {placement.centre_distance_um(arranged):.2f} um apart", flush=True)
     placement_path = out / PLACEMENT_FILE
-    placement.write_placement(matrix, placement_path)
+    placement.write_arrangement(arranged, placement_path)
     written.append(placement_path)
     report_folder.mkdir(parents=True, exist_ok=True)
     report_path = report_folder / REPORT_FILE
-    placement.write_report(matrix, report_path, "pennant layout")
+    placement.write_report(arranged, report_path, "pennant layout")
     written.append(report_path)
 
-    # Build the matrix and write both cells
-    top, size = build_arrays(layout, frame, matrix, cells, device_folder)
+    # Write both cells
     for cell in CELLS:
         path = out / f"{cell}.gds"
         ports = cells[cell]["ports"]

@@ -60,11 +60,11 @@ SIDE_GAP = 400
 # Distance from a gate pad to the nearest track edge, in nm
 TRACK_CLEARANCE = 150
 
-# Channel nets of a slice row: the tail tracks under the tail, the gate tracks over the pair
-TAIL_TRACKS = ("vbn", "t1_0", "t1_1", "t1_2", "t1_3", "t2_0", "t2_1", "t2_2", "t2_3")
-# Order the gate tracks so that the two lines of one array never run side by side,
-# since at the codes where that array is the diode load they are the two outputs
-GATE_TRACKS = ("g1p", "g2p", "g1n", "g2n")
+# Channel tracks of a slice row, bottom up: the tail tracks under the tail, the gate tracks
+# over the pair. Each matrix holds one array, so a row carries that array's two gate lines,
+# the tail bias line and its four tail-gate nets, named here by their place in the row.
+TAIL_TRACKS = ("vbn", "t0", "t1", "t2", "t3")
+GATE_TRACKS = ("gn", "gp")
 
 SLICE_PORTS = ["outp", "outn", "gp", "gn", "tg", "vss"]
 

@@ -28,7 +28,6 @@ from pennant.layout_arrays import (
 )
 from pennant.layout_devices import ALTERNATE_LENGTH, STRETCHED_LENGTH, Variant, draw_devices
 from pennant.layout_slice import (
-    GATE_TRACKS,
     MET3_WIDTH,
     MET1_PAD,
     MET2_PAD,
@@ -37,7 +36,6 @@ from pennant.layout_slice import (
     ROW_GAP,
     SIDE_GAP,
     SPACING,
-    TAIL_TRACKS,
     TAP_MET1_INSET,
     TRACK_CLEARANCE,
     round_up,
@@ -71,6 +69,11 @@ SWITCH_DEPTH_UM = 7.42
 
 # Largest aspect ratio of a matrix with its ring
 ASPECT_MAX = 1.5
+
+# Row tracks of the single matrix of both arrays, bottom up, as drawn up to commit 9177315
+# and extracted for the fits of that matrix
+SINGLE_GATE_TRACKS = ("g1p", "g2p", "g1n", "g2n")
+SINGLE_TAIL_TRACKS = ("vbn", "t1_0", "t1_1", "t1_2", "t1_3", "t2_0", "t2_1", "t2_2", "t2_3")
 
 # Port nets of the arrays whose wiring the model gives, with their partners
 OUTPUTS = ("outp", "outn")
@@ -309,7 +312,8 @@ def row_tracks(matrices):
     if matrices not in (1, 2):
         raise KitError(f"the arrays are drawn as one or two matrices, not {matrices}")
     # Keep two gate lines, vbn and the array's own half of the tail-gate nets in each of two matrices
-    return len(GATE_TRACKS) + len(TAIL_TRACKS) if matrices == 1 else 2 + 1 + (len(TAIL_TRACKS) - 1) // 2
+    single = len(SINGLE_GATE_TRACKS) + len(SINGLE_TAIL_TRACKS)
+    return single if matrices == 1 else 2 + 1 + (len(SINGLE_TAIL_TRACKS) - 1) // 2
 
 
 def own_tracks(array, bits):
@@ -380,14 +384,13 @@ def matrix_geometry(size, lengths, slices=(231, 63), group_slices=None, matrices
     found = []
     for index, part in enumerate(parts):
         columns, rows = interior_of(part, width, height, aspect_max)
-        gate, tail = (GATE_TRACKS, TAIL_TRACKS) if matrices == 1 else own_tracks(index + 1, bits)
+        gate, tail = (SINGLE_GATE_TRACKS, SINGLE_TAIL_TRACKS) if matrices == 1 else own_tracks(index + 1, bits)
         found.append(Matrix(columns + 2, rows + 2, tuple(gate), tuple(tail), group_taps(part)))
     return Geometry(width, height, pair_length, tail_length, tuple(found))
 
 
-def placement_geometry(drawn, lengths):
-    """Geometry of a drawn single matrix, from its placement and finger lengths, with the tracks of layout_slice.py."""
-    pair_length, tail_length = check_lengths(lengths)
+def placement_counts(drawn):
+    # Count the slices of each (array, group) of one drawn matrix
     placing.check_sites(drawn, "placement")
     counts = {}
     for site in drawn.sites:
@@ -399,8 +402,46 @@ def placement_geometry(drawn, lengths):
             counts[(site.array, group)] = counts.get((site.array, group), 0) + 1
     if not counts:
         raise KitError("the placement holds no slice")
-    matrix = Matrix(drawn.columns, drawn.rows, tuple(GATE_TRACKS), tuple(TAIL_TRACKS), group_taps(counts))
-    return Geometry(drawn.pitch_x_um, drawn.pitch_y_um, pair_length, tail_length, (matrix,))
+    return counts
+
+
+def placement_geometry(drawn, lengths):
+    """Geometry of the drawn arrays, from their placement and finger lengths.
+
+    drawn is a Placement of the single matrix of both arrays, with the tracks it was drawn
+    with, or the list of Placed of read_arrangement, one matrix for each array with its own
+    tracks as layout_arrays.py draws them.
+    """
+    pair_length, tail_length = check_lengths(lengths)
+    if isinstance(drawn, placing.Placement):
+        matrix = Matrix(drawn.columns, drawn.rows, SINGLE_GATE_TRACKS, SINGLE_TAIL_TRACKS, group_taps(placement_counts(drawn)))
+        return Geometry(drawn.pitch_x_um, drawn.pitch_y_um, pair_length, tail_length, (matrix,))
+
+    # Take one matrix of each array, array 1 first, on one pitch
+    ordered = sorted(drawn, key=lambda placed: placed.array)
+    if [placed.array for placed in ordered] != [1, 2]:
+        raise KitError(f"the arrangement holds the matrices of arrays {[placed.array for placed in ordered]}, not 1 and 2")
+    pitches = {(placed.placement.pitch_x_um, placed.placement.pitch_y_um) for placed in ordered}
+    if len(pitches) != 1:
+        raise KitError(f"the two matrices are drawn on different pitches {sorted(pitches)}")
+    counts = [placement_counts(placed.placement) for placed in ordered]
+    bits = sum(1 for array, group in counts[0] if group != FIXED)
+    matrices = []
+    for placed, part in zip(ordered, counts):
+        gate, tail = own_tracks(placed.array, bits)
+        matrices.append(Matrix(placed.placement.columns, placed.placement.rows, gate, tail, group_taps(part)))
+    (pitch_x, pitch_y), = pitches
+    return Geometry(pitch_x, pitch_y, pair_length, tail_length, tuple(matrices))
+
+
+def read_drawn(path):
+    """The drawn placement at path: the list of Placed of an arrangement file, or a single matrix."""
+    path = Path(path)
+    try:
+        is_arrangement = "matrices" in json.loads(path.read_text())
+    except (OSError, ValueError, TypeError, AttributeError):
+        is_arrangement = False
+    return placing.read_arrangement(path) if is_arrangement else placing.read_placement(path)
 
 
 # Lengths in um
@@ -1143,10 +1184,10 @@ def trial_sample(folder):
 
 
 def drawn_sample(name, netlist, slice_netlist, placement_path, sizing_path):
-    """Sample of a drawn single matrix, its geometry checked against the slice size the model gives."""
+    """Sample of the drawn arrays, their geometry checked against the slice size the model gives."""
     pair_w, pair_l, tail_w, tail_l = sizing_finger(sizing_path)
-    geometry = placement_geometry(placing.read_placement(placement_path), (pair_l, tail_l))
-    size = slice_size(pair_w, pair_l, tail_w, tail_l, row_tracks(1))
+    geometry = placement_geometry(read_drawn(placement_path), (pair_l, tail_l))
+    size = slice_size(pair_w, pair_l, tail_w, tail_l, row_tracks(len(geometry.matrices)))
     if abs(size[0] - geometry.pitch_x_um) > 0.0005 or abs(size[1] - geometry.pitch_y_um) > 0.0005:
         raise KitError(f"the placement pitch {geometry.pitch_x_um} x {geometry.pitch_y_um} um of {placement_path} is "
                        f"not the {size[0]:g} x {size[1]:g} um slice that slice_size gives for {sizing_path}")
@@ -1218,8 +1259,8 @@ def build_commit(given):
 
 
 def arrays_nets():
-    # Port nets of the drawn single matrix
-    return list(OUTPUTS) + list(GATE_TRACKS) + list(TAIL_TRACKS)
+    # Port nets of the drawn arrays, whichever arrangement
+    return list(OUTPUTS) + list(SINGLE_GATE_TRACKS) + list(SINGLE_TAIL_TRACKS)
 
 
 def run_fit(args):
