@@ -110,5 +110,5 @@ wiring: layout
 	done
 	$(BIN)/pennant wiring fit --netlist build/wiring/drawn/pga_arrays.spice \
 	  --slice-netlist build/wiring/drawn/pga_slice.spice --placement build/gds/pga_arrays_placement.json \
-	  --sizing $(PGA_SIZING) $(foreach length,$(WIRING_TRIALS),--trial build/wiring/l$(subst .,p,$(length))) \
+	  --sizing $(PGA_SIZING) --hold specs/wiring.toml $(foreach length,$(WIRING_TRIALS),--trial build/wiring/l$(subst .,p,$(length))) \
 	  --out specs/wiring.toml

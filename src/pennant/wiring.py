@@ -25,6 +25,7 @@ from pennant.layout_arrays import (
     OUTPUT_BUS,
     TAIL_COLLECTOR_PITCH,
     TAIL_COLLECTOR_WIDTH,
+    swapped_column,
 )
 from pennant.layout_devices import ALTERNATE_LENGTH, STRETCHED_LENGTH, Variant, draw_devices
 from pennant.layout_slice import (
@@ -90,8 +91,8 @@ SOURCE_PREFIX = "net_"
 COEFFICIENTS = {
     "output": {
         "crossing_ff": "an output column over one row track, per site",
-        "site_outp_ff": "outp to everything but its partner and the tracks, per active slice",
-        "site_outn_ff": "outn to everything but its partner and the tracks, per active slice",
+        "site_outp_ff": "an output on the middle drain to everything but its partner and the tracks, per active slice",
+        "site_outn_ff": "an output on the two outer drains to everything but its partner and the tracks, per active slice",
         "pair_ff": "outp to outn inside one slice, beside the sidewall of the columns",
         "sidewall_ff": "facing output columns on met3, per um of run over (separation + offset) in um, from the kit",
         "sidewall_offset_um": "offset of the met3 sidewall rule, from the kit",
@@ -101,11 +102,11 @@ COEFFICIENTS = {
     "gate": {
         "neighbour_ff_per_um": "two adjacent gate tracks, per um of their common run",
         "stub_ff": "a gate stub of one net across the track of another",
-        "bar_ff": "the top gate track to the gp bar of one slice",
+        "bar_ff": "the top gate track to the bar of another net's outer pads in one slice",
         "pair_ff": "gp to gn inside one slice",
         "track_ff_per_um": "a gate track to vss and the nets the other terms leave out",
-        "tap_gp_ff": "gp wiring of one slice to vss, its source and both outputs, from pga_slice",
-        "tap_gn_ff": "gn wiring of one slice to vss, its source, its tail gate and both outputs, from pga_slice",
+        "tap_gp_ff": "wiring of the outer pads of one slice to vss, its source and both outputs, from pga_slice",
+        "tap_gn_ff": "wiring of the inner pads of one slice to vss, its source, its tail gate and both outputs, from pga_slice",
         "edge_bottom_ff_per_um": "the lowest gate track beside the pair's gate pads",
         "edge_top_ff_per_um": "the highest gate track below the next row",
         "collector_ff_per_um": "a gate collector on met1, from the kit",
@@ -239,9 +240,24 @@ class Matrix:
     gate_tracks: tuple
     tail_tracks: tuple
     taps: tuple
+    swapped: int = 0
+    like_boundaries: int | None = None
 
     def tap(self, net):
         return dict(self.taps).get(net, 0)
+
+    @property
+    def facing_boundaries(self):
+        # Boundaries between inner site columns where an outp column faces an outn column
+        return self.columns - 3 if self.like_boundaries is None else self.like_boundaries
+
+    def outer(self, net):
+        # Slices whose outer pads, gp bar and outer drains are on a gate or output net
+        if net in OUTPUTS:
+            return self.active - self.swapped if net == "outn" else self.swapped
+        if self.tap(net) == 0:
+            return 0
+        return self.tap(net) - self.swapped if net.endswith("p") else self.swapped
 
     @property
     def interior(self):
@@ -384,9 +400,26 @@ def matrix_geometry(size, lengths, slices=(231, 63), group_slices=None, matrices
     found = []
     for index, part in enumerate(parts):
         columns, rows = interior_of(part, width, height, aspect_max)
-        gate, tail = (SINGLE_GATE_TRACKS, SINGLE_TAIL_TRACKS) if matrices == 1 else own_tracks(index + 1, bits)
-        found.append(Matrix(columns + 2, rows + 2, tuple(gate), tuple(tail), group_taps(part)))
+        swapped, like = 0, None
+        if matrices == 2:
+            gate, tail = own_tracks(index + 1, bits)
+            swapped = swapped_share(index + 1, columns, sum(part.values()))
+            like = like_boundaries(index + 1, columns + 2)
+        else:
+            gate, tail = SINGLE_GATE_TRACKS, SINGLE_TAIL_TRACKS
+        found.append(Matrix(columns + 2, rows + 2, tuple(gate), tuple(tail), group_taps(part), swapped, like))
     return Geometry(width, height, pair_length, tail_length, tuple(found))
+
+
+def swapped_share(array, columns, active):
+    # Share the active slices out by the swapped inner columns, since spare sites are not placed yet
+    swapped = sum(1 for column in range(1, columns + 1) if swapped_column(array, column))
+    return round(active * swapped / columns)
+
+
+def like_boundaries(array, columns):
+    # Count the inner column boundaries whose two columns have the same pair sides
+    return sum(1 for column in range(1, columns - 2) if swapped_column(array, column) == swapped_column(array, column + 1))
 
 
 def placement_counts(drawn):
@@ -429,7 +462,10 @@ def placement_geometry(drawn, lengths):
     matrices = []
     for placed, part in zip(ordered, counts):
         gate, tail = own_tracks(placed.array, bits)
-        matrices.append(Matrix(placed.placement.columns, placed.placement.rows, gate, tail, group_taps(part)))
+        swapped = sum(1 for site in placed.placement.sites
+                      if site.kind == "slice" and swapped_column(placed.array, site.column))
+        like = like_boundaries(placed.array, placed.placement.columns)
+        matrices.append(Matrix(placed.placement.columns, placed.placement.rows, gate, tail, group_taps(part), swapped, like))
     (pitch_x, pitch_y), = pitches
     return Geometry(pitch_x, pitch_y, pair_length, tail_length, tuple(matrices))
 
@@ -527,11 +563,11 @@ def pair_terms(geometry, net, other):
         # Stubs of each net across the other's track
         add(f"{channel}.stub_ff", stub_count(matrix, other) + stub_count(matrix, net))
 
-        # Bars over the highest track
+        # Bars over the highest track, a gate bar on the net of a slice's outer pads
         top = tracks[-1]
         for track, bar in ((net, other), (other, net)):
-            if track == top and (channel == "tail" or bar.endswith("p")):
-                add(f"{channel}.bar_ff", matrix.tap(bar))
+            if track == top:
+                add(f"{channel}.bar_ff", matrix.tap(bar) if channel == "tail" else matrix.outer(bar))
 
         # Gates of one slice
         if channel == "gate" and PARTNERS.get(net) == other:
@@ -543,7 +579,8 @@ def column_facing(geometry):
     """((run um, separation um), ...) of the facing outp and outn columns of every matrix.
 
     The columns of one site face each other, and so do the outp column of a site and
-    the outn column of the next one in the row.
+    the outn column of the next one in the row where both sites have the same pair sides.
+    Where the next site swaps them, the facing columns are of one net.
     """
     column = column_offset_um(geometry.pair_length_um)
     inner = 2 * column - MET3_WIDTH / 1000
@@ -552,7 +589,7 @@ def column_facing(geometry):
     for matrix in geometry.matrices:
         run = (matrix.rows - 2) * geometry.pitch_y_um
         found.append((run * (matrix.columns - 2), inner))
-        found.append((run * (matrix.columns - 3), outer))
+        found.append((run * matrix.facing_boundaries, outer))
     return tuple(found)
 
 
@@ -563,9 +600,11 @@ def column_offset_um(pair_length):
 
 
 def stub_count(matrix, net):
-    # Stubs that the slices tapping a net run across their channel
-    side = "tail" if matrix.channel(net) == "tail" else net[-1]
-    return STUBS[side] * matrix.tap(net)
+    # Stubs that the slices tapping a net run across their channel, two on the outer pads and one on the inner
+    if matrix.channel(net) == "tail":
+        return STUBS["tail"] * matrix.tap(net)
+    outer = matrix.outer(net)
+    return STUBS["p"] * outer + STUBS["n"] * (matrix.tap(net) - outer)
 
 
 def rest_terms(geometry, net):
@@ -576,9 +615,11 @@ def rest_terms(geometry, net):
         if count:
             terms[name] = terms.get(name, 0) + count
 
-    # Outputs per active slice, and the bus
+    # Outputs per active slice by the drains they take, and the bus
     if net in OUTPUTS:
-        add(f"output.site_{net}_ff", sum(matrix.active for matrix in geometry.matrices))
+        outer = sum(matrix.outer(net) for matrix in geometry.matrices)
+        add("output.site_outn_ff", outer)
+        add("output.site_outp_ff", sum(matrix.active for matrix in geometry.matrices) - outer)
         add("output.bus_ff_per_um", output_bus_length(geometry))
         return terms
 
@@ -596,7 +637,8 @@ def rest_terms(geometry, net):
 
         # Taps and the collectors
         if channel == "gate":
-            add(f"gate.tap_g{net[-1]}_ff", matrix.tap(net))
+            add("gate.tap_gp_ff", matrix.outer(net))
+            add("gate.tap_gn_ff", matrix.tap(net) - matrix.outer(net))
             collectors, bus = gate_fixed_lengths(geometry, matrix, net)
             add("gate.collector_ff_per_um", collectors)
             add("gate.bus_ff_per_um", bus)
@@ -859,9 +901,19 @@ def slice_taps(slice_extraction):
     }
 
 
+def slice_drain_difference(slice_extraction):
+    # Outer drains' wiring less the middle drain's in pga_slice, each without the other output
+    return slice_extraction.ground("outn") - slice_extraction.ground("outp")
+
+
+# Gate terms that two matrices cannot tell apart, since each row there carries only a gp and a gn
+# track, so every gate track is a channel edge and its only gate neighbour is its partner
+HELD = ("gate.neighbour_ff_per_um", "gate.stub_ff", "gate.bar_ff", "gate.track_ff_per_um")
+
+
 @dataclass
 class Sample:
-    """One drawn single matrix with its extractions, as the fit takes it."""
+    """One drawn arrangement of the arrays with its extractions, as the fit takes it."""
 
     name: str
     extraction: Extraction
@@ -869,42 +921,65 @@ class Sample:
     geometry: Geometry
 
 
-def fit_sample(sample, fixed):
-    """Coefficients by dotted name, fitted to one drawn single matrix."""
+def held_values(held, geometry):
+    # Take each held term at the sample's finger length
+    if held is None:
+        raise KitError("the fit of two matrices needs the held gate terms of an earlier coefficient file")
+    values = at_length(held.values if isinstance(held, Coefficients) else held, geometry)
+    return {name: values[name] for name in HELD}
+
+
+def fit_sample(sample, fixed, held=None):
+    """Coefficients by dotted name, fitted to one drawn arrangement.
+
+    A single matrix of both arrays determines every term. Two matrices leave the
+    terms of HELD undetermined, so those come from held, the coefficients of an
+    earlier fit, and the split between the outer and the middle drain's site terms
+    comes from pga_slice, since every other column swaps the two.
+    """
     geometry, extraction = sample.geometry, sample.extraction
-    if len(geometry.matrices) != 1:
-        raise KitError(f"{sample.name}: the fit takes a drawn single matrix")
-    matrix = geometry.matrices[0]
+    if len(geometry.matrices) not in (1, 2):
+        raise KitError(f"{sample.name}: the fit takes one matrix of both arrays or one of each")
+    matrices = geometry.matrices
+    single = len(matrices) == 1
     values = dict(fixed)
     values.update(slice_taps(sample.slice_extraction))
+    if not single:
+        values.update(held_values(held, geometry))
     nets = geometry.nets
 
     # Crossings from the inner tail tracks, whose outputs see the slice's own tail gate per tap
     rows, measured = [], []
-    for net in matrix.tail_tracks[1:-1]:
-        for output in OUTPUTS:
-            rows.append([matrix.interior, matrix.tap(net)])
-            measured.append(extraction.between(net, output))
+    for matrix in matrices:
+        for net in matrix.tail_tracks[1:-1]:
+            for output in OUTPUTS:
+                rows.append([matrix.interior, matrix.tap(net)])
+                measured.append(extraction.between(net, output))
     crossing = least_squares(rows, measured, ["crossing", "tail gate"], f"{sample.name}, inner tail tracks")
     values["output.crossing_ff"] = crossing["crossing"]
 
-    # Couplings inside each channel
+    # Couplings inside each channel, over the track pairs of every matrix
     for channel, names in (("tail", ("neighbour_ff_per_um", "stub_ff", "bar_ff")),
                            ("gate", ("neighbour_ff_per_um", "stub_ff", "bar_ff", "pair_ff"))):
-        tracks = matrix.tracks(channel)
-        keys = [f"{channel}.{name}" for name in names]
+        keys = [f"{channel}.{name}" for name in names if f"{channel}.{name}" not in values]
+        pairs = []
+        for matrix in matrices:
+            tracks = matrix.tracks(channel)
+            pairs += [(net, other) for index, net in enumerate(tracks) for other in tracks[index + 1:]
+                      if (net, other) not in pairs]
         rows, measured = [], []
-        for index, net in enumerate(tracks):
-            for other in tracks[index + 1:]:
-                terms = pair_terms(geometry, net, other)
-                rows.append([terms.get(key, 0) for key in keys])
-                measured.append(extraction.between(net, other))
+        for net, other in pairs:
+            terms = pair_terms(geometry, net, other)
+            known = evaluate({key: count for key, count in terms.items() if key in values}, values)
+            rows.append([terms.get(key, 0) for key in keys])
+            measured.append(extraction.between(net, other) - known)
         values.update(least_squares(rows, measured, keys, f"{sample.name}, pairs of the {channel} tracks"))
 
     # Outputs to each other per active slice, after the sidewall of their columns
+    active = sum(matrix.active for matrix in matrices)
     terms = pair_terms(geometry, "outp", "outn")
     sidewall = evaluate({"output.sidewall_ff": terms["output.sidewall_ff"]}, values)
-    values["output.pair_ff"] = (extraction.between("outp", "outn") - sidewall) / matrix.active
+    values["output.pair_ff"] = (extraction.between("outp", "outn") - sidewall) / active
 
     # Rest of every net after the modelled couplings and the fixed part
     def rest(net, known):
@@ -918,33 +993,46 @@ def fit_sample(sample, fixed):
 
     for channel, names in (("tail", ("track_ff_per_um", "tap_ff", "edge_bottom_ff_per_um", "edge_top_ff_per_um")),
                            ("gate", ("track_ff_per_um", "edge_bottom_ff_per_um", "edge_top_ff_per_um"))):
-        keys = [f"{channel}.{name}" for name in names]
+        keys = [f"{channel}.{name}" for name in names if f"{channel}.{name}" not in values]
         known = set(values)
+        tracks = []
+        for matrix in matrices:
+            tracks += [net for net in matrix.tracks(channel) if net not in tracks]
         rows, measured = [], []
-        for net in matrix.tracks(channel):
+        for net in tracks:
             total, terms = rest(net, known)
             rows.append([terms.get(key, 0) for key in keys])
             measured.append(total)
         values.update(least_squares(rows, measured, keys, f"{sample.name}, the {channel} tracks"))
 
     # Outputs per active slice after the crossings and the bus
-    for net in OUTPUTS:
-        total, _ = rest(net, set(values))
-        values[f"output.site_{net}_ff"] = total / matrix.active
+    if single:
+        for net in OUTPUTS:
+            total, _ = rest(net, set(values))
+            values[f"output.site_{net}_ff"] = total / matrices[0].active
+        return values
+
+    # Split the outputs' mean site term by the drain difference of the slice alone
+    known = set(values)
+    mean = sum(rest(net, known)[0] for net in OUTPUTS) / (2 * active)
+    difference = slice_drain_difference(sample.slice_extraction)
+    values["output.site_outp_ff"] = mean - difference / 2
+    values["output.site_outn_ff"] = mean + difference / 2
     return values
 
 
-def fit(samples, tech):
+def fit(samples, tech, held=None):
     """Coefficients by dotted name, with the per-slice terms as straight lines in the finger length.
 
     Each sample is fitted on its own. A per-slice term is then the least-squares line
     through its values against the finger length, flat when the samples share one length,
-    and every other fitted term is the mean of its values.
+    and every other fitted term is the mean of its values. held gives the terms of HELD
+    for samples of two matrices, as fit_sample takes them.
     """
     if not samples:
         raise KitError("the fit needs at least one extracted matrix")
     fixed = fixed_values(tech)
-    fitted = [fit_sample(sample, fixed) for sample in samples]
+    fitted = [fit_sample(sample, fixed, held) for sample in samples]
     values = dict(fixed)
     for name in fitted[0]:
         if name in fixed:
@@ -1193,7 +1281,7 @@ def drawn_sample(name, netlist, slice_netlist, placement_path, sizing_path):
                        f"not the {size[0]:g} x {size[1]:g} um slice that slice_size gives for {sizing_path}")
     print(f"wiring: {name}: reading {netlist} and {slice_netlist}", flush=True)
     extraction = read_capacitances(netlist, arrays_nets())
-    slice_extraction = read_capacitances(slice_netlist, ["gp", "gn"])
+    slice_extraction = read_capacitances(slice_netlist, ["gp", "gn", "outp", "outn"])
     return Sample(name, extraction, slice_extraction, geometry)
 
 
@@ -1212,6 +1300,8 @@ def register(subparsers):
     fitting.add_argument("--sizing", default="build/pga/sizing.json", help="sizing file of the build")
     fitting.add_argument("--trial", action="append", default=[],
                          help="folder of pennant wiring trial, extracted, whose finger length the per-slice terms follow")
+    fitting.add_argument("--hold", default="specs/wiring.toml",
+                         help="coefficient file whose gate terms a fit of two matrices holds, since it cannot tell them apart")
     fitting.add_argument("--tech", help="Magic technology file (default: the kit's under PDK_ROOT)")
     fitting.add_argument("--commit", help="commit of the build (default: git rev-parse --short HEAD)")
     fitting.add_argument("--out", default="specs/wiring.toml", help="coefficient file to write")
@@ -1266,7 +1356,7 @@ def arrays_nets():
 def run_fit(args):
     commit = build_commit(args.commit)
     command = (f"pennant wiring fit --netlist {args.netlist} --slice-netlist {args.slice_netlist} "
-               f"--placement {args.placement} --sizing {args.sizing} "
+               f"--placement {args.placement} --sizing {args.sizing} --hold {args.hold} "
                + "".join(f"--trial {folder} " for folder in args.trial) + f"--commit {commit} --out {args.out}")
 
     # Read the drawn matrix, the trials and the kit
@@ -1276,7 +1366,11 @@ def run_fit(args):
     if len(set(names)) != len(names):
         raise KitError(f"the fit takes each finger length once, not {', '.join(names)}")
     tech = Path(args.tech) if args.tech else tech_path()
-    values = fit(samples, read_tech(tech))
+    held, origin = None, None
+    if any(len(sample.geometry.matrices) == 2 for sample in samples):
+        held, origin = held_source(args.hold)
+        print(f"wiring: holding {', '.join(HELD)} from {args.hold}, first fitted to the build of commit {origin}", flush=True)
+    values = fit(samples, read_tech(tech), held)
 
     # Compare the model with each extraction it was fitted to
     residuals = {}
@@ -1289,10 +1383,26 @@ def run_fit(args):
     sources = {"netlist": args.netlist, "slice_netlist": args.slice_netlist, "placement": args.placement,
                "sizing": args.sizing, "tech": kit_relative(tech)}
     sources.update({f"trial_{name}": folder for name, folder in zip(names[1:], args.trial)})
+    if held is not None:
+        sources["held"] = f"{', '.join(HELD)} as fitted to the build of commit {origin}"
     lengths = [sample.geometry.pair_length_um for sample in samples]
     write_coefficients(values, args.out, command, commit, lengths, sources, residuals)
     print(f"wiring: wrote {args.out}", flush=True)
     return 0
+
+
+def held_source(path):
+    """(Coefficients, commit) of the file whose HELD terms a fit of two matrices takes.
+
+    The commit is that of the build the terms were first fitted to, which a file that
+    held them itself names in its sources.
+    """
+    held = load_coefficients(path)
+    with open(path, "rb") as handle:
+        sources = tomllib.load(handle).get("sources", {})
+    text = sources.get("held", "") if isinstance(sources, dict) else ""
+    origin = text.rsplit(" ", 1)[-1] if text.startswith(", ".join(HELD)) else held.build_commit
+    return held, origin
 
 
 def sample_key(sample):
