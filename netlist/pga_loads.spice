@@ -1,25 +1,25 @@
 ** pga_loads: netlisted by xschem from xschem/pga_loads.sch, which pennant views generates
 .subckt pga_loads outp outn vbp a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd vss
 *.PININFO outp:B outn:B vbp:B a0:B a1:B a2:B a3:B ab0:B ab1:B ab2:B ab3:B vdd:B vss:B
-XMP1FP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.287476 pd=2.243 ps=2.27698 nrd='0.29 / W' nrs='0.29 / W'
+XMP1FP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.275994 pd=2.165 ps=2.1978 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=132 m=132
-XMP1FN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.287476 pd=2.243 ps=2.27698 nrd='0.29 / W' nrs='0.29 / W'
+XMP1FN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.275994 pd=2.165 ps=2.1978 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=132 m=132
-XMP10P outp p1_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.308929 pd=2.243 ps=2.44691 nrd='0.29 / W' nrs='0.29 / W'
+XMP10P outp p1_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.296591 pd=2.165 ps=2.36182 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=22 m=22
-XMP10N outn p1_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.308929 pd=2.243 ps=2.44691 nrd='0.29 / W' nrs='0.29 / W'
+XMP10N outn p1_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.296591 pd=2.165 ps=2.36182 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=22 m=22
-XMP11P outp p1_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.296057 pd=2.243 ps=2.34495 nrd='0.29 / W' nrs='0.29 / W'
+XMP11P outp p1_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.284233 pd=2.165 ps=2.26341 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=44 m=44
-XMP11N outn p1_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.296057 pd=2.243 ps=2.34495 nrd='0.29 / W' nrs='0.29 / W'
+XMP11N outn p1_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.284233 pd=2.165 ps=2.26341 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=44 m=44
-XMP12P outp p1_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.289621 pd=2.243 ps=2.29398 nrd='0.29 / W' nrs='0.29 / W'
+XMP12P outp p1_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.278054 pd=2.165 ps=2.2142 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=88 m=88
-XMP12N outn p1_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.289621 pd=2.243 ps=2.29398 nrd='0.29 / W' nrs='0.29 / W'
+XMP12N outn p1_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.278054 pd=2.165 ps=2.2142 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=88 m=88
-XMP13P outp p1_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.286403 pd=2.243 ps=2.26849 nrd='0.29 / W' nrs='0.29 / W'
+XMP13P outp p1_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.274964 pd=2.165 ps=2.1896 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=176 m=176
-XMP13N outn p1_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.286403 pd=2.243 ps=2.26849 nrd='0.29 / W' nrs='0.29 / W'
+XMP13N outn p1_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.274964 pd=2.165 ps=2.1896 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=176 m=176
 XMPON1_0 p1_0 a0 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=1 m=1
@@ -37,25 +37,25 @@ XMPON1_3 p1_3 a3 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMPOFF1_3 p1_3 a3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=1 m=1
-XMP2FP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.298918 pd=2.243 ps=2.36761 nrd='0.29 / W' nrs='0.29 / W'
+XMP2FP outp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.286979 pd=2.165 ps=2.28528 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=36 m=36
-XMP2FN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.298918 pd=2.243 ps=2.36761 nrd='0.29 / W' nrs='0.29 / W'
+XMP2FN outn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.286979 pd=2.165 ps=2.28528 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=36 m=36
-XMP20P outp p2_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.37758 pd=2.243 ps=2.99067 nrd='0.29 / W' nrs='0.29 / W'
+XMP20P outp p2_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.3625 pd=2.165 ps=2.88667 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=6 m=6
-XMP20N outn p2_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.37758 pd=2.243 ps=2.99067 nrd='0.29 / W' nrs='0.29 / W'
+XMP20N outn p2_0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.3625 pd=2.165 ps=2.88667 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=6 m=6
-XMP21P outp p2_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.330383 pd=2.243 ps=2.61683 nrd='0.29 / W' nrs='0.29 / W'
+XMP21P outp p2_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.317188 pd=2.165 ps=2.52583 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=12 m=12
-XMP21N outn p2_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.330383 pd=2.243 ps=2.61683 nrd='0.29 / W' nrs='0.29 / W'
+XMP21N outn p2_1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.317188 pd=2.165 ps=2.52583 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=12 m=12
-XMP22P outp p2_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.306784 pd=2.243 ps=2.42992 nrd='0.29 / W' nrs='0.29 / W'
+XMP22P outp p2_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.294531 pd=2.165 ps=2.34542 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=24 m=24
-XMP22N outn p2_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.306784 pd=2.243 ps=2.42992 nrd='0.29 / W' nrs='0.29 / W'
+XMP22N outn p2_2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.294531 pd=2.165 ps=2.34542 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=24 m=24
-XMP23P outp p2_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.294984 pd=2.243 ps=2.33646 nrd='0.29 / W' nrs='0.29 / W'
+XMP23P outp p2_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.283203 pd=2.165 ps=2.25521 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=48 m=48
-XMP23N outn p2_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2.5 W=1.953 nf=1 ad=0.283185 as=0.294984 pd=2.243 ps=2.33646 nrd='0.29 / W' nrs='0.29 / W'
+XMP23N outn p2_3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.875 nf=1 ad=0.271875 as=0.283203 pd=2.165 ps=2.25521 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=48 m=48
 XMPON2_0 p2_0 ab0 vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=1 m=1
