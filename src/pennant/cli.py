@@ -21,6 +21,7 @@ COMMANDS = {
     "gateline": "pennant.gateline",
     "mismatch": "pennant.mismatch",
     "wiring": "pennant.wiring",
+    "gradient": "pennant.gradient",
 }
 
 
