@@ -9,11 +9,19 @@ import numpy as np
 import pytest
 
 from pennant import gradient, law
+from pennant.extracted import logical_lines, subckt_blocks
 from pennant.kit import KitError
 
+REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 SIZING = CASES / "gradient_sizing.json"
 TABLE = CASES / "gmid_nfet_01v8_tt.tsv"
+SLICES = CASES / "gradient_slices.spice"
+SCHEMATIC = REPOSITORY / "netlist" / "pga.spice"
+ARRAYS = REPOSITORY / "netlist" / "pga_arrays.spice"
+
+# Slices of each array in the committed netlists, 21 units of 11 and of 3 slices
+SLICE_COUNTS = {1: 231, 2: 63}
 
 # Worked case: tail gm/ID 10, gm ~ ID^0.8, 1 mV on array 1, no output conductance
 TAIL_GM_ID = 10.0
@@ -172,6 +180,119 @@ def test_sizing_file_without_a_figure_fails(tmp_path, change, message):
     path.write_text(json.dumps(data))
     with pytest.raises(KitError, match=message):
         gradient.read_sizing(path)
+
+
+# Shifted netlist
+
+def slice_cells(text):
+    # {instance: subcircuit} of every XS instance of pga_arrays
+    lines, blocks = subckt_blocks(text, "test")
+    first, last, _ = blocks["pga_arrays"][0]
+    _, logical = logical_lines(text)
+    return {words[0]: [word for word in words if "=" not in word][-1] for start, _, words in logical
+            if first < start < last and words and words[0].upper().startswith("XS")}
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, ARRAYS], ids=["pga", "pga_arrays"])
+@pytest.mark.parametrize("array", [1, 2])
+def test_copy_shifts_exactly_the_slices_of_the_array(netlist, array):
+    text, slices, devices = gradient.shifted_netlist(netlist.read_text(), array, SHIFT_V, str(netlist))
+    cells = slice_cells(text)
+    shifted = sorted(name for name, cell in cells.items() if cell == "pga_slice_dv")
+    print(f"{netlist.name}, array {array}: {len(shifted)} of {len(cells)} slices shifted, {devices} devices each")
+    assert slices == len(shifted) == SLICE_COUNTS[array] and devices == 3
+    assert all(name.upper().startswith(f"XS{array}") for name in shifted)
+    assert sum(1 for cell in cells.values() if cell == "pga_slice") == SLICE_COUNTS[3 - array]
+
+    # The copy feeds each gate through 1 mV and keeps the original slice as it was
+    _, blocks = subckt_blocks(text, "copy")
+    assert len(blocks["pga_slice"]) == 1 and len(blocks["pga_slice_dv"]) == 1
+    original = netlist.read_text()
+    _, original_blocks = subckt_blocks(original, "original")
+    first, last, _ = original_blocks["pga_slice"][0]
+    assert "\n".join(original.splitlines()[first:last + 1]) in text
+    lines = text.splitlines()
+    first, last, ports = blocks["pga_slice_dv"][0]
+    block = lines[first:last + 1]
+    sources = [line.split() for line in block if line.startswith("V")]
+    assert ports == ["outp", "outn", "gp", "gn", "tg", "vss"]
+    assert [words[1:] for words in sources] == [["gp", "gp_xma_dv", "dc", "0.001"], ["gn", "gn_xmb_dv", "dc", "0.001"],
+                                                ["tg", "tg_xmt_dv", "dc", "0.001"]]
+    devices_lines = [line.split() for line in block if line.startswith("XM")]
+    assert [words[2] for words in devices_lines] == ["gp_xma_dv", "gn_xmb_dv", "tg_xmt_dv"]
+    assert text.count("pga_slice_dv") == SLICE_COUNTS[array] + 2
+
+
+@pytest.mark.parametrize("array, nets", [(1, ["g1p", "g1n", "vbn", "t1_0", "t1_1", "t1_2", "t1_3"]),
+                                         (2, ["g2p", "g2n", "vbn", "t2_0", "t2_1", "t2_2", "t2_3"])])
+def test_lines_form_moves_exactly_the_slices_of_the_array(array, nets):
+    text, slices, sources = gradient.shifted_netlist(SCHEMATIC.read_text(), array, SHIFT_V, "pga", "lines")
+    _, logical = logical_lines(text)
+    instances = [words for _, _, words in logical if words and words[0].upper().startswith("XS")]
+    moved = [words for words in instances if any(word.endswith(f"_dv{array}") for word in words)]
+    print(f"array {array}: {len(moved)} of {len(instances)} slices on the shifted nets, {sources} sources")
+    assert slices == len(moved) == SLICE_COUNTS[array] and sources == len(nets)
+    assert all(words[0].upper().startswith(f"XS{array}") and words[-1] == "pga_slice" for words in moved)
+    assert all(words[3:5] == [f"g{array}p_dv{array}", f"g{array}n_dv{array}"] for words in moved)
+    assert {words[5] for words in moved} == {f"{net}_dv{array}" for net in nets[2:]}
+
+    # One source a net, inside pga_arrays, and the outputs and vss untouched
+    lines, blocks = subckt_blocks(text, "copy")
+    first, last, _ = blocks["pga_arrays"][0]
+    found = [line.split() for line in lines[first:last + 1] if line.startswith("V")]
+    assert sorted(words[1:] for words in found) == sorted([net, f"{net}_dv{array}", "dc", "0.001"] for net in nets)
+    assert all(words[1:3] == ["outp", "outn"] and words[6] == "vss" for words in moved)
+    assert "pga_slice_dv" not in text
+
+
+def test_unknown_form_fails():
+    with pytest.raises(KitError, match="form 'devices' is not one of slices, lines"):
+        gradient.shifted_netlist(SLICES.read_text(), 1, SHIFT_V, "two slices", "devices")
+
+
+def test_slice_port_on_a_gate_and_a_drain_fails():
+    text = SLICES.read_text().replace("XMT source tg vss vss", "XMT tg tg vss vss")
+    with pytest.raises(KitError, match="port tg of pga_slice reaches a gate and another terminal"):
+        gradient.shifted_netlist(text, 1, SHIFT_V, "diode", "lines")
+
+
+def test_copy_follows_continuations_and_skips_other_cells():
+    text, slices, devices = gradient.shifted_netlist(SLICES.read_text(), 2, SHIFT_V, "two slices")
+    print(text)
+    assert slices == 1 and devices == 3
+    assert "XS2F_001 outp outn g2p g2n vbn vss pga_slice_dv" in text
+    assert "XS1DUMMY outp outn g1p g1n vbn vss pga_other" in text
+    assert "XS1F_001 outp outn g1p g1n vbn vss pga_slice\n" in text
+
+
+def test_netlist_with_no_slice_of_the_array_fails():
+    print("the tiny schematic of tests/test_extracted.py, whose one slice is XS0")
+    with pytest.raises(KitError, match="no instance XS1... of pga_slice in .subckt pga_arrays"):
+        gradient.shifted_netlist((CASES / "extracted_schematic.spice").read_text(), 1, SHIFT_V, "tiny")
+
+
+def test_netlist_with_no_slice_cell_fails():
+    text = SLICES.read_text().replace(".subckt pga_slice ", ".subckt pga_slice2 ")
+    with pytest.raises(KitError, match="has no .subckt pga_slice"):
+        gradient.shifted_netlist(text, 1, SHIFT_V, "renamed")
+
+
+def test_netlist_shifted_twice_fails():
+    text, _, _ = gradient.shifted_netlist(SLICES.read_text(), 1, SHIFT_V, "two slices")
+    with pytest.raises(KitError, match="already defines .subckt pga_slice_dv"):
+        gradient.shifted_netlist(text, 2, SHIFT_V, "shifted")
+
+
+def test_slice_with_a_pmos_device_fails():
+    text = SLICES.read_text().replace("XMT source tg vss vss sky130_fd_pr__nfet_01v8",
+                                      "XMT source tg vss vss sky130_fd_pr__pfet_01v8")
+    with pytest.raises(KitError, match="written for NMOS devices alone"):
+        gradient.shifted_netlist(text, 1, SHIFT_V, "pmos")
+
+
+def test_slice_count_against_the_sizing_fails(tmp_path):
+    with pytest.raises(KitError, match="has 231 slices of array 1, and the sizing has 230"):
+        gradient.write_shifted(SCHEMATIC, tmp_path / "copy.spice", 1, SHIFT_V, expected=230)
 
 
 # Command
