@@ -305,13 +305,18 @@ def run_gradient(argv):
 
 
 def test_command_prints_the_hand_value(capsys):
-    assert run_gradient(["--sizing", str(SIZING), "--tables", str(TABLE)]) == 0
+    assert run_gradient(["--sizing", str(SIZING), "--tables", str(TABLE), "--distance-um", "150"]) == 0
     text = capsys.readouterr().out
     print(text)
     assert "shift of 1 mV on every device of array 1" in text
-    assert "0.15 mV between them" in text and "placeholder" in text
+    assert "0.15 mV between them" in text and "as given" in text
     assert "array 1 higher: beta -" in text and "array 2 higher: beta +" in text
     assert "0.7 mV for a 1 % beta error" in text
+
+
+def test_command_without_a_distance_or_a_placement_fails(tmp_path):
+    with pytest.raises(KitError, match="does not exist"):
+        run_gradient(["--sizing", str(SIZING), "--tables", str(TABLE), "--placement", str(tmp_path / "absent.json")])
 
 
 def test_command_with_a_zero_shift_fails():

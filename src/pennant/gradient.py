@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
-from pennant import law
+from pennant import law, placement
 from pennant.cells import read_sizing_file
 from pennant.extracted import (HANG_SECONDS, choose_corners, logical_lines, one_block, run_deck, run_one,
                                subckt_blocks)
@@ -33,9 +33,8 @@ EXPONENT_STEP_V = 0.01
 # Threshold shift of the simulation, and the gradient and distance of the plan
 SIMULATED_SHIFT_V = 0.001
 GRADIENT_MV_PER_MM = 1.0
-DISTANCE_UM = 150.0
 
-# The plan's statement in ../shared/architecture.md, Layout
+# The statement of the plan, section Layout
 PLAN_GM_ID = 14.0
 PLAN_SHIFT_MV = 0.7
 PLAN_BETA_ERROR = 0.01
@@ -119,8 +118,10 @@ def register(subparsers):
                         help="threshold shift of every device of the array's slices, in mV")
     parser.add_argument("--gradient-mv-per-mm", type=float, default=GRADIENT_MV_PER_MM,
                         help="threshold gradient along the axis through both matrix centres")
-    parser.add_argument("--distance-um", type=float, default=DISTANCE_UM,
-                        help="distance between the two matrix centres (150 um is a placeholder until it is drawn)")
+    parser.add_argument("--distance-um", type=float,
+                        help="distance between the two matrix centres (default: the drawn one, from --placement)")
+    parser.add_argument("--placement", default="build/gds/pga_arrays_placement.json",
+                        help="arrangement file of pennant layout, whose matrix centres give the distance")
     parser.add_argument("--simulate", action="store_true",
                         help="also run the ac deck at tt with and without the shift, and compare")
     parser.add_argument("--schematic", default="netlist/pga.spice", help="schematic netlist of the block")
@@ -651,7 +652,7 @@ def comparison_rows(hand, hand_on_reference, simulated):
 
 # Report
 
-def hand_text(hand, sizing, gradient_hands, gradient_mv_per_mm, distance_um):
+def hand_text(hand, sizing, gradient_hands, gradient_mv_per_mm, distance_um, given=True):
     """Lines of the hand value at the shift, and at the gradient in either sense (one hand value an array)."""
     sign = "down" if hand.beta_change < 0 else "up"
     lines = [
@@ -675,14 +676,14 @@ def hand_text(hand, sizing, gradient_hands, gradient_mv_per_mm, distance_um):
         lines.append(f"{code:4d} {gain:9.3f} {change:+10.4f}")
     one_percent = msb_at_beta_error(sizing, PLAN_BETA_ERROR)
     lines.append(f"gradient of {gradient_mv_per_mm:g} mV/mm over {distance_um:g} um between the centres "
-                 f"({'the placeholder until the matrices are drawn' if distance_um == DISTANCE_UM else 'as given'}), "
+                 f"({'as given' if given else 'as drawn'}), "
                  f"{gradient_hands[0].shift_v * 1e3:.4g} mV between them:")
     for gradient_hand in gradient_hands:
         lines.append(f"  array {gradient_hand.array} higher: beta {100 * gradient_hand.beta_change:+.4f} %, "
                      f"MSB step {gradient_hand.msb_step_change_db:+.4f} dB, "
                      f"gain error {gradient_hand.gain_error_change_db:+.4f} dB")
     lines += [
-        f"plan (architecture.md, Layout): gm/ID near {PLAN_GM_ID:g}, {PLAN_SHIFT_MV:g} mV for a 1 % beta error, "
+        f"plan (section Layout): gm/ID near {PLAN_GM_ID:g}, {PLAN_SHIFT_MV:g} mV for a 1 % beta error, "
         f"{PLAN_MSB_STEP_DB:g} dB at the MSB step",
         f"  hand: {plan_comparison(hand):.2f} mV for 1 %, from the tail's gm/ID {sizing.tail_gm_id:g} times the "
         f"exponent {hand.exponent:.3f} in place of the pair's gm/ID; "
@@ -754,6 +755,10 @@ def run(args):
     shift_v = args.shift_mv * 1e-3
     if not math.isfinite(shift_v) or shift_v == 0:
         raise KitError(f"--shift-mv {args.shift_mv:g} must be a finite shift other than 0")
+    # Take the distance between the drawn centres unless one is given
+    given = args.distance_um is not None
+    if not given:
+        args.distance_um = placement.centre_distance_um(placement.read_arrangement(args.placement))
     gradient_v = gradient_shift_v(args.gradient_mv_per_mm, args.distance_um)
 
     # Hand value at the shift and at the gradient
@@ -761,7 +766,7 @@ def run(args):
     exponent, table_gm_id = sizing_exponent(sizing, args.tables)
     hand = sizing_hand(sizing, exponent, args.array, shift_v, table_gm_id)
     gradient_hands = [sizing_hand(sizing, exponent, array, gradient_v, table_gm_id) for array in (1, 2)]
-    for line in hand_text(hand, sizing, gradient_hands, args.gradient_mv_per_mm, args.distance_um):
+    for line in hand_text(hand, sizing, gradient_hands, args.gradient_mv_per_mm, args.distance_um, given):
         print(line)
     if not args.simulate:
         return 0
