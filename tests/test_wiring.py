@@ -2,6 +2,7 @@
 
 import argparse
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -19,8 +20,14 @@ OUTLINES = CASES / "wiring_outlines.tsv"
 EXTRACTED = CASES / "wiring_extracted.tsv"
 TECH = CASES / "wiring_tech.tech"
 
-# Finger lengths of the drawn matrix and of the two trials, by the name of their tables
+# Finger lengths of the drawn single matrix of commit 89f1e7f and of its two trials, by the name of their tables
 SAMPLES = {"l2p5": 2.5, "l1p0": 1.0, "l0p5": 0.5}
+
+# The same for the two matrices drawn at commit e8bdb0c, whose slice has a pair finger of 1.02 um
+# and a tail finger of 0.51 um, and whose fit gave specs/wiring.toml
+TWO_SAMPLES = {"l0p8": 0.8, "l1p0": 1.0, "l0p5": 0.5}
+TWO_WIDTHS = (1.02, 0.51)
+NET_TABLE = CASES / "wiring_two_extracted.tsv"
 
 # Slices drawn by pennant layout and pennant wiring trial at each length with 13 tracks a row, in um
 DRAWN_SLICES = {2.5: (12.1, 12.69), 1.0: (6.1, 12.69), 0.5: (4.1, 12.69)}
@@ -61,8 +68,26 @@ def single_geometry(length):
 def table_sample(name):
     # Sample of the committed pair tables of one length
     extraction = wiring.read_pairs(CASES / f"wiring_{name}_arrays.tsv", wiring.arrays_nets())
-    slice_extraction = wiring.read_pairs(CASES / f"wiring_{name}_slice.tsv", ["gp", "gn"])
+    slice_extraction = wiring.read_pairs(CASES / f"wiring_{name}_slice.tsv", ["gp", "gn", "outp", "outn"])
     return wiring.Sample(name, extraction, slice_extraction, single_geometry(SAMPLES[name]))
+
+
+def two_geometry(length):
+    # Geometry of the two matrices of commit e8bdb0c at one finger length
+    size = wiring.slice_size(TWO_WIDTHS[0], length, TWO_WIDTHS[1], length, wiring.row_tracks(2))
+    geometry = wiring.matrix_geometry(size, (length, length), group_slices=wiring.law_group_slices(SIZING), matrices=2)
+    if length == 0.5:
+        # Take the drawn swap count, since the trial's array 2 matrix has its one spare site in a swapped column
+        first, second = geometry.matrices
+        geometry = replace(geometry, matrices=(first, replace(second, swapped=31)))
+    return geometry
+
+
+def two_table_sample(name):
+    # Sample of the committed pair tables of the two matrices at one length
+    extraction = wiring.read_pairs(CASES / f"wiring_two_{name}_arrays.tsv", wiring.arrays_nets())
+    slice_extraction = wiring.read_pairs(CASES / f"wiring_two_{name}_slice.tsv", ["gp", "gn", "outp", "outn"])
+    return wiring.Sample(name, extraction, slice_extraction, two_geometry(TWO_SAMPLES[name]))
 
 
 def read_net_table(path):
@@ -205,17 +230,54 @@ def samples():
     return [table_sample(name) for name in SAMPLES]
 
 
-def test_fit_of_the_committed_tables_gives_the_coefficient_file(samples, kit_tech, coefficients):
-    print(f"fitting the pair tables of {', '.join(SAMPLES)} against {COEFFICIENTS.name}")
-    values = wiring.fit(samples, kit_tech)
+@pytest.fixture(scope="module")
+def two_samples():
+    return [two_table_sample(name) for name in TWO_SAMPLES]
+
+
+@pytest.fixture(scope="module")
+def single_values(samples, kit_tech):
+    return wiring.fit(samples, kit_tech)
+
+
+def test_fit_of_the_committed_tables_gives_the_coefficient_file(two_samples, single_values, kit_tech, coefficients):
+    # Hold the gate terms of the single matrix's fit, as make wiring held those of the file it replaced
+    print(f"fitting the pair tables of {', '.join(TWO_SAMPLES)} against {COEFFICIENTS.name}")
+    values = wiring.fit(two_samples, kit_tech, single_values)
     assert set(values) == set(coefficients.values)
     for name, value in coefficients.values.items():
         assert values[name] == pytest.approx(value, rel=2e-3, abs=2e-5), name
 
 
+def test_fit_of_two_matrices_without_held_terms_fails(two_samples, kit_tech):
+    with pytest.raises(KitError, match="needs the held gate terms"):
+        wiring.fit(two_samples, kit_tech)
+
+
+def test_held_terms_come_through_the_fit_unchanged(two_samples, single_values, kit_tech):
+    values = wiring.fit(two_samples, kit_tech, single_values)
+    for name in wiring.HELD:
+        print(f"{name}: held {single_values[name]:.5g}, fitted {values[name]:.5g}")
+        assert values[name] == pytest.approx(single_values[name], rel=1e-9)
+        if name in wiring.PER_SLICE:
+            assert values[name + wiring.SLOPE] == pytest.approx(single_values[name + wiring.SLOPE], rel=1e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", list(TWO_SAMPLES))
+def test_model_reproduces_every_port_net_of_each_fitted_matrix(two_samples, coefficients, name):
+    sample = next(sample for sample in two_samples if sample.name == name)
+    check_reproduces(sample, coefficients)
+
+
 @pytest.mark.parametrize("name", list(SAMPLES))
-def test_model_reproduces_every_port_net_of_each_fitted_matrix(samples, coefficients, name):
+def test_single_matrix_fit_reproduces_its_matrices(samples, single_values, name):
     sample = next(sample for sample in samples if sample.name == name)
+    check_reproduces(sample, single_values)
+
+
+def check_reproduces(sample, coefficients):
+    # Hold every port net of a sample within the fit tolerance
+    name = sample.name
     prediction = wiring.predict(coefficients, sample.geometry)
     assert set(prediction) == set(wiring.arrays_nets())
     for net, ground, model_ground, partner, model_partner, half, model_half in wiring.fit_rows(sample.extraction, prediction):
@@ -226,8 +288,8 @@ def test_model_reproduces_every_port_net_of_each_fitted_matrix(samples, coeffici
 
 
 def test_model_reproduces_the_committed_net_table(coefficients):
-    extracted = read_net_table(EXTRACTED)
-    prediction = wiring.predict(coefficients, single_geometry(2.5))
+    extracted = read_net_table(NET_TABLE)
+    prediction = wiring.predict(coefficients, two_geometry(0.8))
     assert set(extracted) == set(prediction)
     for net, (ground, partner) in extracted.items():
         parts = prediction[net]
@@ -236,9 +298,10 @@ def test_model_reproduces_the_committed_net_table(coefficients):
         assert parts["partner_ff"] == pytest.approx(partner, rel=FIT_TOLERANCE, abs=1e-9), net
 
 
-def test_net_table_is_the_sum_of_the_pair_table():
-    extraction = wiring.read_pairs(CASES / "wiring_l2p5_arrays.tsv", wiring.arrays_nets())
-    for net, (ground, partner) in read_net_table(EXTRACTED).items():
+@pytest.mark.parametrize("prefix, table", [("wiring_l2p5", EXTRACTED), ("wiring_two_l0p8", NET_TABLE)])
+def test_net_table_is_the_sum_of_the_pair_table(prefix, table):
+    extraction = wiring.read_pairs(CASES / f"{prefix}_arrays.tsv", wiring.arrays_nets())
+    for net, (ground, partner) in read_net_table(table).items():
         assert extraction.ground(net) == pytest.approx(ground, abs=0.01)
         assert extraction.partner(net) == pytest.approx(partner, abs=0.01)
 
@@ -250,7 +313,7 @@ def test_one_length_gives_flat_per_slice_terms(samples, kit_tech):
 
 
 def test_half_circuit_counts_the_partner_twice(coefficients):
-    nets = wiring.predict(coefficients, single_geometry(2.5))
+    nets = wiring.predict(coefficients, two_geometry(0.8))
     for parts in nets.values():
         assert parts["half_ff"] == pytest.approx(parts["ground_ff"] + 2 * parts["partner_ff"])
     assert nets["vbn"]["partner_ff"] == 0
@@ -276,15 +339,16 @@ def test_half_circuit_without_a_net_fails():
 
 def test_length_far_outside_the_fit_fails(coefficients):
     with pytest.raises(KitError, match="negative terms"):
-        wiring.predict(coefficients, single_geometry(40.0))
+        wiring.predict(coefficients, two_geometry(40.0))
 
 
-def test_two_matrices_shorten_the_array_2_line(coefficients):
+def test_two_matrices_shorten_the_array_2_line(samples, single_values):
+    # Take the extracted single matrix against the model's two matrices of the same slice
     pair_w, pair_l, tail_w, tail_l = finger()
     size = wiring.slice_size(pair_w, pair_l, tail_w, tail_l, wiring.row_tracks(2))
     geometry = wiring.matrix_geometry(size, (pair_l, tail_l), group_slices=wiring.law_group_slices(SIZING), matrices=2)
-    one = wiring.half_circuit(wiring.predict(coefficients, single_geometry(2.5)))
-    two = wiring.half_circuit(wiring.predict(coefficients, geometry))
+    one = wiring.half_circuit(wiring.predict(single_values, single_geometry(2.5)))
+    two = wiring.half_circuit(wiring.predict(single_values, geometry))
     print(f"one matrix {one}, two matrices {two}")
     assert two["gate_ff"][1] < 0.5 * one["gate_ff"][1]
     assert two["output_ff"] < one["output_ff"]
@@ -339,13 +403,13 @@ def test_garbled_coefficient_fails(tmp_path, value):
 
 
 def test_coefficient_file_without_fitted_lengths_fails(tmp_path):
-    path = edited_coefficients(tmp_path, "lengths_um = [2.5, 1, 0.5]", "lengths_um = [2.5, 0]")
+    path = edited_coefficients(tmp_path, "lengths_um = [0.8, 1, 0.5]", "lengths_um = [0.8, 0]")
     with pytest.raises(KitError, match="no lengths_um list"):
         wiring.load_coefficients(path)
 
 
 def test_coefficient_file_without_a_build_commit_fails(tmp_path):
-    path = edited_coefficients(tmp_path, 'build_commit = "89f1e7f"', 'build_commit = "tuesday"')
+    path = edited_coefficients(tmp_path, 'build_commit = "e8bdb0c"', 'build_commit = "tuesday"')
     with pytest.raises(KitError, match="no build_commit"):
         wiring.load_coefficients(path)
 
@@ -472,8 +536,12 @@ def test_trial_draws_the_matrix_at_another_length(tmp_path):
     assert (pair_l, tail_l) == (1.0, 1.0) and (pair_w, tail_w) == finger()[::2]
     for name in ("netlist/pga_slice.spice", "netlist/pga_arrays.spice", "gds/pga_slice.gds", "gds/pga_arrays.gds"):
         assert (folder / name).is_file(), name
-    drawn = placement.read_placement(folder / "gds" / "pga_arrays_placement.json")
-    assert (drawn.columns, drawn.rows, drawn.pitch_x_um, drawn.pitch_y_um) == (23, 16, 6.1, 12.69)
+    first, second = placement.read_arrangement(folder / "gds" / "pga_arrays_placement.json")
+    sizes = [(placed.placement.columns, placed.placement.rows) for placed in (first, second)]
+    print(f"trial matrices {sizes} on a {first.placement.pitch_x_um} x {first.placement.pitch_y_um} um pitch")
+    assert (first.placement.pitch_x_um, first.placement.pitch_y_um) == (6.1, 9.09)
+    assert wiring.placement_geometry([first, second], (1.0, 1.0)) == wiring.matrix_geometry(
+        (6.1, 9.09), (1.0, 1.0), group_slices=wiring.law_group_slices(SIZING), matrices=2)
     assert f'layout = "{folder}/gds/{{cell}}.gds"' in (folder / "pga_c.toml").read_text()
 
 
@@ -503,6 +571,42 @@ def test_fit_takes_each_length_once(tmp_path, monkeypatch):
 
 
 def test_predict_lengths_are_finite(coefficients):
-    nets = wiring.predict(coefficients, single_geometry(1.5))
+    nets = wiring.predict(coefficients, two_geometry(1.5))
     assert all(math.isfinite(value) and value > 0 for parts in nets.values() for key, value in parts.items()
                if key != "partner_ff")
+
+
+# Swapped pair sides
+
+def swapped_matrix(swapped):
+    # One array's matrix of 20 slices, of which swapped put their outer pads on gn and outp
+    taps = (("g1n", 20), ("g1p", 20), ("vbn", 20))
+    return wiring.Matrix(6, 6, ("g1n", "g1p"), ("vbn",), taps, swapped)
+
+
+@pytest.mark.parametrize("swapped", [0, 7, 20])
+def test_outer_drains_and_pads_follow_the_swap(swapped):
+    matrix = swapped_matrix(swapped)
+    print(f"{swapped} of 20 swapped: outn {matrix.outer('outn')}, outp {matrix.outer('outp')}, "
+          f"g1p {matrix.outer('g1p')}, g1n {matrix.outer('g1n')}")
+    assert (matrix.outer("outn"), matrix.outer("outp")) == (20 - swapped, swapped)
+    assert (matrix.outer("g1p"), matrix.outer("g1n")) == (20 - swapped, swapped)
+    assert matrix.outer("g2p") == 0
+
+
+def test_site_terms_change_places_with_the_swap(coefficients):
+    geometry = two_geometry(0.8)
+    first, second = geometry.matrices
+    plain = replace(geometry, matrices=(replace(first, swapped=0), replace(second, swapped=0)))
+    turned = replace(geometry, matrices=(replace(first, swapped=first.active), replace(second, swapped=second.active)))
+    for net, other in (("outp", "outn"), ("outn", "outp")):
+        print(f"{net}: {wiring.rest_terms(plain, net)} against {wiring.rest_terms(turned, other)}")
+        assert wiring.rest_terms(plain, net) == wiring.rest_terms(turned, other)
+
+
+def test_alternate_columns_leave_no_like_boundary():
+    for array in (1, 2):
+        kinds = [wiring.swapped_column(array, column) for column in range(1, 22)]
+        assert all(kinds[index] != kinds[index + 1] for index in range(len(kinds) - 1))
+        assert wiring.like_boundaries(array, 23) == 0
+    assert wiring.swapped_column(1, 1) != wiring.swapped_column(2, 1)
