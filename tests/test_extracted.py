@@ -1,5 +1,6 @@
 """Extracted ac command tests."""
 
+import math
 import stat
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 from pennant import cli, extracted
 from pennant.kit import Corner, KitError
 from pennant.measure import MeasureError
+from pennant.measure.ac import GAIN_FILE
 from pennant.operating import CODES, Launcher
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -291,3 +293,52 @@ def test_caps_command_on_a_cut_netlist_fails_in_one_line(capsys):
     print(captured.err, end="")
     assert captured.err.count("\n") == 1 and "with no .ends" in captured.err
     assert "wiring capacitance" not in captured.out
+
+
+# Peaking of every code
+
+PEAK_FREQUENCIES = [1e5 * 10 ** (index / 20) for index in range(81)]
+
+
+def write_peaked_run(folder, peaked_code, peak_db):
+    # Write a gain file of flat codes, one of which rises by peak_db near 100 MHz
+    folder.mkdir(parents=True)
+    lines = []
+    for code in CODES:
+        for frequency in PEAK_FREQUENCIES:
+            bump = peak_db * math.exp(-math.log10(frequency / 1e8) ** 2 / 0.02) if code == peaked_code else 0.0
+            value = code - 10 * math.log10(1 + (frequency / 1e10) ** 2) + bump
+            lines.append(f" {frequency:.10e}  {code:.10e}  {value:.10e} ")
+    (folder / GAIN_FILE).write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("first, second", [((3, 0.4), (20, 0.9)), ((20, 0.9), (3, 0.4))])
+def test_peaking_table_gives_each_code_and_the_most_of_each_column(tmp_path, first, second):
+    write_peaked_run(tmp_path / "c" / "schematic" / "tt", *first)
+    write_peaked_run(tmp_path / "c" / "extracted" / "tt", *second)
+    write_peaked_run(tmp_path / "rc" / "extracted" / "tt", 31, 0.2)
+    columns = extracted.peaking_columns([tmp_path / "c", tmp_path / "rc"])
+    print(extracted.peaking_text([tmp_path / "c", tmp_path / "rc"]))
+    assert [(label, corner) for label, corner, _ in columns] == [
+        ("schematic", "tt"), ("extracted (c)", "tt"), ("extracted (rc)", "tt")]
+    for (code, peak), (_, _, values) in zip((first, second, (31, 0.2)), columns):
+        assert max(range(32), key=values.__getitem__) == code
+        assert values[code] == pytest.approx(peak, abs=0.02)
+    assert extracted.peaking_text([tmp_path / "c", tmp_path / "rc"]).splitlines()[-1].split()[1:] == [
+        f"{max(values):.3f}" for _, _, values in columns]
+
+
+def test_peaking_of_a_missing_folder_or_run_fails(tmp_path):
+    with pytest.raises(KitError, match="does not exist"):
+        extracted.peaking_columns([tmp_path / "absent"])
+    (tmp_path / "empty" / "schematic").mkdir(parents=True)
+    with pytest.raises(KitError, match="holds no schematic run"):
+        extracted.peaking_columns([tmp_path / "empty"])
+
+
+def test_peaking_of_a_garbled_gain_file_fails(tmp_path):
+    folder = tmp_path / "c" / "schematic" / "tt"
+    write_peaked_run(folder, 3, 0.4)
+    (folder / GAIN_FILE).write_text("garbled\n")
+    with pytest.raises(KitError, match="run folder"):
+        extracted.code_peaking(folder)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from pennant.kit import KitError, load_corners, spec_kit, spice_init
 from pennant.measure import MeasureError, ac
-from pennant.measure.ac import GAIN_FILE, code_gains, read_sweeps
+from pennant.measure.ac import GAIN_FILE, code_gains, peaking_db, read_sweeps
 from pennant.operating import CODES, Launcher, OperatingError, find_ngspice
 from pennant.spread import corner_header, read_deck, read_netlist
 
@@ -64,6 +64,8 @@ def register(subparsers):
     parser.add_argument("--corners", help="comma-separated corners to run (default: all of the specification)")
     parser.add_argument("--caps", metavar="NETLIST",
                         help="only print the wiring capacitance of each port net of this extracted pga_arrays")
+    parser.add_argument("--peaking", nargs="+", metavar="FOLDER",
+                        help="only print the peaking of every code from the output folders of earlier runs, side by side")
     parser.set_defaults(run=run)
 
 
@@ -424,10 +426,56 @@ def command_line(args):
     return " ".join(parts)
 
 
+def code_peaking(folder):
+    """Peaking in dB of every code of one ac run folder, code 0 first."""
+    path = Path(folder) / GAIN_FILE
+    try:
+        sweeps = read_sweeps(path)
+    except MeasureError as error:
+        raise KitError(f"run folder {folder}: {error}") from None
+    return [peaking_db(*sweeps[code]) for code in sorted(sweeps)]
+
+
+def peaking_columns(folders):
+    """[(label, corner, [peaking of each code])] of every view and corner that the output folders ran.
+
+    The schematic runs come from the first folder alone, since every folder runs the same schematic.
+    """
+    columns = []
+    for index, folder in enumerate(folders):
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise KitError(f"output folder {folder} does not exist")
+        views = ("schematic", "extracted") if index == 0 else ("extracted",)
+        for view in views:
+            runs = sorted(path for path in (folder / view).glob("*") if path.is_dir())
+            if not runs:
+                raise KitError(f"output folder {folder} holds no {view} run")
+            label = view if view == "schematic" else f"{view} ({folder.name})"
+            columns += [(label, run.name, code_peaking(run)) for run in runs]
+    return columns
+
+
+def peaking_text(folders):
+    # Lay out one line a code, one column a view and corner
+    columns = peaking_columns(folders)
+    lines = [f"peaking of every code in dB, from {', '.join(str(folder) for folder in folders)}"]
+    for index, (label, corner, _) in enumerate(columns, 1):
+        lines.append(f"  column {index}: {label} at {corner}")
+    lines.append("code " + " ".join(f"{index:>7}" for index in range(1, len(columns) + 1)))
+    for code in range(len(columns[0][2])):
+        lines.append(f"{code:4} " + " ".join(f"{values[code]:7.3f}" for _, _, values in columns))
+    lines.append("most " + " ".join(f"{max(values):7.3f}" for _, _, values in columns))
+    return "\n".join(lines) + "\n"
+
+
 def run(args):
-    # Print the capacitance table alone when asked
+    # Print the capacitance or peaking table alone when asked
     if args.caps:
         print(caps_text(args.caps, wiring_caps(args.caps)), end="")
+        return 0
+    if args.peaking:
+        print(peaking_text(args.peaking), end="")
         return 0
     if not args.replace or not args.out:
         raise KitError("give --replace NAME=PATH and --out FOLDER, or --caps NETLIST")

@@ -620,14 +620,14 @@ def matrix_section(placement, heading, mirrored=False):
         ("Mean squared radius of all slices", f"{matrix_radius:.0f} um2"),
     ])
 
-    # Tabulate each group's centroid and spread, in the cell's sense of x
+    # Tabulate each group's centroid and spread, in the cell's sense of x, adding 0.0 so that no -0.000 is printed
     sense = -1 if mirrored else 1
     lines += [""]
     table = []
     for (array, group), centroid in found.items():
         table.append((array, group_label(group), number(centroid.weight),
-                      f"{sense * centroid.dx_pitch:+.3f}", f"{centroid.dy_pitch:+.3f}",
-                      f"{sense * centroid.dx_um:+.2f}", f"{centroid.dy_um:+.2f}",
+                      f"{sense * centroid.dx_pitch + 0.0:+.3f}", f"{centroid.dy_pitch:+.3f}",
+                      f"{sense * centroid.dx_um + 0.0:+.2f}", f"{centroid.dy_um:+.2f}",
                       f"{centroid.offset_pitch:.3f}", f"{centroid.offset_um:.2f}",
                       f"{radii[(array, group)]:.0f}", f"{radii[(array, group)] / matrix_radius:.2f}"))
     lines += rst_table(("Array", "Group", "Slices", "dx pitch", "dy pitch", "dx um", "dy um",
