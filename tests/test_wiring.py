@@ -4,7 +4,6 @@ import argparse
 import math
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from pennant import layout_slice, placement, wiring
@@ -106,19 +105,6 @@ def test_slice_size_gives_the_drawn_slice(length):
     assert size == pytest.approx(DRAWN_SLICES[length], abs=1e-9)
 
 
-def synthetic(outline, fingers, length):
-    # Device geometry of plan_frame's kind, with strips and pads placed on the finger pitch
-    pitch = wiring.drawn_nm(length) + wiring.FINGER_EXTRA
-    top = outline.pad_top > 0
-    strip_y = (outline.bottom + 130, outline.top - 460) if top else (outline.bottom + 460, outline.top - 130)
-    strips = [db.Box((index - fingers / 2) * pitch - 115, strip_y[0], (index - fingers / 2) * pitch + 115, strip_y[1])
-              for index in range(fingers + 1)]
-    pads = [db.Box(int((index - (fingers - 1) / 2) * pitch) - 200, outline.pad_bottom,
-                   int((index - (fingers - 1) / 2) * pitch) + 200, outline.pad_top) for index in range(fingers)]
-    return type("Device", (), {"bbox": db.Box(outline.left, outline.bottom, outline.right, outline.top),
-                               "strips": strips, "pads": pads})
-
-
 @pytest.mark.parametrize("tail_count,gate_count", [(9, 4), (5, 2), (1, 1)])
 @pytest.mark.parametrize("length", [0.5, 1.5, 2.5])
 def test_slice_size_follows_plan_frame(monkeypatch, tail_count, gate_count, length):
@@ -126,9 +112,7 @@ def test_slice_size_follows_plan_frame(monkeypatch, tail_count, gate_count, leng
     monkeypatch.setattr(layout_slice, "TAIL_TRACKS", tuple(f"t{index}" for index in range(tail_count)))
     monkeypatch.setattr(layout_slice, "GATE_TRACKS", tuple(f"g{index}" for index in range(gate_count)))
     pair_w, pair_l, tail_w, tail_l = finger(length)
-    pair = synthetic(wiring.device_outline(pair_w, pair_l, 4, "top"), 4, pair_l)
-    tail = synthetic(wiring.device_outline(tail_w, tail_l, 2, "bottom"), 2, tail_l)
-    frame = layout_slice.plan_frame(pair, tail)
+    frame = wiring.finger_frame(pair_w, pair_l, tail_w, tail_l)
     size = wiring.slice_size(pair_w, pair_l, tail_w, tail_l, tail_count + gate_count)
     print(f"{tail_count} + {gate_count} tracks at l = {length} um: plan_frame {frame.width} x {frame.height} nm, "
           f"slice_size {size}")

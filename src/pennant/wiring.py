@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 from pennant import placement as placing
@@ -38,6 +39,7 @@ from pennant.layout_slice import (
     SPACING,
     TAP_MET1_INSET,
     TRACK_CLEARANCE,
+    plan_frame,
     round_up,
     slice_variants,
 )
@@ -217,6 +219,38 @@ def slice_size(pair_w, pair_l, tail_w, tail_l, tracks):
     gp_bar = first_gate + gate_tracks * MET2_PITCH
     height = round_up(gp_bar + MET1_PAD[1] // 2 + SPACING - TAP_MET1_INSET)
     return width / 1000, height / 1000
+
+
+@dataclass(frozen=True)
+class StandIn:
+    """Device geometry of the kind plan_frame reads, drawn from an outline alone, in nm."""
+
+    bbox: db.Box
+    strips: list
+    pads: list
+
+
+def stand_in(outline, fingers, length_um):
+    """Stand-in of a generator device for plan_frame, with strips and gate pads on the finger pitch.
+
+    The strips span the diffusion and the pads the outline's pad band, as the generator
+    draws them. The pads are 400 nm wide, since plan_frame reads only their centres and heights.
+    """
+    pitch = drawn_nm(length_um) + FINGER_EXTRA
+    top = outline.pad_top > 0
+    strip_y = (outline.bottom + 130, outline.top - 460) if top else (outline.bottom + 460, outline.top - 130)
+    strips = [db.Box((index - fingers / 2) * pitch - 115, strip_y[0], (index - fingers / 2) * pitch + 115, strip_y[1])
+              for index in range(fingers + 1)]
+    pads = [db.Box(int((index - (fingers - 1) / 2) * pitch) - 200, outline.pad_bottom,
+                   int((index - (fingers - 1) / 2) * pitch) + 200, outline.pad_top) for index in range(fingers)]
+    return StandIn(db.Box(outline.left, outline.bottom, outline.right, outline.top), strips, pads)
+
+
+def finger_frame(pair_w, pair_l, tail_w, tail_l):
+    """SliceFrame of the slice that plan_frame draws for these fingers, given in um, without drawing them."""
+    pair = stand_in(device_outline(pair_w, pair_l, 4, "top"), 4, pair_l)
+    tail = stand_in(device_outline(tail_w, tail_l, 2, "bottom"), 2, tail_l)
+    return plan_frame(pair, tail)
 
 
 def sizing_finger(sizing_path):
