@@ -178,6 +178,20 @@ def test_prediction_carries_the_code_31_line_capacitances():
     assert figures_["c_input_line_pf"] > figures_["c_diode_line_pf"] > 0
 
 
+def test_prediction_carries_the_miller_term_of_the_code_31_input_line():
+    print("c_input_miller_pf of the top code against the line, its bridge and the code-31 gain")
+    design = pga.load_pga_design(SPEC)
+    choice = fake_choice()
+    state = fake_state()
+    figures_ = pga.evaluate(choice, {"tt": state}, design)["tt"]
+    top = pga.half_circuit(choice, state, 31, design)
+    gain = 10 ** (figures_["gain_db"][31] / 20)
+    print(f"line {top.c_input_line * 1e12:.3f} pF, bridge {top.c_input_bridge * 1e12:.3f} pF, gain {gain:.2f}, "
+          f"with the Miller term {figures_['c_input_miller_pf']:.3f} pF")
+    assert gain > 1 and top.c_input_bridge > 0
+    assert figures_["c_input_miller_pf"] == pytest.approx((top.c_input_line + top.c_input_bridge * (1 + gain)) * 1e12)
+
+
 def test_design_file_unknown_key_fails(tmp_path):
     print("design file with an unknown key in [pga]")
     path = spec_copy(tmp_path)

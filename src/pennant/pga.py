@@ -456,10 +456,14 @@ def crossing(magnitude, level, index):
     return math.exp(start + fraction * (stop - start))
 
 
+def input_capacitance(nodes, gain):
+    # Input gate line with the Miller term of its gate-drain capacitance
+    return nodes.c_input_line + nodes.c_input_bridge * (1 + gain)
+
+
 def input_pole(nodes, gain):
     # Pole of the input switch and the input gate line with its Miller term
-    capacitance = nodes.c_input_line + nodes.c_input_bridge * (1 + gain)
-    return 1.0 / (2 * math.pi * nodes.r_input * capacitance)
+    return 1.0 / (2 * math.pi * nodes.r_input * input_capacitance(nodes, gain))
 
 
 # Switch sizing
@@ -509,7 +513,7 @@ def input_switch_width(choice, states, design, array):
             nodes = half_circuit(choice, state_, code, design)
             gain, bandwidth, _ = figures(nodes)
             gain = 10 ** (gain / 20)
-            capacitance = nodes.c_input_line + nodes.c_input_bridge * (1 + gain)
+            capacitance = input_capacitance(nodes, gain)
             # Cap the code's bandwidth at the target, since no row bounds the bandwidth of lower codes
             bandwidth = min(bandwidth, targets["bandwidth_target_mhz"] * 1e6)
             allowed = 1.0 / (2 * math.pi * targets["input_pole_factor"] * bandwidth * capacitance)
@@ -819,6 +823,7 @@ def evaluate(choice, states, design):
             "conductance_share": top_nodes.conductance / (top_nodes.gm_diode / law_.k),
             "c_output_pf": top_nodes.c_output * 1e12,
             "c_input_line_pf": top_nodes.c_input_line * 1e12,
+            "c_input_miller_pf": input_capacitance(top_nodes, 10 ** (gains[top] / 20)) * 1e12,
             "c_diode_line_pf": top_nodes.c_diode_line * 1e12,
             "gm_top_us": top_nodes.gm_diode * 1e6,
             "phase_margin_deg": {code: margins[code][0] for code in cm_codes(law_)},
