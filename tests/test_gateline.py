@@ -1,26 +1,35 @@
 """Gate line resistance tests."""
 
+import dataclasses
 import json
 import math
 from pathlib import Path
 
 import pytest
 
-from pennant import cli, gateline
+from pennant import cli, gateline, law, layout_arrays, layout_slice, placement, wiring
 from pennant.kit import KitError
 
 CASES = Path(__file__).parent / "cases"
-SPEC = Path("specs/pga.toml")
+DESIGN = CASES / "gateline_design.toml"
 TECH = CASES / "gateline_tech.tech"
 SIZING = CASES / "gateline_sizing.json"
+ARRANGEMENT = CASES / "gateline_arrangement.json"
+FOUR = CASES / "gateline_four.spice"
 
-# Terms of the hand calculation that belong to the fingers, not to the wiring
-FINGER_TERMS = ("stubs and vias", "poly contacts and heads", "poly gates")
+# Resistance of each line in the four-line case
+FOUR_OHM = {"g1p": 5.0, "g1n": 6.0, "g2p": 5.5, "g2n": 6.5}
 
 
 def one_net(name, net="g1p"):
     # Measure one net of a case
     return gateline.measure(CASES / name, [net])[net]
+
+
+def command(*arguments):
+    # Run pennant gateline with the case tech file, arrangement and sizing
+    return cli.main(["gateline", "--tech", str(TECH), "--placement", str(ARRANGEMENT), "--sizing", str(SIZING),
+                     "--spec", str(DESIGN), *arguments])
 
 
 def edited(tmp_path, name, old, new):
@@ -154,7 +163,7 @@ def test_ends_without_a_name_closes_the_subckt(tmp_path):
 
 def test_command_on_a_cut_netlist_fails_in_one_line(capsys):
     print("pennant gateline on gateline_cut.spice")
-    code = cli.main(["gateline", "--netlist", str(CASES / "gateline_cut.spice"), "--nets", "g1p", "--tech", str(TECH)])
+    code = command("--netlist", str(CASES / "gateline_cut.spice"), "--nets", "g1p")
     captured = capsys.readouterr()
     print(captured.err, end="")
     assert code == 1
@@ -191,129 +200,297 @@ def test_missing_tech_file_fails():
         gateline.read_sheets(CASES / "gateline_none.tech")
 
 
-# Hand calculation
+# Hand drawing from the arrangement
 
-def drawn_network(drawing, sheets, taps):
-    # Build the wiring of a drawn gp line as resistors, with equal gates at taps points along each row
+@pytest.fixture(scope="module")
+def drawn():
+    print(f"drawing the gate lines of {ARRANGEMENT.name} with the finger of {SIZING.name}")
+    return gateline.drawings(ARRANGEMENT, SIZING)
+
+
+def test_drawings_count_the_slices_of_each_line(drawn):
+    print("21 x 11 and 9 x 7 slices, with the pair sides swapped in every other column")
+
+    # Array 1 columns 2, 4 to 20 and array 2 columns 1, 3 to 9 put their outer fingers on gn
+    expected = {"g1p": (121, 110), "g1n": (110, 121), "g2p": (28, 35), "g2n": (35, 28)}
+    for net, (outer, inner) in expected.items():
+        drawing = drawn[net]
+        print(f"{net}: {drawing.outer_slices} slices on outer fingers, {drawing.inner_slices} on inner fingers")
+        assert (drawing.outer_slices, drawing.inner_slices) == (outer, inner)
+        assert drawing.fingers == (462 if net[1] == "1" else 126)
+    assert drawn["g1p"].row_slices == (21,) * 11
+    assert drawn["g2n"].row_slices == (9,) * 7
+
+
+def test_drawings_take_the_drawn_lengths(drawn):
+    print("bus, collector, riser and stub lengths of the 5.3 um x 8.38 um slice at L = 0.8 um")
+
+    # Tracks sit 6.97 and 7.57 um up the slice and the gate pads centre 6.555 um up
+    expected = {
+        "g1p": (4.8, 23 * 5.3 / 2 + 4.8, 8.38 + 7.57 + 3.8, 7.57 - 6.555),
+        "g1n": (2.2, 23 * 5.3 / 2 + 2.2, 8.38 + 6.97 + 1.5, 6.97 - 6.555),
+        "g2p": (4.8, 11 * 5.3 / 2 + 4.8, 8.38 + 7.57 + 3.8, 7.57 - 6.555),
+        "g2n": (2.2, 11 * 5.3 / 2 + 2.2, 8.38 + 6.97 + 1.5, 6.97 - 6.555),
+    }
+    for net, values in expected.items():
+        drawing = drawn[net]
+        found = (drawing.collector_x, drawing.bus_half, drawing.riser, drawing.stub_length)
+        print(f"{net}: collector {found[0]:.3f} um out, bus half {found[1]:.3f} um, riser {found[2]:.3f} um, "
+              f"stub {found[3]:.3f} um")
+        assert found == pytest.approx(values, abs=1e-9)
+        assert (drawing.contact_cuts, drawing.bus_via1_cuts, drawing.bus_via2_cuts) == (2, 20, 15)
+        assert (drawing.pad_run, drawing.pad_height) == pytest.approx((0.545, 0.23))
+        assert (drawing.finger_width, drawing.finger_length) == (1.02, 0.8)
+
+
+@pytest.mark.parametrize("length, cuts", [(0.8, 2), (1.0, 3), (2.5, 7)])
+def test_contact_cuts_across_a_finger(length, cuts):
+    print(f"L = {length} um holds {cuts} licon squares of 170 nm, 170 nm apart")
+    assert gateline.contact_cuts(length) == cuts
+
+
+def test_pitch_other_than_the_slice_fails(tmp_path):
+    print("arrangement with a row pitch of 8.4 um against the 8.38 um slice of the finger")
+    path = edited(tmp_path, ARRANGEMENT.name, '"pitch_y_um": 8.38', '"pitch_y_um": 8.4')
+    with pytest.raises(KitError, match=r"pitch 5.3 x 8.4 um is not the 5.3 x 8.38 um slice"):
+        gateline.drawings(path, SIZING)
+
+
+def test_half_slice_fails(tmp_path):
+    print("arrangement with a half slice, which the matrix does not draw")
+    text = ARRANGEMENT.read_text()
+    site = '"kind": "slice", "array": 2'
+    assert site in text
+    path = tmp_path / ARRANGEMENT.name
+    path.write_text(text.replace(site, '"kind": "half", "array": 2', 1))
+    with pytest.raises(KitError, match="is a half, which the hand values do not draw"):
+        gateline.drawings(path, SIZING)
+
+
+def test_arrangement_without_the_second_matrix_fails(tmp_path):
+    print("arrangement that holds the matrix of array 1 alone")
+    data = json.loads(ARRANGEMENT.read_text())
+    data["matrices"] = [matrix for matrix in data["matrices"] if matrix["array"] == 1]
+    path = tmp_path / ARRANGEMENT.name
+    path.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="draws no slice on gate line g2p"):
+        gateline.drawings(path, SIZING)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("gateline_none.json", "does not exist"),
+    ("gateline_garbled.spice", "cannot be read"),
+])
+def test_missing_or_garbled_arrangement_fails(name, message):
+    print(f"arrangement file {name}")
+    with pytest.raises(KitError, match=message):
+        gateline.drawings(CASES / name, SIZING)
+
+
+def test_sizing_without_the_slice_fails():
+    print("the finger from a sizing file without pga_slice")
+    with pytest.raises(KitError, match="no cell pga_slice"):
+        gateline.drawings(ARRANGEMENT, CASES / "unit_sizing.json")
+
+
+# Hand calculation against the drawn network
+
+def drawn_network(net, sheets):
+    # Solve the wiring of one gate line as build_matrix draws it, tap by tap, from the layout code alone
+    arrays = {placed.array: placed for placed in placement.read_arrangement(ARRANGEMENT)}
+    array = int(net[1])
+    grid = arrays[array].placement
+    pair_w, pair_l, tail_w, tail_l = wiring.sizing_finger(SIZING)
+    frame = wiring.finger_frame(pair_w, pair_l, tail_w, tail_l)
+    track = {value: key for key, value in layout_arrays.track_nets(array).items()}[net]
+    index = layout_slice.GATE_TRACKS.index(track)
+    nm = 1e-3
+
+    # Bus halves and via arrays to the two collectors
+    width = grid.columns * frame.width * nm
+    reach = (layout_arrays.COLLECTOR_GAP + layout_arrays.GATE_COLLECTOR_WIDTH / 2 + index * layout_arrays.GATE_COLLECTOR_PITCH) * nm
+    collectors = (-reach, width + reach)
+    bus_y = (layout_arrays.BUS_TOP - layout_arrays.BUS_WIDTH / 2 - index * layout_arrays.BUS_PITCH) * nm
     resistors = []
-    per_um = sheets["met1"] / drawing.collector_width
-    track_per_um = sheets["met2"] / drawing.track_width
-    for side in ("left", "right"):
-        resistors += [
-            ("g1p", f"bus_{side}", sheets["met3"] * (drawing.bus_length / 2 - drawing.collector_width / 2) / drawing.bus_width),
-            (f"bus_{side}", f"{side}_0", sheets["via1"] / drawing.bus_via1_cuts + sheets["via2"] / drawing.bus_via2_cuts),
-            (f"{side}_0", f"{side}_1", per_um * (drawing.collector_length - (drawing.rows - 1) * drawing.row_pitch)),
-        ]
-        for row in range(1, drawing.rows + 1):
-            if row > 1:
-                resistors.append((f"{side}_{row - 1}", f"{side}_{row}", per_um * drawing.row_pitch))
-            resistors.append((f"{side}_{row}", f"end_{side}_{row}", sheets["via1"] / drawing.row_end_cuts))
-            resistors.append((f"end_{side}_{row}", f"lead_{side}_{row}",
-                              track_per_um * (drawing.collector_x + drawing.column_pitch)))
+    for side, x in enumerate(collectors):
+        resistors.append((net, f"bus{side}", sheets["met3"] * abs(x - width / 2) / 1.5))
+        resistors.append((f"bus{side}", f"col{side}_0", sheets["via1"] / 20 + sheets["via2"] / 15))
+        below = bus_y
+        for row in range(1, grid.rows - 1):
+            y = (row * frame.height + frame.tracks[track]) * nm
+            resistors.append((f"col{side}_{row - 1}", f"col{side}_{row}", sheets["met1"] * (y - below) / 2.0))
+            resistors.append((f"col{side}_{row}", f"end{side}_{row}", sheets["via1"] / 2))
+            below = y
 
-    # Put the taps at the middles of equal steps between the leads
-    step = track_per_um * drawing.interior_columns * drawing.column_pitch / taps
+    # Track segments between the taps, then the stubs, pad bars and fingers
+    pad_y = frame.devices["pair"][1] + 630
+    stub = sheets["via1"] + sheets["met1"] * (frame.tracks[track] - pad_y) * nm / 0.26
+    finger = (sheets["licon"] + sheets["mcon"]) / 2 + sheets["poly"] * 0.19 / 0.8 + sheets["poly"] * 1.02 / 0.8 / 3
+    bar = sheets["met1"] * 0.545 / 0.23
     gates = {}
-    for row in range(1, drawing.rows + 1):
-        previous = f"lead_left_{row}"
-        for tap in range(taps):
-            node = f"tap_{row}_{tap}"
-            resistors.append((previous, node, step * (0.5 if tap == 0 else 1.0)))
-            gates[node] = 1.0
-            previous = node
-        resistors.append((previous, f"lead_right_{row}", step * 0.5))
+    for row in range(1, grid.rows - 1):
+        taps = []
+        for site in grid.sites:
+            if site.row != row or site.kind != "slice":
+                continue
+            kinds = layout_arrays.slice_tracks(site.group, layout_arrays.swapped_column(array, site.column))
+            if kinds["gp"] == track:
+                taps += [(site.column * frame.width + x, "outer") for x in frame.gate_stubs["gp"]]
+            elif kinds["gn"] == track:
+                taps += [(site.column * frame.width + x, "inner") for x in frame.gate_stubs["gn"]]
+        taps.sort()
+        xs = [collectors[0]] + [x * nm for x, _ in taps] + [collectors[1]]
+        names = [f"end0_{row}"] + [f"tap{row}_{number}" for number in range(len(taps))] + [f"end1_{row}"]
+        for number in range(len(xs) - 1):
+            resistors.append((names[number], names[number + 1], sheets["met2"] * (xs[number + 1] - xs[number]) / 0.3))
+        for number, (_, kind) in enumerate(taps):
+            node = names[number + 1]
+            resistors.append((node, f"{node}_pad", stub))
+            if kind == "outer":
+                resistors.append((f"{node}_pad", f"{node}_gate", finger))
+                gates[f"{node}_gate"] = 1.0
+                continue
+            for side in (0, 1):
+                resistors.append((f"{node}_pad", f"{node}_bar{side}", bar))
+                resistors.append((f"{node}_bar{side}", f"{node}_gate{side}", finger))
+                gates[f"{node}_gate{side}"] = 1.0
     return resistors, gates
 
 
-@pytest.mark.parametrize("net", ["g1p", "g2p"])
-def test_hand_wiring_terms_match_their_network(net):
-    print(f"{net}: wiring terms of the hand calculation against the same wiring solved as a network")
-    drawing = gateline.DRAWINGS[net]
+@pytest.mark.parametrize("net", gateline.GATE_NETS)
+def test_hand_terms_match_the_drawn_network(drawn, net):
+    print(f"{net}: hand calculation against the drawn line solved tap by tap, with the case tech file")
     sheets = gateline.read_sheets(TECH)
-    terms = dict(gateline.hand_terms(drawing, sheets))
-    wiring = sum(value for term, value in terms.items() if term not in FINGER_TERMS)
-    resistors, gates = drawn_network(drawing, sheets, taps=60)
-    solved = gateline.effective_resistance(resistors, gates, "g1p", "drawn network")
-    print(f"{net}: hand {wiring:.4f} ohm, network {solved:.4f} ohm")
-    assert solved == pytest.approx(wiring, rel=1e-3)
+    hand = gateline.hand_resistance(drawn[net], sheets)
+    resistors, gates = drawn_network(net, sheets)
+    solved = gateline.effective_resistance(resistors, gates, net, "drawn network")
+    print(f"{net}: hand {hand:.4f} ohm, network {solved:.4f} ohm with {len(gates)} gates")
+    assert len(gates) == drawn[net].fingers
+    assert solved == pytest.approx(hand, rel=0.01)
 
 
-def test_hand_finger_terms_share_each_branch():
-    print("g2p: finger terms are one finger's branch over 126 fingers")
+def test_hand_finger_terms_share_each_branch(drawn):
+    print("g2p: finger terms are one branch over 126 fingers, stubs by outer and inner slices")
     sheets = gateline.read_sheets(TECH)
-    drawing = gateline.DRAWINGS["g2p"]
-    terms = dict(gateline.hand_terms(drawing, sheets))
-    assert terms["stubs and vias"] == pytest.approx((5.0 + 0.1 * 1.0 / 0.26) / 126)
-    assert terms["poly contacts and heads"] == pytest.approx(((10.0 + 150.0) / 7 + 50.0 * 0.19 / 2.5) / 126)
-    assert terms["poly gates"] == pytest.approx(50.0 * 1.68 / 2.5 / 3 / 126)
+    terms = dict(gateline.hand_terms(drawn["g2p"], sheets))
+    stub = 5.0 + 0.1 * 1.015 / 0.26
+    assert terms["stubs and vias"] == pytest.approx((2 * 28 + 4 * 35) * stub / 126 ** 2)
+    assert terms["inner pad bars"] == pytest.approx(2 * 35 * 0.1 * 0.545 / 0.23 / 126 ** 2)
+    assert terms["poly contacts and heads"] == pytest.approx(((10.0 + 150.0) / 2 + 50.0 * 0.19 / 0.8) / 126)
+    assert terms["poly gates"] == pytest.approx(50.0 * 1.02 / 0.8 / 3 / 126)
 
 
-def test_hand_terms_are_named_once_and_add_up():
+def test_hand_terms_are_named_once_and_add_up(drawn):
     print("g1p: every term named once, and the total their sum")
     sheets = gateline.read_sheets(TECH)
-    terms = gateline.hand_terms(gateline.DRAWINGS["g1p"], sheets)
+    terms = gateline.hand_terms(drawn["g1p"], sheets)
     names = [term for term, _ in terms]
-    assert len(names) == len(set(names)) == 10
-    assert all(value > 0 for _, value in terms)
-    assert gateline.hand_resistance(gateline.DRAWINGS["g1p"], sheets) == pytest.approx(sum(value for _, value in terms))
+    assert len(names) == len(set(names)) == 11
+    assert all(value >= 0 for _, value in terms)
+    assert gateline.hand_resistance(drawn["g1p"], sheets) == pytest.approx(sum(value for _, value in terms))
 
 
-# Pole of the input line
+def test_hand_rows_that_miss_their_slices_fail(drawn):
+    print("g1p drawing with one row slice fewer than its stubs")
+    broken = dataclasses.replace(drawn["g1p"], row_slices=(20,) + drawn["g1p"].row_slices[1:])
+    with pytest.raises(KitError, match="230 slices in its rows and 231 on its stubs"):
+        gateline.hand_terms(broken, gateline.read_sheets(TECH))
+
+
+# Cases of the four lines
+
+def four_lines(tmp_path, **values):
+    # Write the four-line case with other resistances, in ohm by net
+    text = FOUR.read_text()
+    for net, value in values.items():
+        old = f"{net} {net}__a {FOUR_OHM[net]}"
+        assert old in text
+        text = text.replace(old, f"{net} {net}__a {value!r}")
+    path = tmp_path / FOUR.name
+    path.write_text(text)
+    return path
+
+
+# Pole of the input lines
 
 def sizing_with(tmp_path, capacitances):
-    # Write the sizing case with other code-31 line capacitances, in pF by corner
+    # Write the sizing case with other code-31 input capacitances, in pF by corner
     data = json.loads(SIZING.read_text())
     for corner, value in capacitances.items():
-        data["prediction"][corner]["c_input_line_pf"] = value
+        data["prediction"][corner]["c_input_miller_pf"] = value
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     return path
 
 
-def limit_capacitance(corner, resistance=10.0, factor=5.0):
+def limit_capacitance(corner, resistance, factor=5.0):
     # Capacitance in pF that puts the pole at exactly factor times the corner's bandwidth
     bandwidth = json.loads(SIZING.read_text())["prediction"][corner]["bw_top_mhz"] * 1e6
     return 1e12 / (2 * math.pi * resistance * factor * bandwidth)
 
 
+def test_input_lines_at_the_top_code_are_array_1():
+    print("code 31 sets the MSB, so array 1 is the input array")
+    assert gateline.input_nets(SIZING) == ("g1p", "g1n")
+    assert law.code_counts(31, 6, 4)[2] == 1
+
+
 def test_pole_rows_of_the_sizing_case():
-    print("10 ohm with 10 pF and 9 pF against 5 times 25.6 and 34 MHz")
-    rows = gateline.pole_rows(SIZING, 10.0, 5.0)
-    assert [row[0] for row in rows] == ["ss_hot", "ff_cold"]
-    assert rows[0][2] == pytest.approx(1e-6 / (2 * math.pi * 10.0 * 10e-12))
-    assert rows[1][3] == pytest.approx(170.0)
+    print("g1p at 5 ohm and g1n at 6 ohm with 10 pF and 9 pF against 5 times 25.6 and 34 MHz")
+    rows = gateline.pole_rows(SIZING, gateline.measure(FOUR), 5.0)
+    assert [row[:2] for row in rows] == [("g1p", "ss_hot"), ("g1n", "ss_hot"), ("g1p", "ff_cold"), ("g1n", "ff_cold")]
+
+    # Take the line with its Miller term, not the 7 pF of the line alone
+    assert rows[0][2] == 10.0
+    assert rows[0][3] == pytest.approx(1e-6 / (2 * math.pi * 5.0 * 10e-12))
+    assert rows[1][3] == pytest.approx(1e-6 / (2 * math.pi * 6.0 * 10e-12))
+    assert rows[3][4] == pytest.approx(170.0)
 
 
 @pytest.mark.parametrize("low, high", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
 def test_pole_just_below_five_times_the_bandwidth_fails(tmp_path, capsys, low, high):
-    print(f"pole 0.1 % under the limit at {low}, 0.1 % over at {high}")
-    path = sizing_with(tmp_path, {low: limit_capacitance(low) * 1.001, high: limit_capacitance(high) * 0.999})
-    code = cli.main(["gateline", "--netlist", str(CASES / "gateline_one.spice"), "--nets", "g1p", "--tech", str(TECH),
-                     "--sizing", str(path), "--spec", str(SPEC)])
+    print(f"g1n pole 0.1 % under the limit at {low}, 0.1 % over at {high}")
+    path = sizing_with(tmp_path, {low: limit_capacitance(low, 6.0) * 1.001, high: limit_capacitance(high, 6.0) * 0.999})
+    code = command("--netlist", str(FOUR), "--sizing", str(path), "--pole")
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     assert code == 1
     assert "below 5 times the code-31 bandwidth" in captured.err
+    assert "g1n " in captured.err and "g1p " not in captured.err
     assert f"at {low} against" in captured.err and f"at {high} against" not in captured.err
 
 
+@pytest.mark.parametrize("higher", ["g1p", "g1n"])
+def test_pole_of_the_higher_input_line_fails_in_both_orders(tmp_path, capsys, higher):
+    print(f"{higher} at 6 ohm and the other input line at 5 ohm, the pole of 5.5 ohm on the limit at ss_hot")
+    lower = "g1n" if higher == "g1p" else "g1p"
+    netlist = four_lines(tmp_path, **{higher: 6.0, lower: 5.0})
+    path = sizing_with(tmp_path, {"ss_hot": limit_capacitance("ss_hot", 5.5), "ff_cold": 1.0})
+    code = command("--netlist", str(netlist), "--sizing", str(path), "--pole")
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert code == 1
+    assert f"{higher} " in captured.err and f"{lower} " not in captured.err
+
+
 def test_pole_just_above_five_times_the_bandwidth_holds(tmp_path, capsys):
-    print("pole 0.1 % over the limit at both corners")
-    path = sizing_with(tmp_path, {corner: limit_capacitance(corner) * 0.999 for corner in ("ss_hot", "ff_cold")})
-    code = cli.main(["gateline", "--netlist", str(CASES / "gateline_one.spice"), "--nets", "g1p", "--tech", str(TECH),
-                     "--sizing", str(path), "--spec", str(SPEC)])
+    print("pole 0.1 % over the limit at both corners for the higher g1n")
+    path = sizing_with(tmp_path, {corner: limit_capacitance(corner, 6.0) * 0.999 for corner in ("ss_hot", "ff_cold")})
+    code = command("--netlist", str(FOUR), "--sizing", str(path), "--pole")
     out = capsys.readouterr().out
     print(out)
     assert code == 0
-    assert out.count("holds") == 2
-    assert "g1p hand total" in out
+    assert out.count("holds") == 4
+    assert "g1p bus halves" in out and "g2n poly gates" in out
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data["prediction"]["ss_hot"].pop("c_input_line_pf"), "run pennant size pga again"),
+    (lambda data: data["prediction"]["ss_hot"].pop("c_input_miller_pf"), "run pennant size pga again"),
     (lambda data: data["prediction"].pop("ff_cold"), "no prediction at ff_cold"),
-    (lambda data: data["prediction"]["ff_cold"].update(bw_top_mhz="fast"), "garbled c_input_line_pf or bw_top_mhz"),
+    (lambda data: data["prediction"]["ff_cold"].update(bw_top_mhz="fast"), "garbled c_input_miller_pf or bw_top_mhz"),
+    (lambda data: data["prediction"]["ss_hot"].update(c_input_miller_pf=float("inf")), "garbled c_input_miller_pf"),
     (lambda data: data.pop("prediction"), "has no prediction"),
+    (lambda data: data.pop("law"), "no readable gain law"),
 ])
 def test_sizing_without_the_line_capacitance_fails(tmp_path, change, message):
     print(f"sizing case broken: {message}")
@@ -322,31 +499,47 @@ def test_sizing_without_the_line_capacitance_fails(tmp_path, change, message):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     with pytest.raises(KitError, match=message):
-        gateline.pole_rows(path, 10.0, 5.0)
+        gateline.pole_rows(path, gateline.measure(FOUR), 5.0)
 
 
-def test_pole_check_without_g1p_fails(tmp_path, capsys):
-    print("--sizing with --nets that leaves out g1p")
-    path = tmp_path / "g2p.spice"
-    path.write_text((CASES / "gateline_one.spice").read_text().replace("g1p", "g2p"))
-    code = cli.main(["gateline", "--netlist", str(path), "--nets", "g2p", "--tech", str(TECH),
-                     "--sizing", str(SIZING), "--spec", str(SPEC)])
+def test_pole_check_without_g1n_fails(capsys):
+    print("--pole with --nets that leaves out g1n")
+    code = command("--netlist", str(FOUR), "--nets", "g1p,g2p", "--pole")
     assert code == 1
-    assert "checks the pole of g1p, which --nets leaves out" in capsys.readouterr().err
+    assert "needs g1p and g1n, the input lines at the top code, and g1n was not measured" in capsys.readouterr().err
 
 
 def test_missing_design_file_fails(capsys):
-    print("--sizing with a design file that does not exist")
-    code = cli.main(["gateline", "--netlist", str(CASES / "gateline_one.spice"), "--nets", "g1p", "--tech", str(TECH),
-                     "--sizing", str(SIZING), "--spec", str(CASES / "gateline_none.toml")])
+    print("--pole with a design file that does not exist")
+    code = cli.main(["gateline", "--netlist", str(FOUR), "--tech", str(TECH), "--placement", str(ARRANGEMENT),
+                     "--sizing", str(SIZING), "--spec", str(CASES / "gateline_none.toml"), "--pole"])
     assert code == 1
     assert "does not exist" in capsys.readouterr().err
 
 
+# Command
+
 def test_command_prints_each_net(capsys):
     print("pennant gateline on the ladder case")
-    code = cli.main(["gateline", "--netlist", str(CASES / "gateline_ladder.spice"), "--nets", "g1p", "--tech", str(TECH)])
+    code = command("--netlist", str(CASES / "gateline_ladder.spice"), "--nets", "g1p")
     out = capsys.readouterr().out
     print(out)
     assert code == 0
     assert "g1p         3.350" in out
+    assert "g1p tracks along the taps" in out
+
+
+def test_command_on_a_net_that_is_no_gate_line_fails(tmp_path, capsys):
+    print("pennant gateline --nets vbn")
+    path = tmp_path / "vbn.spice"
+    path.write_text((CASES / "gateline_one.spice").read_text().replace("g1p", "vbn"))
+    code = command("--netlist", str(path), "--nets", "vbn")
+    assert code == 1
+    assert "vbn, which is not a gate line of the arrays" in capsys.readouterr().err
+
+
+def test_command_without_the_arrangement_fails(capsys):
+    print("pennant gateline with an arrangement file that does not exist")
+    code = command("--netlist", str(FOUR), "--placement", str(CASES / "gateline_none.json"))
+    assert code == 1
+    assert "does not exist" in capsys.readouterr().err

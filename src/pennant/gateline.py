@@ -9,6 +9,19 @@ import numpy as np
 from pennant.cells import read_sizing_file
 from pennant.extracted import check_closed, element_value, logical_lines, net_of, spice_value
 from pennant.kit import KitError, kit_root, load_limits
+from pennant.layout_arrays import (
+    BUS_PITCH,
+    BUS_TOP,
+    BUS_WIDTH,
+    COLLECTOR_GAP,
+    GATE_COLLECTOR_PITCH,
+    GATE_COLLECTOR_WIDTH,
+    slice_tracks,
+    swapped_column,
+    track_nets,
+)
+from pennant.layout_slice import GATE_TRACKS, MET2_WIDTH, VIA1_SIZE, VIA2_SIZE, WIRE
+from pennant.placement import read_arrangement
 
 # Gate nets, array 1 first
 GATE_NETS = ("g1p", "g1n", "g2p", "g2n")
@@ -19,9 +32,6 @@ MAX_NODES = 10000
 
 # Corners of the pole check
 POLE_CORNERS = ("ss_hot", "ff_cold")
-
-# Line of the input array at code 31
-POLE_NET = "g1p"
 
 # Magic tech file under the kit folder
 TECH_FILE = Path("libs.tech") / "magic" / "sky130A.tech"
@@ -262,90 +272,204 @@ def read_sheets(path):
 
 # Hand calculation
 
+# Gate contact of a pair finger: the kit's licon squares of 170 nm, 170 nm apart, across the
+# finger length, with as many mcon cuts over them, and the poly head from the diffusion edge to
+# the contact row, as the generator draws the pair finger at L = 2.5 um and at L = 0.8 um
+CONTACT_SQUARE = 170
+HEAD_LENGTH_UM = 0.19
+
+# Via1 cuts where a collector meets a row track, two side by side as build_matrix sets them
+ROW_END_CUTS = 2
+
+# Margin of the collector's via arrays inside the bus crossing, and the cut spacing, in nm, as via_array draws them
+VIA_INSET = 100
+VIA_SPACE = 200
+
+
 @dataclass(frozen=True)
 class Drawing:
-    """The drawn gate line of one array's gp net, lengths in um.
+    """The drawn line of one gate net in its array's matrix, lengths in um.
 
-    The collector length runs from the bus centre to the top row's track, the
-    stub from the finger's gate pad to its track, and the poly head from the
-    contact row to the channel. Each finger's gate has one row of licon and mcon
-    cuts. The values are those of layout_arrays.py and layout_slice.py for the
-    23 by 16 matrix of 12.1 um by 12.69 um slices and the sizing's pair finger.
+    A met3 bus under the matrix, labelled at its centre, feeds a met1 collector on each
+    side of the matrix. Each collector sets a row via onto the net's met2 track in every
+    interior row, and the track runs across the matrix from one collector to the other.
+    A slice taps the track either with its two outer fingers, each on its own stub, or
+    with its two inner fingers, whose pads share one stub at the slice centre.
     """
 
     net: str
-    slices: int
+    row_slices: tuple
+    outer_slices: int
+    inner_slices: int
+    interior_columns: int
+    column_pitch: float
+    row_pitch: float
     collector_x: float
-    collector_length: float
-    bus_length: float
+    bus_half: float
+    riser: float
     stub_length: float
-    rows: int = 14
-    row_pitch: float = 12.69
-    column_pitch: float = 12.1
-    interior_columns: int = 21
-    track_width: float = 0.3
-    collector_width: float = 2.0
-    bus_width: float = 1.5
-    bus_via1_cuts: int = 20
-    bus_via2_cuts: int = 15
-    row_end_cuts: int = 2
-    stub_width: float = 0.26
-    stubs_a_slice: int = 2
-    finger_width: float = 1.68
-    finger_length: float = 2.5
-    head_length: float = 0.19
-    contact_cuts: int = 7
+    pad_run: float
+    pad_height: float
+    finger_width: float
+    finger_length: float
+    contact_cuts: int
+    bus_via1_cuts: int
+    bus_via2_cuts: int
+    track_width: float = MET2_WIDTH / 1000
+    collector_width: float = GATE_COLLECTOR_WIDTH / 1000
+    bus_width: float = BUS_WIDTH / 1000
+    stub_width: float = WIRE / 1000
+    row_end_cuts: int = ROW_END_CUTS
+    head_length: float = HEAD_LENGTH_UM
+
+    @property
+    def slices(self):
+        return self.outer_slices + self.inner_slices
+
+    @property
+    def fingers(self):
+        return 2 * self.slices
 
 
-# Read the drawn lines off the layout code. The gate tracks run g1p, g2p, g1n, g2n
-# upward, each net's collectors sit 2.6 um farther out than the last net's and its
-# bus 2.3 um lower. The collector runs from the bus centre to the top interior
-# row's highest gate track, 189.725 um up.
-DRAWINGS = {
-    "g1p": Drawing("g1p", slices=231, collector_x=2.2, collector_length=191.2, bus_length=284.7, stub_length=0.4),
-    "g2p": Drawing("g2p", slices=63, collector_x=4.8, collector_length=193.5, bus_length=289.9, stub_length=1.0),
-}
+def via_cuts(width, height, size):
+    # Count the cuts via_array sets in a box, in nm
+    pitch = size + VIA_SPACE
+    return max(1, (width - size) // pitch + 1) * max(1, (height - size) // pitch + 1)
+
+
+def contact_cuts(length_um):
+    # Count the gate contact cuts across one finger
+    from pennant.wiring import drawn_nm
+    return max(1, (drawn_nm(length_um) + CONTACT_SQUARE) // (2 * CONTACT_SQUARE))
+
+
+def drawings(arrangement_path, sizing_path):
+    """{net: Drawing} of the four gate lines, from the arrangement file of pennant layout and the sizing's finger.
+
+    The slice frame is the one plan_frame gives for the sizing's pair and tail fingers, and
+    the matrix pitch must be that slice. Each slice's taps follow slice_tracks, with the
+    pair sides swapped in the columns that swapped_column names.
+    """
+    from pennant import wiring
+
+    # Plan the slice of the sizing's finger
+    pair_w, pair_l, tail_w, tail_l = wiring.sizing_finger(sizing_path)
+    frame = wiring.finger_frame(pair_w, pair_l, tail_w, tail_l)
+    outline = wiring.device_outline(pair_w, pair_l, 4, "top")
+    pads = wiring.stand_in(outline, 4, pair_l).pads
+    pad_y = frame.devices["pair"][1] + (outline.pad_bottom + outline.pad_top) / 2
+    pad_run = abs(frame.gate_stubs["gn"][0] - frame.devices["pair"][0] - pads[1].center().x) / 1000
+    inset = (GATE_COLLECTOR_WIDTH - 2 * VIA_INSET, BUS_WIDTH - 2 * VIA_INSET)
+    shared = {
+        "pad_height": (outline.pad_top - outline.pad_bottom) / 1000,
+        "finger_width": pair_w,
+        "finger_length": pair_l,
+        "contact_cuts": contact_cuts(pair_l),
+        "bus_via1_cuts": via_cuts(*inset, VIA1_SIZE),
+        "bus_via2_cuts": via_cuts(*inset, VIA2_SIZE),
+        "pad_run": pad_run,
+    }
+
+    found = {}
+    for placed in sorted(read_arrangement(arrangement_path), key=lambda placed: placed.array):
+        grid = placed.placement
+        where = f"arrangement file {arrangement_path}, matrix of array {placed.array}"
+
+        # Hold the matrix pitch to the slice of the finger
+        if abs(grid.pitch_x_um * 1000 - frame.width) > 0.5 or abs(grid.pitch_y_um * 1000 - frame.height) > 0.5:
+            raise KitError(f"{where}: pitch {grid.pitch_x_um:g} x {grid.pitch_y_um:g} um is not the "
+                           f"{frame.width / 1000:g} x {frame.height / 1000:g} um slice of the finger of {sizing_path}")
+
+        # Count each track's slices by row and by the fingers that tap it
+        counts = {track: {"rows": [0] * (grid.rows - 2), "gp": 0, "gn": 0} for track in GATE_TRACKS}
+        for site in grid.sites:
+            if site.kind in ("dummy", "ring"):
+                continue
+            if site.kind != "slice":
+                raise KitError(f"{where}: site ({site.column}, {site.row}) is a {site.kind}, which the hand values do not draw")
+            if not (1 <= site.row <= grid.rows - 2 and 1 <= site.column <= grid.columns - 2):
+                raise KitError(f"{where}: slice {site.name} sits in the ring at ({site.column}, {site.row})")
+            taps = slice_tracks(site.group, swapped_column(placed.array, site.column))
+            for fingers in ("gp", "gn"):
+                count = counts[taps[fingers]]
+                count["rows"][site.row - 1] += 1
+                count[fingers] += 1
+
+        # Place each track's collectors, bus and stubs as build_matrix draws them
+        nets = track_nets(placed.array)
+        for index, track in enumerate(GATE_TRACKS):
+            collector_x = (COLLECTOR_GAP + GATE_COLLECTOR_WIDTH / 2 + index * GATE_COLLECTOR_PITCH) / 1000
+            bus_y = (BUS_TOP - BUS_WIDTH / 2 - index * BUS_PITCH) / 1000
+            found[nets[track]] = Drawing(
+                net=nets[track],
+                row_slices=tuple(counts[track]["rows"]),
+                outer_slices=counts[track]["gp"],
+                inner_slices=counts[track]["gn"],
+                interior_columns=grid.columns - 2,
+                column_pitch=grid.pitch_x_um,
+                row_pitch=grid.pitch_y_um,
+                collector_x=collector_x,
+                bus_half=grid.columns * grid.pitch_x_um / 2 + collector_x,
+                riser=grid.pitch_y_um + frame.tracks[track] / 1000 - bus_y,
+                stub_length=(frame.tracks[track] - pad_y) / 1000,
+                **shared,
+            )
+
+    # Require every gate line with its slices
+    for net in GATE_NETS:
+        if net not in found or not found[net].slices:
+            raise KitError(f"arrangement file {arrangement_path} draws no slice on gate line {net}")
+    return found
 
 
 def hand_terms(drawing, sheets):
-    """[(term, ohm)] of the effective resistance of a gp line fed at the centre of its bus.
+    """[(term, ohm)] of the effective resistance of a gate line fed at the centre of its bus.
 
-    One ampere in all is shared evenly by the rows, the columns and the fingers.
-    Each term is the sum of R times I squared over its resistors, and the terms
-    add up to the gate-weighted Elmore resistance that measure() solves for.
+    One ampere in all is shared evenly by the fingers, half of it through each collector.
+    Each row takes the share of its slices, spread evenly along its track. Each term is the
+    sum of R times I squared over its resistors, and the terms add up to the gate-weighted
+    Elmore resistance that measure() solves for.
     """
     side = 0.5
-    row_end = side / drawing.rows
-    fingers = drawing.stubs_a_slice * drawing.slices
+    if not drawing.slices or sum(drawing.row_slices) != drawing.slices:
+        raise KitError(f"gate line {drawing.net}: {sum(drawing.row_slices)} slices in its rows and "
+                       f"{drawing.slices} on its stubs")
+    fingers = drawing.fingers
+    shares = [side * count / drawing.slices for count in drawing.row_slices]
 
     # Feed both bus halves from the centre label
-    bus_half = sheets["met3"] * (drawing.bus_length / 2 - drawing.collector_width / 2) / drawing.bus_width
+    bus_half = sheets["met3"] * drawing.bus_half / drawing.bus_width
     bus_vias = sheets["via1"] / drawing.bus_via1_cuts + sheets["via2"] / drawing.bus_via2_cuts
 
-    # Drop one row's share at each collector row
+    # Rise to the first row, then drop each row's share
     per_um = sheets["met1"] / drawing.collector_width
-    riser = per_um * (drawing.collector_length - (drawing.rows - 1) * drawing.row_pitch)
-    shares = sum((step * row_end) ** 2 for step in range(1, drawing.rows))
+    above = [sum(shares[row + 1:]) for row in range(len(shares) - 1)]
 
-    # Spread the taps evenly along each track
+    # Spread each row's taps evenly along its track
     track_per_um = sheets["met2"] / drawing.track_width
     lead = track_per_um * (drawing.collector_x + drawing.column_pitch)
     half_track = track_per_um * drawing.interior_columns * drawing.column_pitch / 2
+    rows = sum(share ** 2 for share in shares)
 
-    # Add each finger's branch
+    # Give each outer finger its own stub, and each inner pair one stub for both
     stub = sheets["via1"] + sheets["met1"] * drawing.stub_length / drawing.stub_width
+    stubs = (2 * drawing.outer_slices + 4 * drawing.inner_slices) * stub / fingers ** 2
+    bars = 2 * drawing.inner_slices * sheets["met1"] * drawing.pad_run / drawing.pad_height / fingers ** 2
+
+    # Add each finger's contacts, head and gate
     contacts = (sheets["mcon"] + sheets["licon"]) / drawing.contact_cuts
     contacts += sheets["poly"] * drawing.head_length / drawing.finger_length
     gate = sheets["poly"] * drawing.finger_width / drawing.finger_length / 3
     return [
         ("bus halves", 2 * bus_half * side ** 2),
         ("bus via arrays", 2 * bus_vias * side ** 2),
-        ("collector risers", 2 * riser * side ** 2),
-        ("collectors between rows", 2 * per_um * drawing.row_pitch * shares),
-        ("row end vias", 2 * drawing.rows * sheets["via1"] / drawing.row_end_cuts * row_end ** 2),
-        ("track leads", 2 * drawing.rows * lead * row_end ** 2),
-        ("tracks along the taps", 2 * drawing.rows * half_track / 3 * row_end ** 2),
-        ("stubs and vias", stub / fingers),
+        ("collector risers", 2 * per_um * drawing.riser * side ** 2),
+        ("collectors between rows", 2 * per_um * drawing.row_pitch * sum(current ** 2 for current in above)),
+        ("row end vias", 2 * sheets["via1"] / drawing.row_end_cuts * rows),
+        ("track leads", 2 * lead * rows),
+        ("tracks along the taps", 2 * half_track / 3 * rows),
+        ("stubs and vias", stubs),
+        ("inner pad bars", bars),
         ("poly contacts and heads", contacts / fingers),
         ("poly gates", gate / fingers),
     ]
@@ -355,7 +479,7 @@ def hand_resistance(drawing, sheets):
     return sum(value for _, value in hand_terms(drawing, sheets))
 
 
-# Pole of the input line
+# Pole of the input lines
 
 def pole_factor(spec):
     # Read the pole factor
@@ -366,8 +490,30 @@ def pole_factor(spec):
     return float(factor)
 
 
-def pole_rows(sizing_path, resistance, factor, corners=POLE_CORNERS):
-    """[(corner, capacitance pF, pole MHz, limit MHz)] of the input line at code 31."""
+def input_nets(sizing_path):
+    """Gate lines of the input array at the top code, by the sizing's gain law."""
+    from pennant.layout import read_law
+    from pennant.pga import array_counts
+
+    law_ = read_law(read_sizing_file(sizing_path), f"sizing file {sizing_path}")
+    try:
+        _, _, array = array_counts(law_, law_.codes - 1)
+    except ValueError as error:
+        raise KitError(f"sizing file {sizing_path} has a gain law without a top code: {error}") from None
+    return f"g{array}p", f"g{array}n"
+
+
+def pole_rows(sizing_path, lines, factor, corners=POLE_CORNERS):
+    """[(net, corner, capacitance pF, pole MHz, limit MHz)] of both lines of the input array at the top code.
+
+    The capacitance is the sizing's code-31 input line with the Miller term of its gate-drain
+    capacitance, and the limit is factor times the code-31 bandwidth of the corner.
+    """
+    nets = input_nets(sizing_path)
+    missing = [net for net in nets if net not in lines]
+    if missing:
+        raise KitError(f"the pole check needs {' and '.join(nets)}, the input lines at the top code, "
+                       f"and {', '.join(missing)} was not measured")
     prediction = read_sizing_file(sizing_path).get("prediction")
     if not isinstance(prediction, dict):
         raise KitError(f"sizing file {sizing_path} has no prediction")
@@ -376,15 +522,16 @@ def pole_rows(sizing_path, resistance, factor, corners=POLE_CORNERS):
         figures = prediction.get(corner)
         if not isinstance(figures, dict):
             raise KitError(f"sizing file {sizing_path} has no prediction at {corner}")
-        if "c_input_line_pf" not in figures:
-            raise KitError(f"sizing file {sizing_path} predicts no c_input_line_pf at {corner}; "
-                           "it predates the gate line capacitances, so run pennant size pga again")
-        capacitance, bandwidth = figures["c_input_line_pf"], figures.get("bw_top_mhz")
-        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+        if "c_input_miller_pf" not in figures:
+            raise KitError(f"sizing file {sizing_path} predicts no c_input_miller_pf at {corner}; "
+                           "it predates the Miller term of the input line, so run pennant size pga again")
+        capacitance, bandwidth = figures["c_input_miller_pf"], figures.get("bw_top_mhz")
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
                    for value in (capacitance, bandwidth)):
-            raise KitError(f"sizing file {sizing_path} has a garbled c_input_line_pf or bw_top_mhz at {corner}")
-        pole = 1.0 / (2 * math.pi * resistance * capacitance * 1e-12) / 1e6
-        rows.append((corner, capacitance, pole, factor * bandwidth))
+            raise KitError(f"sizing file {sizing_path} has a garbled c_input_miller_pf or bw_top_mhz at {corner}")
+        for net in nets:
+            pole = 1.0 / (2 * math.pi * lines[net].resistance_ohm * capacitance * 1e-12) / 1e6
+            rows.append((net, corner, capacitance, pole, factor * bandwidth))
     return rows
 
 
@@ -394,9 +541,14 @@ def register(subparsers):
     parser = subparsers.add_parser("gateline", help="effective resistance and wiring capacitance of the extracted gate lines")
     parser.add_argument("--netlist", default="build/extracted/pga_arrays.spice", help="netlist of pga_arrays extracted with resistance")
     parser.add_argument("--nets", default=",".join(GATE_NETS), help="comma-separated gate nets")
+    parser.add_argument("--placement", default="build/gds/pga_arrays_placement.json",
+                        help="arrangement file of pennant layout, whose matrices the hand values follow")
+    parser.add_argument("--sizing", default="build/pga/sizing.json",
+                        help="sizing file of pennant size pga, whose finger sets the hand values and whose code-31 line sets the pole")
     parser.add_argument("--tech", help="Magic technology file for the hand values (default: the kit's under PDK_ROOT)")
-    parser.add_argument("--sizing", help="sizing file of pennant size pga, whose code-31 line capacitance sets the pole")
     parser.add_argument("--spec", default="specs/pga.toml", help="design file with the input pole factor")
+    parser.add_argument("--pole", action="store_true", help="fail when an input line's pole at the top code lies below "
+                        "input_pole_factor times the code-31 bandwidth")
     parser.set_defaults(run=run)
 
 
@@ -405,43 +557,43 @@ def run(args):
     if not nets or len(set(nets)) != len(nets):
         raise KitError(f"--nets {args.nets!r} must name each net once")
 
-    # Measure every net
+    # Measure every net and draw its hand value
     print(f"gateline: reading {args.netlist}", flush=True)
     lines = measure(args.netlist, nets)
-    print(f"{'net':6} {'R_eff ohm':>10} {'wiring fF':>10} {'gates':>6} {'resistors':>10} {'nodes':>6}")
+    tech = Path(args.tech) if args.tech else tech_path()
+    sheets = read_sheets(tech)
+    drawn = drawings(args.placement, args.sizing)
+    unknown = [net for net in nets if net not in drawn]
+    if unknown:
+        raise KitError(f"--nets names {', '.join(unknown)}, which is not a gate line of the arrays")
+    hands = {net: hand_resistance(drawn[net], sheets) for net in nets}
+    print(f"{'net':6} {'R_eff ohm':>10} {'hand ohm':>9} {'ratio':>6} {'wiring fF':>10} {'gates':>6} {'resistors':>10} {'nodes':>6}")
     for line in lines.values():
-        print(f"{line.net:6} {line.resistance_ohm:10.3f} {line.wiring_ff:10.1f} {line.gates:6d} "
-              f"{line.resistors:10d} {line.nodes:6d}")
+        print(f"{line.net:6} {line.resistance_ohm:10.3f} {hands[line.net]:9.3f} {line.resistance_ohm / hands[line.net]:6.3f} "
+              f"{line.wiring_ff:10.1f} {line.gates:6d} {line.resistors:10d} {line.nodes:6d}")
 
-    # Print hand values beside extracted ones
-    drawn = [net for net in nets if net in DRAWINGS]
-    if drawn:
-        tech = Path(args.tech) if args.tech else tech_path()
-        sheets = read_sheets(tech)
-        print(f"gateline: hand values from the drawn lines, sheet and cut resistances of {tech}")
-        for net in drawn:
-            for term, value in hand_terms(DRAWINGS[net], sheets):
-                print(f"  {net} {term:26} {value:7.3f} ohm")
-            hand = hand_resistance(DRAWINGS[net], sheets)
-            extracted = lines[net].resistance_ohm
-            print(f"  {net} {'hand total':26} {hand:7.3f} ohm, extracted {extracted:.3f} ohm ({extracted / hand:.2f} times)")
+    # Print the terms of each hand value
+    print(f"gateline: hand values from {args.placement} and the finger of {args.sizing}, "
+          f"with the sheet and cut resistances of {tech}")
+    for net in nets:
+        for term, value in hand_terms(drawn[net], sheets):
+            print(f"  {net} {term:26} {value:7.3f} ohm")
+    failures = []
 
     # Hold the pole above factor times bandwidth
-    if not args.sizing:
-        return 0
-    if POLE_NET not in lines:
-        raise KitError(f"--sizing checks the pole of {POLE_NET}, which --nets leaves out")
-    resistance = lines[POLE_NET].resistance_ohm
-    factor = pole_factor(args.spec)
-    rows = pole_rows(args.sizing, resistance, factor)
-    print(f"gateline: pole of {POLE_NET} at code 31, {resistance:.3f} ohm with c_input_line of {args.sizing}")
-    short = []
-    for corner, capacitance, pole, limit in rows:
-        verdict = "holds" if pole >= limit else "too low"
-        print(f"  {corner:8} C = {capacitance:.3f} pF, pole {pole:.1f} MHz against {factor:g} x bandwidth "
-              f"{limit:.1f} MHz, {verdict}")
-        if pole < limit:
-            short.append(f"{pole:.1f} MHz at {corner} against {limit:.1f} MHz")
-    if short:
-        raise KitError(f"the pole of {POLE_NET} lies below {factor:g} times the code-31 bandwidth: {'; '.join(short)}")
+    if args.pole:
+        factor = pole_factor(args.spec)
+        rows = pole_rows(args.sizing, lines, factor)
+        print(f"gateline: pole of the input lines at the top code, with c_input_miller of {args.sizing}")
+        short = []
+        for net, corner, capacitance, pole, limit in rows:
+            verdict = "holds" if pole >= limit else "too low"
+            print(f"  {net} {corner:8} {lines[net].resistance_ohm:.3f} ohm with {capacitance:.3f} pF, pole {pole:.1f} MHz "
+                  f"against {factor:g} x bandwidth {limit:.1f} MHz, {verdict}")
+            if pole < limit:
+                short.append(f"{net} {pole:.1f} MHz at {corner} against {limit:.1f} MHz")
+        if short:
+            failures.append(f"the pole of an input line lies below {factor:g} times the code-31 bandwidth: {'; '.join(short)}")
+    if failures:
+        raise KitError(". ".join(failures))
     return 0

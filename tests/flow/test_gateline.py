@@ -7,11 +7,12 @@ import pytest
 from pennant import gateline
 
 NETLIST = Path("build/signoff/pga/netlists/pga_arrays.spice")
+PLACEMENT = Path("build/gds/pga_arrays_placement.json")
 SIZING = Path("build/pga/sizing.json")
 SPEC = Path("specs/pga.toml")
 
-# Band of extracted over hand resistance. A factor of 2 either way falls outside,
-# and the drawn lines gave 1.00 for g1p and 1.06 for g2p.
+# Band of extracted over hand resistance. A factor of 2 either way falls outside, and
+# the two matrices of commit e8bdb0c gave 1.00 for the array 1 lines and 1.02 for array 2.
 BAND = (0.7, 1.3)
 
 # Gates on each line: two pair fingers a slice, 231 slices in array 1 and 63 in array 2
@@ -26,12 +27,19 @@ def lines():
     return gateline.measure(NETLIST)
 
 
-@pytest.mark.parametrize("net", ["g1p", "g2p"])
-def test_extracted_resistance_agrees_with_the_hand_value(lines, net):
-    hand = gateline.hand_resistance(gateline.DRAWINGS[net], gateline.read_sheets(gateline.tech_path()))
+@pytest.fixture(scope="module")
+def hands():
+    print(f"drawing the hand values from {PLACEMENT} and the finger of {SIZING}")
+    sheets = gateline.read_sheets(gateline.tech_path())
+    return {net: gateline.hand_resistance(drawing, sheets)
+            for net, drawing in gateline.drawings(PLACEMENT, SIZING).items()}
+
+
+@pytest.mark.parametrize("net", gateline.GATE_NETS)
+def test_extracted_resistance_agrees_with_the_hand_value(lines, hands, net):
     extracted = lines[net].resistance_ohm
-    print(f"{net}: extracted {extracted:.3f} ohm, hand {hand:.3f} ohm, ratio {extracted / hand:.2f}")
-    assert BAND[0] <= extracted / hand <= BAND[1]
+    print(f"{net}: extracted {extracted:.3f} ohm, hand {hands[net]:.3f} ohm, ratio {extracted / hands[net]:.3f}")
+    assert BAND[0] <= extracted / hands[net] <= BAND[1]
 
 
 def test_every_gate_is_on_its_line(lines):
@@ -39,9 +47,9 @@ def test_every_gate_is_on_its_line(lines):
     assert {net: line.gates for net, line in lines.items()} == GATES
 
 
-def test_input_line_pole_lies_above_five_times_the_bandwidth(lines):
-    resistance = lines[gateline.POLE_NET].resistance_ohm
+def test_input_line_poles_lie_above_five_times_the_bandwidth(lines):
     factor = gateline.pole_factor(SPEC)
-    for corner, capacitance, pole, limit in gateline.pole_rows(SIZING, resistance, factor):
-        print(f"{corner}: {resistance:.3f} ohm with {capacitance:.3f} pF, pole {pole:.1f} MHz against {limit:.1f} MHz")
-        assert pole >= limit, corner
+    for net, corner, capacitance, pole, limit in gateline.pole_rows(SIZING, lines, factor):
+        print(f"{net} {corner}: {lines[net].resistance_ohm:.3f} ohm with {capacitance:.3f} pF, "
+              f"pole {pole:.1f} MHz against {limit:.1f} MHz")
+        assert pole >= limit, (net, corner)
