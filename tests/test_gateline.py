@@ -17,7 +17,8 @@ SIZING = CASES / "gateline_sizing.json"
 ARRANGEMENT = CASES / "gateline_arrangement.json"
 FOUR = CASES / "gateline_four.spice"
 
-# Resistance of each line in the four-line case
+# Budget of each array in the design case, and each line's resistance in the four-line case
+BUDGET = {1: 7.0, 2: 8.0}
 FOUR_OHM = {"g1p": 5.0, "g1n": 6.0, "g2p": 5.5, "g2n": 6.5}
 
 
@@ -397,7 +398,7 @@ def test_hand_rows_that_miss_their_slices_fail(drawn):
         gateline.hand_terms(broken, gateline.read_sheets(TECH))
 
 
-# Cases of the four lines
+# Budget of the sizing
 
 def four_lines(tmp_path, **values):
     # Write the four-line case with other resistances, in ohm by net
@@ -409,6 +410,126 @@ def four_lines(tmp_path, **values):
     path = tmp_path / FOUR.name
     path.write_text(text)
     return path
+
+
+def test_budget_of_the_design_file():
+    print("gate_line_ohm of the design case, array 1 first")
+    assert gateline.line_budget(DESIGN) == (7.0, 8.0)
+
+
+def test_lines_just_under_their_budget_hold(tmp_path):
+    print("each line 0.1 % under the budget of its array")
+    path = four_lines(tmp_path, **{net: BUDGET[int(net[1])] * 0.999 for net in FOUR_OHM})
+    rows = gateline.check_budget(path, DESIGN)
+    for row in rows:
+        print(f"  {row[0]} {row[2]:.4f} ohm against {row[3]:g} ohm")
+    assert [(net, array, limit) for net, array, _, limit in rows] == [
+        ("g1p", 1, 7.0), ("g1n", 1, 7.0), ("g2p", 2, 8.0), ("g2n", 2, 8.0)]
+
+
+@pytest.mark.parametrize("net", gateline.GATE_NETS)
+def test_line_just_past_its_budget_fails(tmp_path, net):
+    print(f"{net} 0.1 % over the budget of its array, the others under")
+    path = four_lines(tmp_path, **{net: BUDGET[int(net[1])] * 1.001})
+    with pytest.raises(KitError, match="above the gate_line_ohm") as caught:
+        gateline.check_budget(path, DESIGN)
+    print(caught.value)
+    assert f"{net} " in str(caught.value)
+    assert all(f"{other} " not in str(caught.value) for other in FOUR_OHM if other != net)
+
+
+@pytest.mark.parametrize("net", gateline.GATE_NETS)
+@pytest.mark.parametrize("budget", [(7.0, 8.0), (8.0, 7.0)])
+def test_line_between_the_two_budgets_fails_in_the_tighter_array_alone(tmp_path, net, budget):
+    print(f"{net} at 7.5 ohm against {budget[0]:g} ohm for array 1 and {budget[1]:g} ohm for array 2")
+    design = tmp_path / "design.toml"
+    design.write_text(f"[pga]\ngate_line_ohm = [{budget[0]}, {budget[1]}]\n")
+    path = four_lines(tmp_path, **{net: 7.5})
+    if budget[int(net[1]) - 1] == 7.0:
+        with pytest.raises(KitError, match=f"{net} 7.500 ohm against 7 ohm of array {net[1]}"):
+            gateline.check_budget(path, design)
+    else:
+        assert gateline.check_budget(path, design)
+
+
+def test_lines_past_both_budgets_name_both(tmp_path):
+    print("g1n and g2p both over")
+    path = four_lines(tmp_path, g1n=7.2, g2p=8.2)
+    with pytest.raises(KitError, match="g1n 7.200 ohm against 7 ohm of array 1; g2p 8.200 ohm against 8 ohm of array 2"):
+        gateline.check_budget(path, DESIGN)
+
+
+def test_budget_with_a_missing_line_fails(tmp_path):
+    print("four-line case without g2n")
+    text = "\n".join(line for line in FOUR.read_text().splitlines() if "g2n__a" not in line)
+    path = tmp_path / FOUR.name
+    path.write_text(text + "\n")
+    with pytest.raises(KitError, match="net g2n has no resistor"):
+        gateline.check_budget(path, DESIGN)
+
+
+def test_budget_rows_without_a_line_fail():
+    print("budget rows of three measured lines")
+    lines = gateline.measure(FOUR, ["g1p", "g1n", "g2p"])
+    with pytest.raises(KitError, match="needs every gate line, and g2n was not measured"):
+        gateline.budget_rows(lines, (7.0, 8.0))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("gateline_none.spice", "does not exist"),
+    ("gateline_garbled.spice", "unparsed resistor line"),
+    ("gateline_cut.spice", "with no .ends"),
+])
+def test_budget_on_a_missing_or_garbled_netlist_fails(name, message):
+    print(f"budget check on {name}")
+    with pytest.raises(KitError, match=message):
+        gateline.check_budget(CASES / name, DESIGN)
+
+
+@pytest.mark.parametrize("entry", [
+    "gate_line_ohm = [7.0]",
+    "gate_line_ohm = [7.0, 8.0, 9.0]",
+    "gate_line_ohm = [7.0, -8.0]",
+    "gate_line_ohm = [7.0, true]",
+    'gate_line_ohm = [7.0, "8"]',
+    "gate_line_ohm = 7.0",
+    "gate_line_ohm = [7.0, nan]",
+    "input_pole_factor = 5.0",
+])
+def test_design_without_two_budgets_fails(tmp_path, entry):
+    print(f"design file with {entry}")
+    design = tmp_path / "design.toml"
+    design.write_text(f"[pga]\n{entry}\n")
+    with pytest.raises(KitError, match="no \\[pga\\] gate_line_ohm of two positive resistances"):
+        gateline.check_budget(FOUR, design)
+
+
+@pytest.mark.parametrize("text, message", [(None, "does not exist"), ("[pga\ngate_line_ohm = [7.0, 8.0]\n", "cannot be read")])
+def test_missing_or_garbled_design_file_fails(tmp_path, text, message):
+    print(f"design file that {message}")
+    design = tmp_path / "design.toml"
+    if text is not None:
+        design.write_text(text)
+    with pytest.raises(KitError, match=message):
+        gateline.check_budget(FOUR, design)
+
+
+def test_budget_command_fails_past_the_budget(tmp_path, capsys):
+    print("pennant gateline --budget with g2n at 8.01 ohm")
+    code = command("--netlist", str(four_lines(tmp_path, g2n=8.01)), "--budget")
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert code == 1
+    assert "g2n 8.010 ohm against 8 ohm of array 2, too high" in captured.out
+    assert captured.out.count("holds") == 3
+    assert "g2n 8.010 ohm against 8 ohm of array 2" in captured.err
+
+
+def test_budget_command_needs_every_line(capsys):
+    print("pennant gateline --budget with --nets g1p")
+    code = command("--netlist", str(FOUR), "--nets", "g1p", "--budget")
+    assert code == 1
+    assert "g1n, g2p, g2n was not measured" in capsys.readouterr().err
 
 
 # Pole of the input lines

@@ -479,6 +479,43 @@ def hand_resistance(drawing, sheets):
     return sum(value for _, value in hand_terms(drawing, sheets))
 
 
+# Budget of the sizing
+
+def line_budget(spec):
+    """(array 1, array 2) gate line resistance in ohm that the sizing uses, from [pga] gate_line_ohm of a design file."""
+    table = load_limits(spec).get("pga")
+    values = table.get("gate_line_ohm") if isinstance(table, dict) else None
+    if (not isinstance(values, list) or len(values) != 2
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       and value > 0 for value in values)):
+        raise KitError(f"design file {spec} has no [pga] gate_line_ohm of two positive resistances, array 1 first")
+    return float(values[0]), float(values[1])
+
+
+def budget_rows(lines, budget):
+    """[(net, array, R_eff ohm, budget ohm)] of every gate line, against the budget of its array."""
+    missing = [net for net in GATE_NETS if net not in lines]
+    if missing:
+        raise KitError(f"the budget check needs every gate line, and {', '.join(missing)} was not measured")
+    return [(net, int(net[1]), lines[net].resistance_ohm, budget[int(net[1]) - 1]) for net in GATE_NETS]
+
+
+def over_budget(rows):
+    # Name the lines above their array's budget
+    return [f"{net} {resistance:.3f} ohm against {limit:g} ohm of array {array}"
+            for net, array, resistance, limit in rows if resistance > limit]
+
+
+def check_budget(netlist, spec):
+    """budget_rows of an extracted netlist against the design file, failing when a line exceeds its array's gate_line_ohm."""
+    budget = line_budget(spec)
+    rows = budget_rows(measure(netlist, GATE_NETS), budget)
+    over = over_budget(rows)
+    if over:
+        raise KitError(f"gate line above the gate_line_ohm of the sizing: {'; '.join(over)}")
+    return rows
+
+
 # Pole of the input lines
 
 def pole_factor(spec):
@@ -546,7 +583,8 @@ def register(subparsers):
     parser.add_argument("--sizing", default="build/pga/sizing.json",
                         help="sizing file of pennant size pga, whose finger sets the hand values and whose code-31 line sets the pole")
     parser.add_argument("--tech", help="Magic technology file for the hand values (default: the kit's under PDK_ROOT)")
-    parser.add_argument("--spec", default="specs/pga.toml", help="design file with the input pole factor")
+    parser.add_argument("--spec", default="specs/pga.toml", help="design file with gate_line_ohm and input_pole_factor")
+    parser.add_argument("--budget", action="store_true", help="fail when a line exceeds the gate_line_ohm of its array")
     parser.add_argument("--pole", action="store_true", help="fail when an input line's pole at the top code lies below "
                         "input_pole_factor times the code-31 bandwidth")
     parser.set_defaults(run=run)
@@ -579,6 +617,17 @@ def run(args):
         for term, value in hand_terms(drawn[net], sheets):
             print(f"  {net} {term:26} {value:7.3f} ohm")
     failures = []
+
+    # Hold each line to the budget of its array
+    if args.budget:
+        rows = budget_rows(lines, line_budget(args.spec))
+        print(f"gateline: effective resistance against gate_line_ohm of {args.spec}")
+        for net, array, resistance, limit in rows:
+            verdict = "holds" if resistance <= limit else "too high"
+            print(f"  {net} {resistance:.3f} ohm against {limit:g} ohm of array {array}, {verdict}")
+        over = over_budget(rows)
+        if over:
+            failures.append(f"gate line above the gate_line_ohm of the sizing: {'; '.join(over)}")
 
     # Hold the pole above factor times bandwidth
     if args.pole:

@@ -1,4 +1,4 @@
-"""Extracted gate lines of pga_arrays against the hand calculation."""
+"""Extracted gate lines of pga_arrays against the hand calculation and the sizing."""
 
 from pathlib import Path
 
@@ -45,6 +45,12 @@ def test_extracted_resistance_agrees_with_the_hand_value(lines, hands, net):
 def test_every_gate_is_on_its_line(lines):
     print("gates on each line: " + ", ".join(f"{net} {line.gates}" for net, line in lines.items()))
     assert {net: line.gates for net, line in lines.items()} == GATES
+
+
+def test_lines_hold_the_gate_line_resistance_of_the_sizing():
+    print(f"effective resistance of {NETLIST} against gate_line_ohm of {SPEC}")
+    for net, array, resistance, limit in gateline.check_budget(NETLIST, SPEC):
+        print(f"{net}: {resistance:.3f} ohm against {limit:g} ohm of array {array}")
 
 
 def test_input_line_poles_lie_above_five_times_the_bandwidth(lines):
