@@ -244,7 +244,8 @@ def test_drawings_take_the_drawn_lengths(drawn):
         assert (drawing.finger_width, drawing.finger_length) == (1.02, 0.8)
 
 
-@pytest.mark.parametrize("length, cuts", [(0.8, 2), (1.0, 3), (2.5, 7)])
+# Licon cuts on each gate pad of the pair as Magic's generator draws it at six lengths
+@pytest.mark.parametrize("length, cuts", [(0.5, 1), (0.8, 2), (1.0, 2), (1.5, 4), (2.0, 5), (2.5, 7)])
 def test_contact_cuts_across_a_finger(length, cuts):
     print(f"L = {length} um holds {cuts} licon squares of 170 nm, 170 nm apart")
     assert gateline.contact_cuts(length) == cuts

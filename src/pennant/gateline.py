@@ -273,9 +273,10 @@ def read_sheets(path):
 # Hand calculation
 
 # Gate contact of a pair finger: the kit's licon squares of 170 nm, 170 nm apart, across the
-# finger length, with as many mcon cuts over them, and the poly head from the diffusion edge to
-# the contact row, as the generator draws the pair finger at L = 2.5 um and at L = 0.8 um
+# finger length less 80 nm at each end, with as many mcon cuts over them, and the poly head from
+# the diffusion edge to the contact row, as the generator draws the pair at L = 0.5 to 2.5 um
 CONTACT_SQUARE = 170
+CONTACT_END = 80
 HEAD_LENGTH_UM = 0.19
 
 # Via1 cuts where a collector meets a row track, two side by side as build_matrix sets them
@@ -340,7 +341,7 @@ def via_cuts(width, height, size):
 def contact_cuts(length_um):
     # Count the gate contact cuts across one finger
     from pennant.wiring import drawn_nm
-    return max(1, (drawn_nm(length_um) + CONTACT_SQUARE) // (2 * CONTACT_SQUARE))
+    return max(1, (drawn_nm(length_um) - 2 * CONTACT_END + CONTACT_SQUARE) // (2 * CONTACT_SQUARE))
 
 
 def drawings(arrangement_path, sizing_path):
