@@ -15,7 +15,8 @@
 | Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
 | Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
 | `pga_slice` and `pga_arrays`, both arrays as one common-centroid matrix of 294 slices with its dummy ring and tail-gate switches (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
-| Effective gate-line resistance of the extracted matrix (`pennant gateline`) and the `ac` bench with the extracted matrix at five corners (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
+| Effective gate-line resistance of the extracted matrices against the hand value of the drawing and the sizing's `gate_line_ohm` (`pennant gateline`) | built, checked by the flow tests in CI, figures in `doc/arrays.rst` |
+| The `ac` bench with the extracted matrix at five corners (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
 | Wiring capacitance model of the slice matrix, fitted to the matrix extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
 | Layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
