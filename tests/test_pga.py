@@ -1,7 +1,9 @@
 """Whole-PGA sizing."""
 
 import math
+import tomllib
 from dataclasses import replace
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -97,7 +99,9 @@ def test_gate_line_of_each_array():
     print("gate line resistances of specs/pga.toml, array 1 first")
     design = pga.load_pga_design(SPEC)
     first, second = design["pga"]["gate_line_ohm"]
-    assert 0 < first < second
+    with open(SPEC, "rb") as handle:
+        listed = tomllib.load(handle)["pga"]["gate_line_ohm"]
+    assert first > 0 and second > 0 and [first, second] == [float(value) for value in listed]
 
 
 def test_gate_line_list_reads(tmp_path):
@@ -501,3 +505,25 @@ def test_bias_branch_is_whole_segment_fingers(tmp_path, target, fingers):
     per_finger = finger * choice.nominal["load_density"]
     branch = pga_cells.bias_branch(choice, design)
     assert branch == pytest.approx(fingers * per_finger)
+
+
+def test_diode_switch_sizing_takes_the_design_loop_factor(monkeypatch):
+    # Record the loop factor that the peaking check hands to the half circuit
+    seen = []
+
+    def recorded(choice, state_, code, design, loop_factor=1.0):
+        seen.append(loop_factor)
+        return nodes(r_diode=loop_factor * 10.0)
+
+    monkeypatch.setattr(pga, "half_circuit", recorded)
+    monkeypatch.setattr(pga, "bare", lambda choice: choice)
+    choice = SimpleNamespace(law=pga.Law(4, 6, (22, 6), 32))
+    design = {"pga": {"loop_resistance_factor": 1.5}}
+    pga.worst_peaking(choice, {"tt": None}, design, 1)
+    print(f"{len(seen)} half circuits, factors {sorted(set(seen))}")
+    assert seen and set(seen) == {1.5}
+
+
+def test_design_without_a_loop_factor_fails(tmp_path):
+    with pytest.raises(KitError, match="loop_resistance_factor"):
+        pga.load_pga_design(spec_copy(tmp_path, drop="loop_resistance_factor"))

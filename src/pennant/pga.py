@@ -19,6 +19,7 @@ PGA_KEYS = {
     "bandwidth_target_mhz": float,
     "gain_error_budget_db": float,
     "peaking_budget_db": float,
+    "loop_resistance_factor": float,
     "supply_margin": float,
     "window_min_mv": float,
     "device_margin_mv": float,
@@ -343,7 +344,7 @@ def gate_line(targets, array):
     return targets["gate_line_ohm"][array - 1]
 
 
-def half_circuit(choice, state_, code, design):
+def half_circuit(choice, state_, code, design, loop_factor=1.0):
     # Count the slices on and off in each array for this code
     law_ = choice.law
     targets = design["pga"]
@@ -378,7 +379,7 @@ def half_circuit(choice, state_, code, design):
     switch = state_.switch
     width = choice.switch_width
     r_input = 1.0 / (switch["on_conductance"] * width[f"input{input_array}"]) + gate_line(targets, input_array)
-    r_diode = 1.0 / (switch["on_conductance"] * width[f"diode{diode_array}"]) + gate_line(targets, diode_array)
+    r_diode = loop_factor * (1.0 / (switch["on_conductance"] * width[f"diode{diode_array}"]) + gate_line(targets, diode_array))
     on_cap = switch["on_capacitance"]
     off_cap = switch["off_capacitance"]
 
@@ -534,12 +535,14 @@ def bare(choice):
 
 
 def worst_peaking(choice, states, design, array):
-    # Hold the peaking with the modelled wiring and without it, since the wiring damps the diode loop
+    # Hold the peaking with the modelled wiring and without it, since the wiring damps the diode loop,
+    # and with the loop resistance raised by the design's factor for the routes that no model holds
+    factor = design["pga"]["loop_resistance_factor"]
     worst = 0.0
     for variant in (choice, bare(choice)):
         for state_ in states.values():
             for code in codes_of(choice.law, array, "diode"):
-                worst = max(worst, figures(half_circuit(variant, state_, code, design))[2])
+                worst = max(worst, figures(half_circuit(variant, state_, code, design, factor))[2])
     return worst
 
 
