@@ -248,7 +248,8 @@ Findings of the review of the finger length and the two matrices
 After the slice matrix was extracted, the plan chose the finger length from
 the rows with a wiring model fitted to the extraction and split the arrays into
 two matrices. The findings below came from that review. R15 belongs to the
-two-matrix layout and is not built yet.
+two-matrix layout, which is now drawn, except for the place of the diode
+switches.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,28 @@ two-matrix layout and is not built yet.
        bound at ``ss_cold`` is 1.559 V against 1.419 V for the main path, and
        ``pennant operating`` finds every device saturated at every code and
        corner.
+   * - R15
+     - At code 0 the array 1 diode loop peaks with a slope of 0.035 to 0.045 dB
+       per ohm of loop resistance in the two-node model. The extraction with
+       capacitance alone holds neither the gate-line resistance nor a
+       top-level route to the switches, so sign-off would read the peaking
+       low, and a layout change that adds loop resistance could not fail CI.
+     - high
+     - The sizing holds each diode switch at the 0.7 dB budget with the
+       switch and gate-line resistance raised 1.5 times
+       (``loop_resistance_factor`` in ``specs/pga.toml``), which widened the
+       array 1 diode switch from 48 to 72 um and the array 2 one from 8 to
+       12 um. ``gate_line_ohm`` now holds 4.5 and 4.0 ohm, 1.1 times the
+       extracted lines of commit ea17147 rounded up, and CI fails when an
+       extracted line exceeds it. The diode switches are not drawn yet, so
+       their place at the feed point of each gate line stays open under
+       ``parts:pga_layout``.
+     - ``tests/flow/test_gateline.py`` runs ``gateline.check_budget`` on the
+       netlist that ``signoff run`` extracts (3.36 to 3.62 ohm at commit
+       af5a22e), ``tests/test_gateline.py`` has a line just past its value,
+       and ``tests/test_pga.py`` checks that the peaking check takes the
+       factor. The resistance run of ``doc/arrays.rst`` gives the peaking of
+       every code with resistance beside the one with capacitance alone.
    * - R16
      - A shorter finger has less gate area, so the mismatch term of the gain
        error grows, and at short lengths the finger falls under the width of

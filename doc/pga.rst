@@ -16,7 +16,7 @@ pair holds the output common mode near ``vcm``. The sizing is in
 ``doc/pga_sizing.rst``.
 
 Every figure in this draft is from the schematic netlist ``netlist/pga.spice``.
-Only the slice matrix of the arrays is drawn yet. Its first extracted figures
+Only the two slice matrices of the arrays are drawn yet. Their extracted figures
 are in ``doc/arrays.rst``, and the datasheet of the extracted block replaces
 these tables when the rest of the layout is drawn.
 
@@ -102,8 +102,8 @@ included, and it changes by about 30 uA a code in between.
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/pga.toml`` in ``make pga`` at
-commit 00495c8, on the schematic netlist, at the finger of L = 0.8 um that the
+The figures below come from ``signoff run signoff/pga.toml`` at
+commit af5a22e, on the schematic netlist, at the finger of L = 0.8 um that the
 length study of ``doc/pga_sizing.rst`` took. They are read from
 ``build/signoff/pga/spec/values.csv``. The predicted figures are those of
 ``pennant size pga`` in ``build/pga/sizing_report.txt`` of the same build,
@@ -136,25 +136,25 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
      - not stated
    * - ``span`` (dB)
      - at least 36
-     - 43.27
-     - 43.22
-     - 43.08
-     - 43.37
-     - 43.29
-     - 43.06 to 43.39
+     - 43.28
+     - 43.23
+     - 43.10
+     - 43.38
+     - 43.30
+     - 43.09 to 43.39
      - 42
    * - ``gain_error`` (dB)
      - at most 1.0
-     - 0.515
-     - 0.498
-     - 0.535
-     - 0.498
-     - 0.517
-     - 0.528 to 0.580
+     - 0.516
+     - 0.496
+     - 0.533
+     - 0.497
+     - 0.516
+     - 0.528 to 0.576
      - 0.54
    * - ``gain_spread`` (dB)
      - at most 2.0
-     - 0.280
+     - 0.272
      -
      -
      -
@@ -163,21 +163,21 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
      - 0.85 over 0 to 100 C
    * - ``peaking`` (dB)
      - at most 1.0
-     - 0.068
-     - 0.768
-     - 0.166
-     - 0.024
      - 0.002
-     - 0.00 to 0.33
+     - 0.002
+     - 0.003
+     - 0.001
+     - 0.002
+     - 0.00
      - not stated
    * - ``bandwidth`` (MHz)
      - at least 20
-     - 49.2
-     - 53.3
-     - 42.7
-     - 59.4
-     - 47.6
-     - 26.0 to 35.2 with wiring
+     - 45.6
+     - 48.8
+     - 39.2
+     - 55.4
+     - 44.5
+     - 25.5 to 35.6 with wiring
      - 60
    * - ``supply_current`` (mA)
      - at most 2.0
@@ -190,27 +190,29 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
      - 2.1
    * - ``cm_overshoot`` (%)
      - at most 20
-     - 11.509
-     - 0.008
-     - 0.406
-     - 13.890
-     - 18.366
-     - 0.0 to 1.5
+     - 7.771
+     - 0.038
+     - 0.083
+     - 11.392
+     - 15.709
+     - 0.1 to 2.2
      - not stated
 
 ``gain_spread`` is one figure across the five corners, the widest range of a
 code's gain over them. The reference gives no corner figure, and its nearest
 one is the gain deviation over 0 to 100 C. The predicted overshoot is that of
-a two-pole loop with the predicted common-mode phase margin, 69.9 to 74.6
-degrees. The bench gives 11.5 % at ``tt``, 13.9 % at ``ff_cold`` and 18.4 % at
-``ff_hot``, close to the 20 % row and far above the prediction. At the first
+a two-pole loop with the predicted common-mode phase margin, 68.6 to 74.0
+degrees. The bench gives 7.8 % at ``tt``, 11.4 % at ``ff_cold`` and 15.7 % at
+``ff_hot``, under the 20 % row but far above the prediction. At commit
+00495c8, with 2.5 um loads and narrower diode switches, it gave 11.5, 13.9 and
+18.4 %. Which of the two changes lowered it is not traced. At the first
 finger, L = 2.5 um, it gave at most 0.38 %. The model of the common-mode loop
 misses a part of the loop at the shorter finger, and the cause is not traced
 (``tests/flow/test_cmstep_prediction.py`` lists the three corners as misses).
 
 The rows ``codes_monotonic`` and ``gain_error`` also hold over 30 mismatch
 samples at ``tt``, with fixed seeds. Every sample has 32 rising codes, and the
-gain error of the samples runs from 0.460 to 0.592 dB.
+gain error of the samples runs from 0.459 to 0.590 dB.
 
 .. list-table:: Stretch rows, compared with the reference
    :header-rows: 1
@@ -226,16 +228,16 @@ gain error of the samples runs from 0.460 to 0.592 dB.
      - State
    * - ``input_noise`` (nV/rtHz)
      - at most 5.0
-     - 5.730
-     - 5.216
-     - 6.421
-     - 4.964
-     - 6.115
-     - 4.27 at ``ss_hot``, thermal noise of the sizing's half circuit
-     - missed by 1.42 nV/rtHz
+     - 5.735
+     - 5.221
+     - 6.429
+     - 4.967
+     - 6.120
+     - 4.29 at ``ss_hot``, thermal noise of the sizing's half circuit
+     - missed by 1.43 nV/rtHz
    * - ``iip3_top`` (dBm)
      - at least -11.5
-     - -21.99
+     - -22.00
      -
      -
      -
@@ -313,9 +315,9 @@ Second methods
 
 Each kind of figure that the project computes is compared once with a hand
 calculation or a second simulation. The results column keeps the figures of
-commit 4ba86c3 at L = 2.5 um. At commit 00495c8 the flow tests that carry
-these comparisons pass, except the overshoot at ``tt``, ``ff_cold`` and
-``ff_hot``, which stays as a listed miss.
+commit 4ba86c3 at L = 2.5 um where no commit is named. At commit af5a22e the
+flow tests that carry these comparisons pass, except the overshoot at ``tt``,
+``ff_cold`` and ``ff_hot``, which stays as a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +345,8 @@ these comparisons pass, except the overshoot at ``tt``, ``ff_cold`` and
      - the predicted common-mode phase margin, through the step response of a
        two-pole loop (``tests/flow/test_cmstep_prediction.py``)
      - agree at every corner at L = 2.5 um. At L = 0.8 um the bench gives
-       11.5 to 18.4 % at ``tt``, ``ff_cold`` and ``ff_hot`` against at most
-       1.5 % predicted, a listed miss
+       7.8 to 15.7 % at ``tt``, ``ff_cold`` and ``ff_hot`` against at most
+       2.2 % predicted (commit af5a22e), a listed miss
    * - mismatch spread of the length study
      - the 30 samples of ``signoff run`` at the drawn finger
      - scaled from L = 2.5 um, 0.020 dB of sigma predicted against 0.062 dB
@@ -352,8 +354,18 @@ these comparisons pass, except the overshoot at ``tt``, ``ff_cold`` and
        comes from the drawn finger (``doc/pga_sizing.rst``)
    * - thermal input noise of the length study
      - the ``noise`` bench at ``ss_hot``
-     - 4.27 nV/rtHz predicted against 6.42 nV/rtHz at L = 0.8 um, 34 % under,
+     - 4.29 nV/rtHz predicted against 6.43 nV/rtHz at L = 0.8 um, 33 % under,
        since the estimate leaves out flicker noise, a miss
+   * - threshold gradient between the matrices
+     - a 1 mV shift on every slice of one array in ngspice at ``tt``, against
+       the hand value from gm/ID (``tests/flow/test_gradient.py``)
+     - ``beta`` within 4 % for either array and the gain error within 4 % for
+       array 1 (commit af5a22e). The gain error with array 2 shifted parts in
+       sign (+0.0023 dB simulated against -0.0118 dB), a listed miss
+   * - effective gate-line resistance
+     - the hand value of the drawn lines from the arrangement file
+       (``tests/flow/test_gateline.py``)
+     - 1.00 to 1.02 of the extracted value on all four lines (commit af5a22e)
    * - IIP3
      - records of a known cubic, ``y = a x + b x^3``, of both signs, at both
        codes (``tests/test_measure_iip3.py``)
@@ -383,16 +395,16 @@ figure, 0.379 % at code 0 at ``ss_cold``, came from that slow part still rising
 at the end of the record.
 
 The bandwidth on the schematic is far above the prediction, because the
-sizing counts the wiring of the two matrices of the plan, which the schematic
-does not hold. ``doc/arrays.rst`` gives the bandwidth with the extracted slice
-matrix beside the prediction for that matrix.
+sizing counts the wiring of the two matrices, which the schematic does not
+hold. ``doc/arrays.rst`` gives the bandwidth with the extracted matrices
+beside the prediction, which lies within 1.6 % of it at every corner.
 
-The input noise at ``ss_hot`` is 6.42 nV/rtHz at L = 0.8 um, above the 5.0
+The input noise at ``ss_hot`` is 6.43 nV/rtHz at L = 0.8 um, above the 5.0
 nV/rtHz stretch limit, where the first finger of L = 2.5 um gave 4.87. The
 shorter finger carries 15 % less current and more flicker noise.
 
-The common-mode step overshoots up to 18.4 % at ``ff_hot``, under the 20 %
-row with a margin of 1.6 % of the step.
+The common-mode step overshoots up to 15.7 % at ``ff_hot``, under the 20 %
+row with a margin of 4.3 % of the step.
 
 Not run yet
 -----------

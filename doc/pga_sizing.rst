@@ -117,8 +117,9 @@ plan.
 5. It characterises the role switch devices in ngspice and sizes each input
    switch so that its pole with the Miller term lies above five times the
    code's bandwidth, capped at the 25 MHz target, and each diode switch for at
-   most 0.7 dB of peaking at every code and corner, both with the modelled
-   wiring and without it.
+   most 0.7 dB of peaking at every code and corner with the switch and gate
+   line resistance raised 1.5 times (``loop_resistance_factor``), both with
+   the modelled wiring and without it.
 6. It predicts the figures below, checks that every device loads in the kit's
    model bins, and writes ``sizing.json`` and ``sizing_report.txt``.
 
@@ -132,7 +133,7 @@ for the geometry of the slices at the length under study. Every figure comes
 from the gm/ID tables at each corner, carried at the nominal current density.
 
 The figures in this note come from ``make size`` and ``make operating`` on
-commit 00495c8.
+commit af5a22e, except where a section names another.
 
 Length study
 ~~~~~~~~~~~~
@@ -161,7 +162,7 @@ build of commit 89f1e7f, a gain-error sigma of 0.0086 dB and a step sigma of
 pair and of the tail, whichever is larger. Margins within 0.01 of the best are
 a tie, which the lower supply current breaks.
 
-.. list-table:: Length table of commit 00495c8
+.. list-table:: Length table of commit af5a22e
    :header-rows: 1
 
    * - L (um)
@@ -180,87 +181,87 @@ a tie, which the lower supply current breaks.
      - Outcome
    * - 0.5
      - 19.5
-     - 1.21
+     - 1.16
      - 4
      - 0.580
-     - 0.799
-     - 0.607
-     - 25.5
-     - 1.065
-     - 4.35
-     - 35.0
-     - 14,234
-     - 0.201
-     - gain error mismatch binds
+     - 0.805
+     - 0.621
+     - 25.4
+     - 1.017
+     - 4.40
+     - 34.7
+     - 14,117
+     - 0.195
+     - no model bin for a tail or CMFB device
    * - 0.8
-     - 17.0
+     - 17
      - 1.02
-     - 2.5
-     - 0.580
-     - 0.729
+     - 3
+     - 0.576
+     - 0.728
      - 0.462
-     - 26.0
+     - 25.5
      - 1.103
-     - 4.27
+     - 4.29
      - 44.4
      - 17,677
-     - 0.271
+     - 0.272
      - chosen, gain error mismatch binds
    * - 1.0
-     - 16.0
+     - 16
      - 1.05
      - 2.5
      - 0.604
      - 0.739
      - 0.456
-     - 25.4
+     - 26.0
      - 1.176
-     - 4.11
+     - 4.12
      - 50.8
      - 20,199
      - 0.261
-     - no model bin for a CMFB or tail device
+     - no model bin for a tail or CMFB device
    * - 1.5
-     - 14.0
-     - 1.10
+     - 14
+     - 1.05
      - 2
      - 0.620
-     - 0.682
-     - 0.355
+     - 0.685
+     - 0.363
      - 25.4
-     - 1.405
-     - 3.78
-     - 68.1
-     - 27,180
-     - 0.268
+     - 1.339
+     - 3.86
+     - 67.6
+     - 26,954
+     - 0.269
      - bandwidth binds
    * - 2.0
-     - 14.0
-     - 1.84
+     - 14
+     - 1.70
      - 2
      - 0.620
-     - 0.637
-     - 0.271
-     - 25.4
-     - 1.801
-     - 3.05
-     - 93.7
-     - 37,397
-     - 0.268
-     - over the supply budget
+     - 0.641
+     - 0.282
+     - 25.1
+     - 1.669
+     - 3.15
+     - 91.9
+     - 36,672
+     - 0.254
+     - bandwidth binds
    * - 2.5
-     - 14.0
+     - 14
      - 3.02
      - 2
      - 0.606
      - 0.585
      - 0.186
-     - 25.0
+     - 25.1
      - 2.400
-     - 2.47
+     - 2.46
      - 131.6
      - 52,528
-     - 0.250
+     - 0.257
      - over the supply budget
    * - 3.0
      - 
@@ -289,14 +290,22 @@ a tie, which the lower supply current breaks.
      - 
      - 
      - 
-     - no gm/ID passes the unit screen
+     - no gm/ID keeps 1.5 times 20 MHz at every corner
 
 With the mismatch spread of the 0.8 um finger itself, the gain error over
 mismatch binds at 0.5 to 1 um, where the finger sits at the 1 um floor with
 more current than the bandwidth asks, and the bandwidth binds from 1.5 um up,
 where the current search stops at the 25 MHz target. 0.8 um gives the largest
-least margin, 0.271, against 0.268 at 1.5 um, which needs 27 % more supply
-current. The noise column is the thermal noise of the half circuit with a
+least margin, 0.272, against 0.269 at 1.5 um. The two lie within the tie of
+0.01, which the lower supply current breaks, 1.103 mA against 1.339 mA.
+
+The study has taken 1.5 um once. The wiring model refitted to the two drawn
+matrices (commit 5976b3a) read the outputs about 20 % lower than the model of
+the single matrix, which raised the bandwidth margin of every length, and
+1.5 um led with 0.315 against 0.272 (commit ea17147). Sizing the diode
+switches at 1.5 times the loop resistance (R15) then widened them and loaded
+the outputs more, and the bandwidth of 1.5 um fell back to a margin of 0.269.
+The rounds are in ``doc/arrays.rst``, section "Wiring against the model". The noise column is the thermal noise of the half circuit with a
 channel factor of 2/3, without flicker noise. The slice and matrix areas are
 those of the two matrices of the plan, without collectors.
 
@@ -319,20 +328,16 @@ the NMOS arrays at ``ss_hot``. The rule keeps ``k = 6`` up to 1.095.
      - Value
    * - Array finger
      - L = 0.8 um, w = 1.02 um, gm/ID 17 at ``tt``
-   * - Slice side current
-     - 1.952 uA
    * - Tail finger
      - L = 0.8 um, w = 0.51 um, gm/ID 11
    * - PMOS load segments
-     - L = 2.5 um, 3.907 um a slice side, 85 % of the array current
+     - L = 3 um, 4.740 um a slice side, 85 % of the array current
    * - CMFB and trim
      - 55.3 uA a pair, trim 55.3 uA a side, ``pfet_01v8_lvt`` at L = 1 um
    * - Role switch widths
-     - input 36 um (array 1) and 8 um (array 2), diode 48 um (array 1) and
-       8 um (array 2)
+     - input 35 um (array 1) and 8 um (array 2), diode 72 um (array 1) and 12 um (array 2)
    * - Wiring of the model, two matrices
-     - 1237 fF on each output, 1078 fF on the array 1 gate line and 329 fF on
-       the array 2 gate line
+     - 957 fF on each output, 1063 fF on the array 1 gate line and 332 fF on the array 2 gate line
    * - ``vcm``
      - 1.213 V
 
@@ -348,45 +353,45 @@ the NMOS arrays at ``ss_hot``. The rule keeps ``k = 6`` up to 1.095.
      - Conductance share
      - CM phase margin (deg)
    * - ``tt``
-     - 43.29
-     - 0.544
+     - 43.30
+     - 0.542
      - 0.00
-     - 29.6
+     - 29.7
      - 1.103
      - 0.83
-     - 72.2
+     - 71.1
    * - ``ss_cold``
-     - 43.24
-     - 0.552
-     - 0.33
-     - 33.4
-     - 1.103
-     - 0.88
-     - 74.6
-   * - ``ss_hot``
-     - 43.06
-     - 0.580
+     - 43.25
+     - 0.549
      - 0.00
-     - 26.0
+     - 32.7
      - 1.103
-     - 1.03
-     - 73.7
+     - 0.87
+     - 74.0
+   * - ``ss_hot``
+     - 43.09
+     - 0.576
+     - 0.00
+     - 25.5
+     - 1.103
+     - 1.01
+     - 73.2
    * - ``ff_cold``
      - 43.39
      - 0.528
      - 0.00
-     - 35.2
+     - 35.6
      - 1.103
      - 0.75
-     - 70.9
+     - 69.7
    * - ``ff_hot``
      - 43.31
-     - 0.542
+     - 0.541
      - 0.00
-     - 27.8
+     - 28.2
      - 1.103
      - 0.82
-     - 69.9
+     - 68.6
 
 The conductance share is the output conductance at code 31, with the NMOS
 arrays, the PMOS segments and the trim, in array 2 unit gm. The peaking column
@@ -410,43 +415,43 @@ never gated.
    * - ``tt``
      - 0.749
      - 310
-     - 418
+     - 419
      - 700
      - 0.972
-     - 1.581
+     - 1.582
      - 1.863
-     - 608
+     - 610
    * - ``ss_cold``
      - 0.808
      - 275
-     - 256
+     - 257
      - 396
      - 1.007
-     - 1.419
+     - 1.420
      - 1.559
-     - 412
+     - 413
    * - ``ss_hot``
      - 0.741
      - 289
-     - 215
+     - 217
      - 500
      - 0.996
-     - 1.378
+     - 1.380
      - 1.663
-     - 382
+     - 384
    * - ``ff_cold``
      - 0.766
      - 325
-     - 623
+     - 624
      - 894
      - 0.954
-     - 1.786
+     - 1.787
      - 2.057
-     - 832
+     - 833
    * - ``ff_hot``
      - 0.700
      - 340
-     - 584
+     - 586
      - 999
      - 0.941
      - 1.743
@@ -464,33 +469,33 @@ never gated.
    * - ``tt``
      - 8.43
      - 35.9
-     - 234.2
-     - 175.6
+     - 240.9
+     - 117.1
    * - ``ss_cold``
      - 9.61
      - over 100,000
-     - 266.9
-     - 200.2
+     - 274.5
+     - 133.4
    * - ``ss_hot``
      - 10.09
-     - 1,681
-     - 280.2
-     - 210.1
+     - 1681.1
+     - 288.2
+     - 140.1
    * - ``ff_cold``
      - 6.69
      - 2.2
-     - 185.8
-     - 139.3
+     - 191.1
+     - 92.9
    * - ``ff_hot``
      - 7.90
      - 3.1
-     - 219.4
-     - 164.5
+     - 225.6
+     - 109.7
 
 The nfet partner is off at ``ss_cold``, where the switches are sized, so the
-tool leaves it out. The model adds 7 and 8 Ohm of gate line to the switches of
-array 1 and array 2, the effective resistance that ``pennant gateline`` gave
-for the extracted matrix at L = 2.5 um, rounded up.
+tool leaves it out. The model adds 4.5 and 4.0 Ohm of gate line to the switches
+of array 1 and array 2, 1.1 times the effective resistance that ``pennant
+gateline`` gave for the extracted matrices at L = 1.5 um, rounded up.
 
 Simulated results
 -----------------
@@ -513,43 +518,43 @@ its region at every code and its least margin.
      - CMFB (mV)
      - Bias (mV)
    * - ``tt``
-     - 626
+     - 625
      - 282
-     - 378
+     - 381
      - 420
      - 285
-     - 488
+     - 481
    * - ``ss_cold``
-     - 659
-     - 211
-     - 251
+     - 658
+     - 210
+     - 253
      - 288
      - 248
-     - 230
+     - 223
    * - ``ss_hot``
      - 573
      - 231
-     - 189
+     - 192
      - 230
      - 247
-     - 339
+     - 332
    * - ``ff_cold``
      - 680
      - 315
-     - 580
+     - 581
      - 619
      - 312
-     - 627
+     - 619
    * - ``ff_hot``
-     - 586
-     - 333
-     - 521
+     - 585
+     - 332
+     - 524
      - 562
      - 216
      - 535
 
 The same command runs the gain at 1 MHz at ``tt`` at every code and puts it
-beside the prediction. Every code agrees within 0.032 dB, so no code passes
+beside the prediction. Every code agrees within 0.031 dB, so no code passes
 the 0.3 dB mark of the comparison.
 
 .. list-table:: Gain at 1 MHz at ``tt``
@@ -566,23 +571,23 @@ the 0.3 dB mark of the comparison.
      - -0.62 dB
    * - Code 16
      - 0.21 dB
-     - 0.17 dB
+     - 0.18 dB
    * - Code 31
-     - 21.03 dB
      - 21.04 dB
+     - 21.05 dB
    * - Span
-     - 43.29 dB
-     - 43.27 dB
+     - 43.30 dB
+     - 43.28 dB
    * - Gain error
-     - 0.544 dB
-     - 0.515 dB
+     - 0.542 dB
+     - 0.513 dB
    * - Codes rising
      - 32
      - 32
 
 These runs are on the schematic, and nothing here is extracted. The benches of
 the specification and their figures on the schematic are in ``doc/pga.rst``,
-and the figures with the extracted slice matrix in ``doc/arrays.rst``.
+and the figures with the extracted slice matrices in ``doc/arrays.rst``.
 
 Known deviations
 ----------------

@@ -1,6 +1,6 @@
 # pennant
 
-`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the first finger sizing in `doc/unit_cells.rst`, the block sizing and the finger length study in `doc/pga_sizing.rst`, the slice matrix of the arrays in `doc/arrays.rst`, and the specification is `signoff/pga.limits.toml`.
+`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the first finger sizing in `doc/unit_cells.rst`, the block sizing and the finger length study in `doc/pga_sizing.rst`, the two slice matrices of the arrays in `doc/arrays.rst`, and the specification is `signoff/pga.limits.toml`.
 
 ## What is built
 
@@ -14,10 +14,11 @@
 | Full PGA schematic (294 slices, PMOS load units, CMFB with trim, bias, XNOR decoder, role switches) | schematics and netlists in `xschem/` and `netlist/`, see `doc/pga_sizing.rst` |
 | Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
 | Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
-| `pga_slice` and `pga_arrays`, both arrays as one common-centroid matrix of 294 slices with its dummy ring and tail-gate switches (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
+| `pga_slice` and `pga_arrays`, each array as its own common-centroid matrix (231 and 63 slices) with its dummy ring and tail-gate switches, the second mirrored about the output axis (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
 | Effective gate-line resistance of the extracted matrices against the hand value of the drawing and the sizing's `gate_line_ohm` (`pennant gateline`) | built, checked by the flow tests in CI, figures in `doc/arrays.rst` |
-| The `ac` bench with the extracted matrix at five corners (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
-| Wiring capacitance model of the slice matrix, fitted to the matrix extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
+| The `ac` bench with the extracted matrices at five corners, and the peaking of every code side by side (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
+| Threshold gradient between the two matrices, by hand from gm/ID and in ngspice (`pennant gradient`) | built, the simulation checked by the flow tests in CI, figures in `doc/arrays.rst` |
+| Wiring capacitance model of the slice matrices, fitted to the two matrices extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
 | Layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
@@ -59,10 +60,10 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make layout` | `build/gds/pga_slice.gds`, `build/gds/pga_arrays.gds`, the device cells, the placement in `build/gds/pga_arrays_placement.json` and its report `build/layout/placement.rst` |
 | `make update-layout` | copies the rebuilt placement report over `doc/placement.rst` |
 | `make signoff` | `signoff run signoff/pga.toml` on what was just built |
-| `make extracted-ac` | extracts `pga_arrays` and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about 25 to 40 minutes on one thread, so it is not part of `make pga` |
+| `make extracted-ac` | extracts `pga_arrays` with resistance and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about 20 to 30 minutes on one thread, so it is not part of `make pga` |
 | `make extract-c` | extracts `pga_arrays` with capacitance alone into `build/extracted_c/netlists/`, which the flow tests compare with the extraction with resistance |
-| `make extracted-c` | extracts `pga_arrays` with capacitance alone and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about three minutes on one thread |
-| `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrix at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, in under a minute of extraction for each matrix |
+| `make extracted-c` | extracts `pga_arrays` with capacitance alone and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes one to two minutes on one thread |
+| `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrices at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, holding the gate terms that two matrices cannot tell apart from the file it replaces, in about six minutes |
 
 Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
 
