@@ -17,7 +17,7 @@
 | `pga_slice` and `pga_arrays`, each array as its own common-centroid matrix (231 and 63 slices) with its dummy ring and tail-gate switches, the second mirrored about the output axis (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
 | Effective gate-line resistance of the extracted matrices against the hand value of the drawing and the sizing's `gate_line_ohm` (`pennant gateline`) | built, checked by the flow tests in CI, figures in `doc/arrays.rst` |
 | The `ac` bench with the extracted matrices at five corners, and the peaking of every code side by side (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
-| Threshold gradient between the two matrices, by hand from gm/ID and in ngspice (`pennant gradient`) | built, the simulation checked by the flow tests in CI, figures in `doc/arrays.rst` |
+| Threshold gradient between the two matrices, in closed form from gm/ID and in ngspice (`pennant gradient`) | built, the simulation checked by the flow tests in CI, figures in `doc/arrays.rst` |
 | Wiring capacitance model of the slice matrices, fitted to the two matrices extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
 | Layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
