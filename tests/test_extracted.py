@@ -342,3 +342,8 @@ def test_peaking_of_a_garbled_gain_file_fails(tmp_path):
     (folder / GAIN_FILE).write_text("garbled\n")
     with pytest.raises(KitError, match="run folder"):
         extracted.code_peaking(folder)
+
+
+def test_runner_with_no_job_fails(tmp_path):
+    with pytest.raises(KitError, match="--jobs 0 must be at least 1"):
+        extracted.run_all(0, [], {}, "sky130", "", tmp_path, views=("reference", "shifted"))

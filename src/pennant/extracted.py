@@ -229,8 +229,11 @@ def run_one(launcher, view, corner, deck, folder):
     return outcome
 
 
-def run_all(jobs, corners, netlists, kit, body, out):
-    """Outcomes {(view, corner): Outcome} of every view at every corner, at most jobs at once."""
+def run_all(jobs, corners, netlists, kit, body, out, views=VIEWS):
+    """Outcomes {(view, corner): Outcome} of every view at every corner, at most jobs at once.
+
+    netlists is {view: netlist text}, and the views run in the order given, the first at every corner first.
+    """
     if jobs < 1:
         raise KitError(f"--jobs {jobs} must be at least 1")
     # Give each run four hours, since an extracted run of the arrays takes about 25 minutes on one thread
@@ -238,14 +241,14 @@ def run_all(jobs, corners, netlists, kit, body, out):
 
     # Write every deck first, so that a missing model file stops the command before any run
     decks = {(view, corner.name): run_deck(view, corner, kit, netlists[view], body)
-             for view in VIEWS for corner in corners}
+             for view in views for corner in corners}
 
     # Queue the schematic runs first, since they are short
     executor = ThreadPoolExecutor(max_workers=jobs)
     try:
         futures = {(view, corner.name): executor.submit(run_one, launcher, view, corner, decks[(view, corner.name)],
                                                         out / view / corner.name)
-                   for view in VIEWS for corner in corners}
+                   for view in views for corner in corners}
         outcomes = {key: future.result() for key, future in futures.items()}
     except BaseException:
         launcher.stop()

@@ -2,15 +2,13 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 from pennant import law, placement
 from pennant.cells import read_sizing_file
-from pennant.extracted import (HANG_SECONDS, choose_corners, logical_lines, one_block, run_deck, run_one,
-                               subckt_blocks)
+from pennant.extracted import choose_corners, logical_lines, one_block, run_all, subckt_blocks
 from pennant.gmid import load_table, table_name
 from pennant.kit import KitError, spec_kit, spice_init
 from pennant.operating import Launcher, find_ngspice
@@ -557,8 +555,6 @@ class Simulated:
 def simulate(schematic, out, array, shift_v, limits="signoff/pga.limits.toml", deck="benches/ac.sp", jobs=1,
              expected=None, form="slices"):
     """Run the ac deck at tt on the schematic and on its shifted copy, each on one ngspice thread, jobs at once."""
-    if jobs < 1:
-        raise KitError(f"--jobs {jobs} must be at least 1")
     corner = choose_corners(limits, CORNER)[0]
     kit = spec_kit(limits)
     body = read_deck(deck)
@@ -569,19 +565,9 @@ def simulate(schematic, out, array, shift_v, limits="signoff/pga.limits.toml", d
     print(f"gradient: {copy} with {slices} slices of array {array} shifted by {shift_v * 1e3:g} mV, "
           f"{form} form with {sources} sources", flush=True)
 
-    # Write both decks before either run, then run them
-    launcher = Launcher(find_ngspice(), spice_init(kit) + "set num_threads=1\n", hang_seconds=HANG_SECONDS)
-    decks = {view: run_deck(view, corner, kit, netlists[view], body) for view in VIEWS}
-    executor = ThreadPoolExecutor(max_workers=jobs)
-    try:
-        futures = {view: executor.submit(run_one, launcher, view, corner, decks[view], out / view / corner.name)
-                   for view in VIEWS}
-        outcomes = {view: future.result() for view, future in futures.items()}
-    except BaseException:
-        launcher.stop()
-        executor.shutdown(wait=True, cancel_futures=True)
-        raise
-    executor.shutdown(wait=True)
+    # Run both views with the runner of pennant extracted
+    runs = run_all(jobs, [corner], netlists, kit, body, out, views=VIEWS)
+    outcomes = {view: runs[(view, corner.name)] for view in VIEWS}
     failed = [f"{view}: {outcome.error}" for view, outcome in outcomes.items() if outcome.error]
     if failed:
         raise KitError("; ".join(failed))
