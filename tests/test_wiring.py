@@ -594,3 +594,14 @@ def test_alternate_columns_leave_no_like_boundary():
         assert all(kinds[index] != kinds[index + 1] for index in range(len(kinds) - 1))
         assert wiring.like_boundaries(array, 23) == 0
     assert wiring.swapped_column(1, 1) != wiring.swapped_column(2, 1)
+
+
+def test_held_terms_name_the_build_they_were_first_fitted_to(tmp_path):
+    # Read the committed file, which holds terms of commit 89f1e7f, and a copy without the held source
+    held, origin = wiring.held_source(COEFFICIENTS)
+    assert origin == "89f1e7f" and held.build_commit == "e8bdb0c"
+    path = edited_coefficients(tmp_path, next(line for line in COEFFICIENTS.read_text().splitlines()
+                                              if line.startswith("held = ")), "")
+    assert wiring.held_source(path)[1] == "e8bdb0c"
+    with pytest.raises(KitError, match="does not exist"):
+        wiring.held_source(tmp_path / "absent.toml")
