@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pennant import cli, gateline, layout, layout_slice, placement, wiring
+from pennant import cli, gateline, layout, layout_loads, layout_slice, placement, wiring
 from pennant.kit import KitError
 from pennant.layout_cell import INSTANCE_NAME_PROPERTY, LABEL_PURPOSE, LICON, MET3, PIN_PURPOSE, read_geometry
 from pennant.layout_checks import check_port_labels
@@ -21,6 +21,7 @@ GARBLED = CASES / "arrays_sizing_garbled.json"
 # Metal of each port, by GDS layer
 SLICE_METALS = {"outp": 70, "outn": 70, "gp": 69, "gn": 68, "tg": 68, "vss": 71}
 ARRAY_METALS = {"outp": 70, "outn": 70, "g1p": 70, "g1n": 70, "g2p": 70, "g2n": 70, "vbn": 69, "vss": 71}
+LOAD_METALS = {"outp": 70, "outn": 70, "vbp": 69, "vdd": 71, "vss": 68}
 SWITCH_GATE_METAL = 69
 
 # A kit cell that Magic has no generator for
@@ -62,11 +63,12 @@ class StubLaw:
 # Cells and ports
 
 
-def test_both_cells_are_written(built):
-    assert cell_files(built) == ["pga_arrays.gds", "pga_slice.gds"]
+def test_every_cell_is_written(built):
+    assert cell_files(built) == ["pga_arrays.gds", "pga_loads.gds", "pga_slice.gds"]
 
 
-@pytest.mark.parametrize("cell, metals", [("pga_slice", SLICE_METALS), ("pga_arrays", ARRAY_METALS)])
+@pytest.mark.parametrize("cell, metals", [("pga_slice", SLICE_METALS), ("pga_arrays", ARRAY_METALS),
+                                          ("pga_loads", LOAD_METALS)])
 def test_ports_are_labelled_on_metal(built, sizing, cell, metals):
     ports = sizing["cells"][cell]["ports"]
     labels = check_port_labels(built / f"{cell}.gds", cell, ports)
@@ -239,3 +241,84 @@ def test_magic_drawing_nothing_fails(tmp_path):
     variant = Variant("no_fingers", "sky130_fd_pr__nfet_01v8", 1.0, 1.0, 0, "top")
     with pytest.raises(KitError, match="nothing on layer"):
         draw_devices([variant], tmp_path, "sky130")
+
+
+# Load matrix
+
+def load_slices(built):
+    # Name and origin of every load slice, read while the layout is alive
+    gds = db.Layout()
+    gds.read(str(built / "pga_loads.gds"))
+    return [(str(instance.property(INSTANCE_NAME_PROPERTY)), instance.trans.disp.y)
+            for instance in gds.cell("pga_loads").each_inst() if instance.cell.name == "pga_load_slice"]
+
+
+def test_load_matrix_holds_two_fingers_a_side_of_every_segment(built, sizing):
+    counted = {}
+    for name, _ in load_slices(built):
+        counted[name[:4]] = counted.get(name[:4], 0) + 1
+    segments = {device["name"]: device["nf"] for device in sizing["cells"]["pga_loads"]["devices"] if device["role"] == "load"}
+    print(f"load slices by group: {counted}", flush=True)
+    for array in (1, 2):
+        for group in ("F", "0", "1", "2", "3"):
+            assert counted[f"XL{array}{group}"] * 2 == segments[f"MP{array}{group}P"] == segments[f"MP{array}{group}N"]
+
+
+def test_load_rows_carry_few_gate_nets(built):
+    frame_rows = {}
+    for name, y in load_slices(built):
+        frame_rows.setdefault(y, set()).add(name[:4].replace("XL1F", "vbp").replace("XL2F", "vbp"))
+    print(f"{len(frame_rows)} rows, at most {max(len(nets) for nets in frame_rows.values())} gate nets a row", flush=True)
+    assert max(len(nets) for nets in frame_rows.values()) <= layout_loads.ROW_GATE_NETS
+
+
+def test_load_output_buses_are_mirrored_about_the_middle_row(built):
+    gds = db.Layout()
+    gds.read(str(built / "pga_loads.gds"))
+    top = gds.cell("pga_loads")
+    label_index = gds.find_layer(70, LABEL_PURPOSE)
+    boxes = {}
+    for text in top.shapes(label_index).each():
+        for shape in top.shapes(gds.find_layer(70, PIN_PURPOSE)).each():
+            if shape.bbox().contains(text.text.trans.disp):
+                boxes[text.text.string] = shape.bbox()
+    ring = top.bbox()
+    matrix_top = max(instance.bbox().top for instance in top.each_inst() if instance.cell.name.startswith("pga_load_slice"))
+    print(f"outp {boxes['outp']}, outn {boxes['outn']}, matrix top {matrix_top}", flush=True)
+    assert boxes["outp"].height() == boxes["outn"].height()
+    assert matrix_top - boxes["outp"].top == boxes["outn"].bottom
+    assert (boxes["outp"].left, boxes["outp"].right) == (boxes["outn"].left, boxes["outn"].right)
+    assert ring.right >= boxes["outp"].right
+
+
+def test_load_segments_of_two_fingers_fail(sizing):
+    cells = json.loads(json.dumps(sizing["cells"]))
+    for device in cells["pga_loads"]["devices"]:
+        if device["name"] in ("MP10P", "MP10N"):
+            device["nf"] += 1
+    with pytest.raises(KitError, match="whole number of slices"):
+        layout_loads.load_slice_names(cells, 4)
+
+
+@pytest.mark.parametrize("side", ["MP13P", "MP13N"])
+def test_load_sides_of_unequal_fingers_fail_in_either_order(sizing, side):
+    cells = json.loads(json.dumps(sizing["cells"]))
+    for device in cells["pga_loads"]["devices"]:
+        if device["name"] == side:
+            device["nf"] += 2
+    with pytest.raises(KitError, match="not one equal pair"):
+        layout_loads.load_slice_names(cells, 4)
+
+
+def test_load_segment_of_another_finger_fails(sizing):
+    cells = json.loads(json.dumps(sizing["cells"]))
+    for device in cells["pga_loads"]["devices"]:
+        if device["name"] == "MP21P":
+            device["w"] = 2.0
+    with pytest.raises(KitError, match="differs"):
+        layout_loads.slice_variant(cells)
+
+
+def test_sizing_without_the_load_cell_fails():
+    with pytest.raises(KitError, match="no load cell"):
+        layout_loads.load_devices({"pga_slice": {}})

@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from pennant import placement
 from pennant.kit import KitError
 from pennant.pga_cells import slice_names
 from pennant.placement import (
@@ -439,3 +440,82 @@ def test_missing_or_unreadable_arrangement_fails(tmp_path):
     path.write_text('{"generator": "x"}')
     with pytest.raises(KitError, match="no list of matrices"):
         read_arrangement(path)
+
+
+# Banded placement of the load matrix
+
+def banded_groups(counts):
+    # Groups of array 1 from {group: count}, with names numbered per group
+    entries = []
+    for group, count in counts.items():
+        entries += [(f"XL1{group}_{index:03d}", 1, group) for index in range(count)]
+    return groups_from_names(entries)
+
+
+def banded_nets(found):
+    return {(array, str(group)): f"p{array}_{group}" for array, group, _, _ in found}
+
+
+def test_banded_placement_is_point_symmetric_in_every_even_group():
+    found = banded_groups({"f": 20, "0": 3, "1": 6, "2": 12})
+    matrix = placement.place_banded(found, 5, 9, 2.0, 1.0, banded_nets(found), 3)
+    check_placement(matrix, found)
+    for (array, group), centroid in centroids(matrix).items():
+        print(f"group {group}: centroid offset {centroid.offset_pitch:.3f} pitch", flush=True)
+        if group != "0":
+            assert centroid.offset_pitch == pytest.approx(0.0, abs=1e-12)
+
+
+def test_banded_rows_carry_at_most_the_given_nets():
+    found = banded_groups({"f": 20, "0": 3, "1": 6, "2": 12})
+    matrix = placement.place_banded(found, 5, 9, 2.0, 1.0, banded_nets(found), 3)
+    for row in range(matrix.rows):
+        groups = {site.group for site in matrix.sites if site.row == row and site.kind == "slice"}
+        assert len(groups) <= 3
+
+
+def test_banded_row_past_its_nets_fails():
+    found = banded_groups({"f": 4, "0": 2, "1": 2, "2": 2, "3": 2})
+    with pytest.raises(KitError, match="gate nets"):
+        placement.place_banded(found, 13, 1, 2.0, 1.0, banded_nets(found), 2)
+
+
+@pytest.mark.parametrize("order", [("0", "1"), ("1", "0")])
+def test_smallest_odd_group_takes_the_centre_in_either_order(order):
+    counts = {"f": 8, order[0]: 3 if order[0] == "0" else 5, order[1]: 3 if order[1] == "0" else 5}
+    found = banded_groups(counts)
+    matrix = placement.place_banded(found, 5, 5, 1.0, 1.0, banded_nets(found), 3)
+    centre = matrix.site_at(matrix.columns // 2, matrix.rows // 2)
+    assert centre.group == "0"
+
+
+def test_banded_matrix_too_small_fails():
+    found = banded_groups({"f": 40})
+    with pytest.raises(KitError, match="do not fit"):
+        placement.place_banded(found, 3, 3, 1.0, 1.0, banded_nets(found), 3)
+
+
+def test_banded_group_without_a_net_fails():
+    found = banded_groups({"f": 4, "0": 2})
+    with pytest.raises(KitError, match="no gate net"):
+        placement.place_banded(found, 3, 3, 1.0, 1.0, {(1, "f"): "vbp"}, 3)
+
+
+def test_banded_size_is_the_smallest_that_holds_the_slices():
+    found = banded_groups({"f": 66, "0": 11, "1": 22, "2": 44, "3": 88})
+    columns, rows = placement.banded_size(found, 14.21, 3.7)
+    print(f"banded size {columns} x {rows}", flush=True)
+    assert columns % 2 == 1 and rows % 2 == 1
+    assert columns * rows >= 231
+    width, height = (columns + 2) * 14.21, (rows + 2) * 3.7
+    assert max(width, height) / min(width, height) <= 1.5
+    smaller = [(c, r) for c in range(1, columns, 2) for r in range(1, 200, 2)
+               if c * r >= 232 and max((c + 2) * 14.21, (r + 2) * 3.7) / min((c + 2) * 14.21, (r + 2) * 3.7) <= 1.5
+               and c * r < columns * rows]
+    assert not smaller
+
+
+def test_banded_size_with_an_impossible_aspect_fails():
+    found = banded_groups({"f": 4})
+    with pytest.raises(KitError, match="aspect"):
+        placement.banded_size(found, 1.0, 1.0, aspect_max=0.5)

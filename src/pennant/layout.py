@@ -10,6 +10,7 @@ from pennant.kit import KitError
 from pennant.layout_arrays import array_variants, build_arrays
 from pennant.layout_checks import check_port_labels
 from pennant.layout_devices import draw_devices
+from pennant.layout_loads import build_loads, loads_variants
 from pennant.layout_slice import build_slices, slice_variants
 from pennant.pga import Law
 from pennant.pga_cells import slice_names
@@ -21,7 +22,7 @@ RECORD = Path("devices") / "cells.txt"
 PLACEMENT_FILE = "pga_arrays_placement.json"
 REPORT_FILE = "placement.rst"
 
-CELLS = ("pga_slice", "pga_arrays")
+CELLS = ("pga_slice", "pga_arrays", "pga_loads")
 
 
 def register(subparsers):
@@ -89,6 +90,7 @@ def draw_cells(sizing_path, out, report_folder, written):
 
     # Draw the device variants with Magic
     variants = list(slice_variants(cells["pga_slice"])) + array_variants(cells)
+    variants += [variant for variant in loads_variants(cells) if variant.name not in {drawn.name for drawn in variants}]
     device_folder = out / "devices"
     draw_devices(variants, device_folder, kit)
 
@@ -119,14 +121,20 @@ def draw_cells(sizing_path, out, report_folder, written):
     placement.write_report(arranged, report_path, "pennant layout")
     written.append(report_path)
 
-    # Write both cells
+    print(f"layout: pga_arrays: {size[0] / 1000:.3f} um x {size[1] / 1000:.3f} um with collectors and switches", flush=True)
+
+    # Build the load matrix in a layout of its own, since it reads some of the same switch variants
+    loads_layout, loads = build_loads(cells, law.bits, device_folder)
+    print(f"layout: pga_loads: {loads.size[0] / 1000:.3f} um x {loads.size[1] / 1000:.3f} um with collectors and switches", flush=True)
+
+    # Write every cell
+    layouts = {"pga_slice": layout, "pga_arrays": layout, "pga_loads": loads_layout}
     for cell in CELLS:
         path = out / f"{cell}.gds"
         ports = cells[cell]["ports"]
-        write_checked(layout.cell(cell), path, lambda temporary, cell=cell, ports=ports: check_port_labels(temporary, cell, ports))
+        write_checked(layouts[cell].cell(cell), path, lambda temporary, cell=cell, ports=ports: check_port_labels(temporary, cell, ports))
         written.append(path)
         print(f"layout: {cell}: {len(ports)} ports labelled, wrote {path}", flush=True)
-    print(f"layout: pga_arrays: {size[0] / 1000:.3f} um x {size[1] / 1000:.3f} um with collectors and switches", flush=True)
 
 
 def write_checked(cell, path, check):

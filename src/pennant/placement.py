@@ -687,3 +687,138 @@ def write_report(matrices, path, command):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip("\n") + "\n")
+
+
+# Banded placement of the load matrix
+
+def band_capacity(columns, rows):
+    # Mirror pairs of the middle row and of each row pair, and whether a centre site exists
+    middle = columns // 2 if rows % 2 else 0
+    return middle, columns, columns % 2 == 1 and rows % 2 == 1
+
+
+def place_banded(groups, columns, rows, pitch_x_um, pitch_y_um, nets, most_nets):
+    """Place the groups point-symmetric about the centre, a few groups to a row.
+
+    Each row pair (r, rows - 1 - r) holds mirror pairs of sites, and the middle row of an
+    odd row count holds mirror pairs within itself. The groups fill the middle row first and
+    then the row pairs outward, smallest group first, so that each row carries the gate nets
+    of few groups. nets maps (array, group) to the gate net of that group; a row whose
+    slices need more than most_nets gate nets fails. The smallest odd group takes the centre
+    site and every other odd group a site beside it, with a dummy as its partner.
+    """
+    check_pitches(pitch_x_um, pitch_y_um, "banded matrix")
+    if columns < 1 or rows < 1:
+        raise KitError(f"a banded matrix of {columns} by {rows} sites has no interior")
+
+    # Split each group into mirror pairs and a leftover site
+    ordered = sorted(groups, key=lambda item: (item[2], group_order((item[0], str(item[1])))))
+    stream = []
+    leftovers = []
+    for array, group, count, names in ordered:
+        group = str(group)
+        key = (array, group)
+        if key not in nets:
+            raise KitError(f"array {array} group {group} has no gate net")
+        if count != int(count) or len(names) != count:
+            raise KitError(f"array {array} group {group}: {len(names)} names for a count of {count}; "
+                           f"the banded matrix places whole slices only")
+        whole = int(count)
+        stream += [(key, names[2 * index], names[2 * index + 1]) for index in range(whole // 2)]
+        if whole % 2:
+            leftovers.append((key, names[whole - 1]))
+
+    # Fill the centre and the sites beside it with the leftovers
+    middle_pairs, row_pairs, has_centre = band_capacity(columns, rows)
+    mid_row, mid_column = rows // 2, columns // 2
+    placed = {}
+    queue = list(leftovers)
+    if queue and has_centre:
+        key, name = queue.pop(0)
+        placed[(mid_column, mid_row)] = ("slice", key, name)
+    beside = []
+    if rows % 2:
+        beside = sorted(((column, mid_row) for column in range(columns // 2)), key=lambda site: -site[0])
+    if len(queue) > len(beside):
+        raise KitError(f"{len(queue)} odd groups need sites beside the centre, and the middle row has {len(beside)}")
+    for (key, name), site in zip(queue, beside):
+        placed[site] = ("slice", key, name)
+        placed[(columns - 1 - site[0], rows - 1 - site[1])] = ("dummy", None, None)
+    middle_free = [site for site in sorted(((column, mid_row) for column in range(columns // 2)), key=lambda site: -site[0])
+                   if site not in placed] if rows % 2 else []
+
+    # Deal the pairs to the middle row, then to the row pairs outward
+    bands = [middle_free] if rows % 2 else []
+    for step in range(1, rows // 2 + 1):
+        low = mid_row - step if rows % 2 else rows // 2 - step
+        bands.append([(column, low) for column in range(columns)])
+    capacity = sum(len(band) for band in bands)
+    if len(stream) > capacity:
+        raise KitError(f"{len(stream)} mirror pairs do not fit the {capacity} of a {columns} by {rows} banded matrix")
+    position = 0
+    for band in bands:
+        chunk = stream[position:position + len(band)]
+        position += len(chunk)
+
+        # Interleave the chunk's groups along the row
+        by_group = {}
+        for entry in chunk:
+            by_group.setdefault(entry[0], []).append(entry)
+        dealt = []
+        while any(by_group.values()):
+            for key in list(by_group):
+                if by_group[key]:
+                    dealt.append(by_group[key].pop(0))
+        for site, (key, first, second) in zip(band, dealt):
+            placed[site] = ("slice", key, first)
+            placed[(columns - 1 - site[0], rows - 1 - site[1])] = ("slice", key, second)
+
+    # Hold every row to its share of gate nets
+    for row in range(rows):
+        used = {nets[entry[1]] for (column, site_row), entry in placed.items() if site_row == row and entry[0] == "slice"}
+        if len(used) > most_nets:
+            raise KitError(f"row {row} of the banded matrix needs {len(used)} gate nets ({', '.join(sorted(used))}), "
+                           f"more than the {most_nets} that a row carries")
+
+    # Build the matrix with its ring
+    sites = []
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            if row in (0, rows + 1) or column in (0, columns + 1):
+                sites.append(Site(column, row, "ring", None, None, None))
+                continue
+            kind, key, name = placed.get((column - 1, row - 1), ("dummy", None, None))
+            if kind == "slice":
+                sites.append(Site(column, row, "slice", key[0], key[1], name))
+            else:
+                sites.append(Site(column, row, "dummy", None, None, None))
+    return Placement(columns + 2, rows + 2, pitch_x_um, pitch_y_um, sites)
+
+
+def banded_size(groups, pitch_x_um, pitch_y_um, aspect_max=1.5):
+    """Smallest interior of odd columns and rows that holds the groups, with the ring within aspect_max."""
+    check_pitches(pitch_x_um, pitch_y_um, "banded matrix")
+    pairs = sum(int(count) // 2 for _, _, count, _ in groups)
+    odd = sum(int(count) % 2 for _, _, count, _ in groups)
+    best = None
+    for columns in range(1, 200, 2):
+        for rows in range(1, 400, 2):
+            middle, row_pairs, centre = band_capacity(columns, rows)
+            beside = columns // 2
+            if odd - (1 if centre and odd else 0) > beside:
+                continue
+            used_beside = max(0, odd - 1)
+            if pairs > middle - used_beside + row_pairs * (rows // 2):
+                continue
+            width, height = (columns + 2) * pitch_x_um, (rows + 2) * pitch_y_um
+            aspect = max(width, height) / min(width, height)
+            if aspect <= aspect_max:
+                key = (columns * rows, aspect)
+                if best is None or key < best[0]:
+                    best = (key, columns, rows)
+                break
+            if height > width:
+                break
+    if best is None:
+        raise KitError(f"no banded matrix of {2 * pairs + odd} slices has an aspect ratio of at most {aspect_max}")
+    return best[1], best[2]
