@@ -53,11 +53,12 @@ update-views: views
 	cp build/views/netlist/* netlist/
 	cp build/views/benches/* benches/
 
-# Copy the rebuilt placement report over the committed one after a layout change
+# Copy the rebuilt placement reports over the committed ones after a layout change
 update-layout: layout
 	cp build/layout/placement.rst doc/placement.rst
+	cp build/layout/loads_placement.rst doc/loads_placement.rst
 
-# Slice, slice matrix and its placement report
+# Slice, slice matrices, load matrix and their placement reports
 layout: $(PGA_SIZING)
 	$(BIN)/pennant layout --sizing $(PGA_SIZING) --out build/gds --report build/layout
 

@@ -21,6 +21,8 @@ RECORD = Path("devices") / "cells.txt"
 # Placement of the matrices and its report, beside the GDS
 PLACEMENT_FILE = "pga_arrays_placement.json"
 REPORT_FILE = "placement.rst"
+LOADS_PLACEMENT_FILE = "pga_loads_placement.json"
+LOADS_REPORT_FILE = "loads_placement.rst"
 
 CELLS = ("pga_slice", "pga_arrays", "pga_loads")
 
@@ -126,6 +128,12 @@ def draw_cells(sizing_path, out, report_folder, written):
     # Build the load matrix in a layout of its own, since it reads some of the same switch variants
     loads_layout, loads = build_loads(cells, law.bits, device_folder)
     print(f"layout: pga_loads: {loads.size[0] / 1000:.3f} um x {loads.size[1] / 1000:.3f} um with collectors and switches", flush=True)
+    loads_path = out / LOADS_PLACEMENT_FILE
+    placement.write_placement(loads.placement, loads_path)
+    written.append(loads_path)
+    loads_report = report_folder / LOADS_REPORT_FILE
+    placement.write_banded_report(loads.placement, loads.nets, loads_report, "pennant layout")
+    written.append(loads_report)
 
     # Write every cell
     layouts = {"pga_slice": layout, "pga_arrays": layout, "pga_loads": loads_layout}

@@ -305,6 +305,7 @@ class LoadShapes:
 
     cell: object
     placement: object
+    nets: dict
     frame: LoadFrame
     size: tuple
 
@@ -317,10 +318,10 @@ def place_loads(cells, bits, frame):
     columns, rows = placing.banded_size(found, *pitch)
     nets = {(array, str(group)): load_net(array, group if group == FIXED else int(group)) for array, group, _, _ in found}
     matrix = placing.place_banded(found, columns, rows, *pitch, nets, len(frame.levels["gates"]))
-    _, group, centroid = placing.check_placement(matrix, found)
+    array, group, centroid = placing.check_placement(matrix, found)
     print(f"layout: pga_loads: {matrix.columns} x {matrix.rows} sites for {len(names)} slices, worst centroid offset "
-          f"{centroid.offset_pitch:.3f} pitch (group {group})", flush=True)
-    return matrix
+          f"{centroid.offset_pitch:.3f} pitch (array {array} group {group})", flush=True)
+    return matrix, nets
 
 
 def build_loads(cells, bits, device_folder):
@@ -334,10 +335,10 @@ def build_loads(cells, bits, device_folder):
     draw_load_slice(layout, "pga_load_slice", device, frame, dummy=False)
     draw_load_slice(layout, "pga_load_slice_dummy", device, frame, dummy=True)
     print(f"layout: pga_load_slice: {frame.width / 1000:.3f} um x {frame.height / 1000:.3f} um", flush=True)
-    matrix = place_loads(cells, bits, frame)
+    matrix, group_nets = place_loads(cells, bits, frame)
     top = draw_matrix(layout, frame, matrix, cells, nets, device_folder)
     bbox = top.bbox()
-    return layout, LoadShapes(top, matrix, frame, (bbox.width(), bbox.height()))
+    return layout, LoadShapes(top, matrix, group_nets, frame, (bbox.width(), bbox.height()))
 
 
 def draw_matrix(layout, frame, matrix, cells, nets, device_folder):
