@@ -1,0 +1,178 @@
+PMOS load matrix
+================
+
+Design
+------
+
+``pga_loads`` holds the PMOS load segments of both arrays and their switches.
+Each group of each array (the fixed units and the four bits) has one segment a
+side, and a switched group's two segments share a gate net that its switch pair
+sets to the bias ``vbp`` or pulls to ``vdd``. The schematic is the one the
+sizing writes (``loads_cell`` of ``src/pennant/pga_cells.py``), so the cell
+stays LVS-clean when the top cell joins it.
+
+All segments are built from one load slice, ``pga_load_slice``, which holds
+four pfet fingers of the segments' finger (w = 2.37 um, L = 3 um) on one gate,
+drawn A A B B. Side A drains on ``outn`` and side B on ``outp``, so each slice
+holds two fingers of each side of one group, and the 294 slices match the 294
+slices of the NMOS arrays group for group. ``pennant layout`` draws the slice
+device with Magic's sky130 generator, places and wires it with ``klayout.db``
+(``src/pennant/layout_loads.py``), and labels every port on metal in the top
+cell.
+
+The figures of this note come from the build of commit 48937be.
+
+Slice
+-----
+
+The slice is 14.21 um wide and 3.70 um tall (52.6 um2). From the bottom it
+holds a contacted n-tap strip on ``vdd``, which abuts into a rail along the
+row, and the device with its gate contacts up. Each drain strip has a met3
+output column right over it, so no drain bar runs along the row. A met1 stub
+runs from the gate contact bar down over the first finger gap, and the matrix
+sets a via where it crosses the slice's gate line. A met4 strap on ``vdd`` runs
+up the slice centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Joins
+     - Metal in the slice
+   * - ``outn``, ``outp``
+     - drains of sides A and B, each on a met3 column over its drain strip
+     - met3
+   * - ``g``
+     - gates of all four fingers, by the contact bar and the stub
+     - met1
+   * - ``vdd``
+     - sources, the n-tap strip and the well
+     - met4
+
+A dummy slice ties its drains, gate and sources to the tap rail.
+
+Matrix
+------
+
+``doc/loads_placement.rst`` gives the placement, which ``pennant layout``
+writes and signoff compares with the committed copy. The interior is 9 columns
+by 33 rows with a ring of dummy slices, 156.3 um by 129.5 um with the ring. Each
+group is point-symmetric about the matrix centre. The groups fill the middle row
+and then the row pairs outward, smallest group first, and a row interleaves the
+few groups it holds. Each row therefore carries at most three gate lines on
+met2, one level each, in place of the nine gate nets of all groups, and the
+slice is no taller than its device. The three levels sit under the output
+columns, so every row adds at most three crossings to each column.
+
+The worst centroid offset is that of the array 1 bit 0 group, 0.091 pitches
+(1.29 um), because its eleventh slice sits beside the centre site, which the
+array 2 bit 0 group takes. The banding spreads the groups unevenly, and the mean
+squared radius of a group ranges from 0.21 to 1.56 times that of all slices. A
+linear gradient cancels in every group, while a curved one moves the groups'
+currents apart, which the common-mode loop trims.
+
+The output buses run on met3 over the ring rows and leave the matrix on its
+right side. The ``outn`` bus lies 1.0 um over the bottom edge of the bottom ring
+row, and the ``outp`` bus 1.0 um under the top edge of the top one, both 1.8 um
+wide, mirrored about the middle row. Every other column of sites swaps its two
+drains between the outputs, so that each output takes the left drain of half the
+slices. A ring of met4 on ``vdd`` at the outer edges of the ring rows joins the
+slice straps.
+
+The gate lines of each row end on met1 collectors left of the matrix, one for
+each gate net, which run down to the switch block under the matrix. The block
+holds the eight nfet pass switches over a p-tap strip on ``vss`` and the eight
+pfet pull-ups in a well of their own over an n-tap strip, which a met4 strap ties
+to the matrix's ``vdd`` ring. One n-well covers the matrix and reaches 1 um past
+its ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Where
+   * - ``outp``, ``outn``
+     - met3
+     - buses over the top and bottom ring rows, right side
+   * - ``vbp``
+     - met2
+     - channel line of the switch block
+   * - ``a0`` to ``a3``, ``ab0`` to ``ab3``
+     - met2
+     - gate lines of the switch block
+   * - ``vdd``
+     - met4
+     - ring row bus at the top edge
+   * - ``vss``
+     - met1
+     - p-tap strip of the pass switches
+
+Sign-off
+--------
+
+``signoff run`` passes DRC (the kit's KLayout deck and Magic's full rules),
+LVS and extraction on ``pga_loads`` as a ``[[cell]]`` of ``signoff/pga.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cell outline with the switch block
+     - 166.5 um x 147.3 um
+   * - Area (``pga_loads.area_um2``)
+     - 24,519 um2
+   * - Drawn devices
+     - 1,176 load fingers in 294 slices, 364 dummy fingers in 91 dummy
+       slices, 8 nfet and 8 pfet switches
+   * - Devices after LVS merges parallel fingers
+     - 36
+   * - Wiring (``pga_loads.wiring_fF``)
+     - 5,625 fF
+
+The capacitance-only extraction puts 286.6 fF of wiring on ``outp`` and
+287.8 fF on ``outn``, of which 148.5 fF lies to ``vdd``, 12.3 fF between the two
+outputs and most of the rest to the gate nets, which are AC ground. A single
+slice extracted alone gives 0.70 fF from ``outp`` and 0.76 fF from ``outn`` to
+the gate, of which about 0.44 fF remains with the met3 columns removed, so most
+of the output's wiring comes from the drain strips beside the gates.
+
+With the loads
+--------------
+
+``pennant extracted`` ran the ac deck at the five corners with the arrays
+extracted with capacitance alone in place of their schematic (as in
+``doc/arrays.rst``) and with the loads extracted with capacitance alone on top
+of that (commit 48937be, two runs at once, one thread each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code-31 bandwidth, arrays extracted
+     - With the loads extracted too
+     - Run time with the loads
+   * - tt
+     - 29.42 MHz
+     - 26.17 MHz
+     - 172 s
+   * - ss_cold
+     - 32.24 MHz
+     - 28.78 MHz
+     - 215 s
+   * - ss_hot
+     - 25.78 MHz
+     - 23.03 MHz
+     - 142 s
+   * - ff_cold
+     - 35.34 MHz
+     - 31.33 MHz
+     - 312 s
+   * - ff_hot
+     - 28.27 MHz
+     - 25.07 MHz
+     - 183 s
+
+The loads take about 11 % of the bandwidth at every corner. Span and gain
+error move by at most 0.002 dB.
