@@ -309,3 +309,13 @@ def test_deck_runs_every_code_in_one_run():
     assert f"  wrdata {ac_deck.GAIN_FILE} code_column gain_db" in lines
     assert "vinp inp 0 dc 1.268 ac 0.5" in lines and "vinn inn 0 dc 1.268 ac 0.5 180" in lines
     assert lines[-1] == ".end"
+
+
+def test_figures_leave_the_common_mode_file_alone(tmp_path):
+    print("ac figures with a garbled common-mode file beside the run, as signoff measures them")
+    write_run(tmp_path)
+    before = ac.measure(tmp_path)
+    (tmp_path / ac_deck.COMMON_FILE).write_text("garbled\n")
+    assert ac.measure(tmp_path) == before
+    with pytest.raises(MeasureError, match="not the header"):
+        ac.read_common(tmp_path / ac_deck.COMMON_FILE)

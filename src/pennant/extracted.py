@@ -9,7 +9,7 @@ from pathlib import Path
 
 from pennant.kit import KitError, load_corners, spec_kit, spice_init
 from pennant.measure import MeasureError, ac
-from pennant.measure.ac import GAIN_FILE, code_gains, peaking_db, read_sweeps
+from pennant.measure.ac import COMMON_FILE, GAIN_FILE, code_gains, peaking_db, read_common, read_sweeps
 from pennant.operating import CODES, Launcher, OperatingError, find_ngspice
 from pennant.spread import corner_header, read_deck, read_netlist
 
@@ -21,6 +21,10 @@ FIGURES = ("codes_monotonic", "span_db", "gain_error_db", "peaking_db", "bw_top_
 
 # Decimals of each figure in the report
 FIGURE_DIGITS = {"codes_monotonic": 0}
+
+# Codes whose output common mode the report gives beside the figures
+COMMON_CODES = (0, 15, 16, 31)
+COMMON_DIGITS = 4
 
 # Files the command leaves under its output folder
 NETLIST_FILE = "pga_extracted.spice"
@@ -50,6 +54,7 @@ class Outcome:
     seconds: float = math.nan
     figures: dict = field(default_factory=dict)
     gains: list = field(default_factory=list)
+    commons: list = field(default_factory=list)
     error: str = ""
 
 
@@ -58,7 +63,8 @@ def register(subparsers):
     parser.add_argument("--limits", default="signoff/pga.limits.toml", help="specification with the corners")
     parser.add_argument("--deck", default="benches/ac.sp", help="ac deck to run")
     parser.add_argument("--schematic", default="netlist/pga.spice", help="schematic netlist of the block")
-    parser.add_argument("--replace", help="NAME=PATH, the subcircuit and the extracted netlist that replaces it")
+    parser.add_argument("--replace", action="append", metavar="NAME=PATH",
+                        help="subcircuit and the extracted netlist that replaces it; give it once for each subcircuit")
     parser.add_argument("--out", help="folder for the netlist, the runs and the report")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--corners", help="comma-separated corners to run (default: all of the specification)")
@@ -77,6 +83,22 @@ def parse_replace(text):
     if not equals or not NAME_PATTERN.fullmatch(name) or not path.strip():
         raise KitError(f"--replace {text!r} is not NAME=PATH, for example pga_arrays=build/extracted/pga_arrays.spice")
     return name.lower(), Path(path.strip())
+
+
+def parse_replacements(texts):
+    """[(name, path)] of the NAME=PATH arguments, in the order given, refusing a name given twice."""
+    if not texts:
+        raise KitError("give --replace NAME=PATH at least once")
+    replacements = [parse_replace(text) for text in texts]
+    check_once([name for name, _ in replacements])
+    return replacements
+
+
+def check_once(names):
+    # Refuse a subcircuit named twice
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise KitError(f"--replace names {', '.join(repeated)} more than once; give each subcircuit one extracted netlist")
 
 
 def logical_lines(text):
@@ -138,31 +160,57 @@ def one_block(blocks, name, where):
     return found[0]
 
 
-def assemble(schematic_path, name, extracted_path, command):
-    """Text of the schematic netlist with the block of name replaced by an include of the extracted netlist."""
+def assemble(schematic_path, replacements, command):
+    """Text of the schematic netlist with each named block replaced by an include of its extracted netlist.
+
+    replacements is [(name, path)] as parse_replacements gives it.
+    """
     schematic_path = Path(schematic_path)
-    extracted_path = Path(extracted_path)
     if not schematic_path.is_file():
         raise KitError(f"schematic netlist {schematic_path} does not exist")
-    if not extracted_path.is_file():
-        raise KitError(f"extracted netlist {extracted_path} does not exist")
+    if not replacements:
+        raise KitError("no subcircuit to replace")
+    where = f"schematic netlist {schematic_path}"
+    lines, blocks = subckt_blocks(schematic_path.read_text(errors="replace"), where)
+    names = [name for name, _ in replacements]
+    check_once(names)
 
-    # Find the block in both netlists
-    lines, blocks = subckt_blocks(schematic_path.read_text(errors="replace"), f"schematic netlist {schematic_path}")
-    first, last, ports = one_block(blocks, name, f"schematic netlist {schematic_path}")
-    _, extracted_blocks = subckt_blocks(extracted_path.read_text(errors="replace"),
-                                        f"extracted netlist {extracted_path}")
-    _, _, extracted_ports = one_block(extracted_blocks, name, f"extracted netlist {extracted_path}")
+    # Find each block in the schematic and in its extracted netlist
+    spans = []
+    defined = {name: where for name in blocks if name not in names}
+    for name, extracted_path in replacements:
+        extracted_path = Path(extracted_path)
+        if not extracted_path.is_file():
+            raise KitError(f"extracted netlist {extracted_path} does not exist")
+        first, last, ports = one_block(blocks, name, where)
+        extracted_where = f"extracted netlist {extracted_path}"
+        _, extracted_blocks = subckt_blocks(extracted_path.read_text(errors="replace"), extracted_where)
+        _, _, extracted_ports = one_block(extracted_blocks, name, extracted_where)
 
-    # Hold the extracted ports to the schematic's order
-    if extracted_ports != ports:
-        raise KitError(f".subckt {name} in {extracted_path} has ports {' '.join(extracted_ports)}, "
-                       f"the schematic in {schematic_path} has {' '.join(ports)} in this order")
+        # Hold the extracted ports to the schematic's order
+        if extracted_ports != ports:
+            raise KitError(f".subckt {name} in {extracted_path} has ports {' '.join(extracted_ports)}, "
+                           f"the schematic in {schematic_path} has {' '.join(ports)} in this order")
 
-    # Put the include where the block was
-    include = [f"* {name} extracted, from {extracted_path}", f'.include "{extracted_path.resolve()}"']
-    head = [f"* generated by {command}: {schematic_path} with {name} from {extracted_path}. Do not edit."]
-    return "\n".join(head + lines[:first] + include + lines[last + 1:]) + "\n"
+        # Refuse a subcircuit that two of the files would define
+        for block in extracted_blocks:
+            if block in defined:
+                raise KitError(f".subckt {block} is defined in {extracted_where} and in {defined[block]}, "
+                               "so ngspice would read it twice")
+            defined[block] = extracted_where
+        spans.append((first, last, name, extracted_path))
+
+    # Put each include where its block was
+    text_lines = []
+    start = 0
+    for first, last, name, extracted_path in sorted(spans):
+        text_lines += lines[start:first]
+        text_lines += [f"* {name} extracted, from {extracted_path}", f'.include "{extracted_path.resolve()}"']
+        start = last + 1
+    text_lines += lines[start:]
+    sources = ", ".join(f"{name} from {path}" for name, path in replacements)
+    head = [f"* generated by {command}: {schematic_path} with {sources}. Do not edit."]
+    return "\n".join(head + text_lines) + "\n"
 
 
 def element_counts(path):
@@ -214,10 +262,11 @@ def run_one(launcher, view, corner, deck, folder):
         print(f"{view}: {corner.name} failed after {outcome.seconds:.0f} s: {outcome.error}", flush=True)
         return outcome
 
-    # Measure as pennant measure ac does, and keep the gain of each code
+    # Measure as pennant measure ac does, and keep the gain and output common mode of each code
     try:
         outcome.figures = ac.measure(folder)
         outcome.gains = code_gains(read_sweeps(folder / GAIN_FILE))
+        outcome.commons = list(read_common(folder / COMMON_FILE).values())
     except MeasureError as error:
         outcome.error = f"{error}; see {folder / 'ac.log'}"
         print(f"{view}: {corner.name} ran in {outcome.seconds:.0f} s but cannot be measured: {outcome.error}",
@@ -226,6 +275,8 @@ def run_one(launcher, view, corner, deck, folder):
     print(f"{view}: {corner.name} done in {outcome.seconds:.0f} s", flush=True)
     for name in FIGURES:
         print(f"{view}: {corner.name} {name} = {outcome.figures[name]:.6g}", flush=True)
+    for code in COMMON_CODES:
+        print(f"{view}: {corner.name} common_v at code {code} = {outcome.commons[code]:.6g}", flush=True)
     return outcome
 
 
@@ -260,12 +311,12 @@ def run_all(jobs, corners, netlists, kit, body, out, views=VIEWS):
 
 # Report
 
-def largest_difference(schematic_gains, extracted_gains):
-    """Largest gain difference in dB, extracted less schematic, by size, and the code that has it."""
-    if len(schematic_gains) != len(CODES) or len(extracted_gains) != len(CODES):
-        raise MeasureError(f"a gain comparison needs {len(CODES)} gains of each view, "
-                           f"got {len(schematic_gains)} and {len(extracted_gains)}")
-    differences = [extracted - schematic for schematic, extracted in zip(schematic_gains, extracted_gains)]
+def largest_difference(schematic_values, extracted_values, what="gains"):
+    """Largest difference, extracted less schematic, by size, and the code that has it."""
+    if len(schematic_values) != len(CODES) or len(extracted_values) != len(CODES):
+        raise MeasureError(f"a comparison needs {len(CODES)} {what} of each view, "
+                           f"got {len(schematic_values)} and {len(extracted_values)}")
+    differences = [extracted - schematic for schematic, extracted in zip(schematic_values, extracted_values)]
     code = max(CODES, key=lambda index: abs(differences[index]))
     return differences[code], code
 
@@ -274,24 +325,47 @@ def shown(value, digits=3):
     return f"{value:.{digits}f}" if math.isfinite(value) else "n/a"
 
 
-def report_text(command, outcomes, corners, name, extracted_path, elements):
-    """Markdown report of the figures, the gain comparison at tt and the run times.
+def listed(words):
+    # Join words as a sentence does
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
-    elements is the (resistors, capacitors) count that element_counts read from the extracted netlist.
+
+def replacement_sentences(replacements):
+    """Sentences that say which netlist replaced each block, what each holds and what the runs leave out.
+
+    replacements is [(name, path, (resistors, capacitors))], the counts as element_counts gives them.
     """
-    resistors, capacitors = elements
-    lines = [f"Generated by `{command}`. Do not edit.", "",
-             f"# AC deck on the schematic and with {name} extracted", "",
-             f"Each corner below ran the ac deck twice on one ngspice thread, once on the schematic "
-             f"netlist and once with `{name}` replaced by the extracted netlist `{extracted_path}`, "
-             f"which holds {counted(resistors, 'resistor')} and {counted(capacitors, 'capacitor')}. "
-             "The figures are those of `pennant measure ac`."]
+    held = [f"`{name}` {'replaced ' if index == 0 else ''}by the extracted netlist `{path}`, which holds "
+            f"{counted(resistors, 'resistor')} and {counted(capacitors, 'capacitor')}"
+            for index, (name, path, (resistors, capacitors)) in enumerate(replacements)]
+    sentences = [f"once with {listed(held)}."]
 
     # Say which wiring parasitics the extracted runs leave out
-    missing = [part for part, count in (("resistance", resistors), ("capacitance", capacitors)) if not count]
+    missing = []
+    for part, index in (("resistance", 0), ("capacitance", 1)):
+        without = [f"`{name}`" for name, _, elements in replacements if not elements[index]]
+        if len(without) == len(replacements):
+            missing.append(f"the wiring {part}")
+        elif without:
+            missing.append(f"the wiring {part} of {listed(without)}")
     if missing:
-        lines.append(f"The extracted runs therefore leave out the wiring {' and the wiring '.join(missing)}.")
-    lines.append("")
+        sentences.append(f"The extracted runs therefore leave out {' and '.join(missing)}.")
+    return sentences
+
+
+def report_text(command, outcomes, corners, replacements):
+    """Markdown report of the figures, the output common mode, the gain comparison at tt and the run times.
+
+    replacements is [(name, path, (resistors, capacitors))], the counts as element_counts gives them.
+    """
+    names = listed([name for name, _, _ in replacements])
+    opening, *rest = replacement_sentences(replacements)
+    lines = [f"Generated by `{command}`. Do not edit.", "",
+             f"# AC deck on the schematic and with {names} extracted", "",
+             "Each corner below ran the ac deck twice on one ngspice thread, once on the schematic "
+             f"netlist and {opening} The figures are those of `pennant measure ac`, and common_v is the output "
+             "common mode (v(outp) + v(outn)) / 2 in V at the operating point of the code.", *rest, ""]
 
     # Add one figure table a corner
     for corner in corners:
@@ -304,9 +378,18 @@ def report_text(command, outcomes, corners, name, extracted_path, elements):
             digits = FIGURE_DIGITS.get(figure, 3)
             lines.append(f"| {figure} | {shown(before, digits)} | {shown(after, digits)} | "
                          f"{shown(after - before, digits)} |")
+        for code in COMMON_CODES:
+            before = schematic.commons[code] if schematic.commons else math.nan
+            after = extracted.commons[code] if extracted.commons else math.nan
+            lines.append(f"| common_v at code {code} | {shown(before, COMMON_DIGITS)} | "
+                         f"{shown(after, COMMON_DIGITS)} | {shown(after - before, COMMON_DIGITS)} |")
         if schematic.gains and extracted.gains:
             difference, code = largest_difference(schematic.gains, extracted.gains)
             lines += ["", f"The largest gain difference is {difference:+.3f} dB at code {code}."]
+        if schematic.commons and extracted.commons:
+            difference, code = largest_difference(schematic.commons, extracted.commons, "common-mode voltages")
+            lines += ["", f"The largest common-mode difference over all {len(CODES)} codes is "
+                          f"{difference * 1e3:+.2f} mV at code {code}."]
         for outcome in (schematic, extracted):
             if outcome.error:
                 lines += ["", f"The {outcome.view} run failed: {outcome.error}"]
@@ -423,7 +506,7 @@ def caps_text(path, sums, partners=CAP_PARTNERS):
 def command_line(args):
     # Spell the command as run, for the report's first line
     parts = ["pennant extracted", f"--limits {args.limits}", f"--deck {args.deck}", f"--schematic {args.schematic}",
-             f"--replace {args.replace}", f"--out {args.out}", f"--jobs {args.jobs}"]
+             *[f"--replace {text}" for text in args.replace], f"--out {args.out}", f"--jobs {args.jobs}"]
     if args.corners:
         parts.append(f"--corners {args.corners}")
     return " ".join(parts)
@@ -481,31 +564,35 @@ def run(args):
         print(peaking_text(args.peaking), end="")
         return 0
     if not args.replace or not args.out:
-        raise KitError("give --replace NAME=PATH and --out FOLDER, or --caps NETLIST")
+        raise KitError("give --replace NAME=PATH and --out FOLDER, or --caps NETLIST, or --peaking FOLDER")
 
     # Check every input before the first run
-    name, extracted_path = parse_replace(args.replace)
+    replacements = parse_replacements(args.replace)
     command = command_line(args)
     corners = choose_corners(args.limits, args.corners)
     kit = spec_kit(args.limits)
     body = read_deck(args.deck)
     schematic = read_netlist(args.schematic)
-    text = assemble(args.schematic, name, extracted_path, command)
+    text = assemble(args.schematic, replacements, command)
 
-    # Write the netlist with the extracted block
+    # Write the netlist with the extracted blocks
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     assembled = out / NETLIST_FILE
     assembled.write_text(text)
-    elements = element_counts(extracted_path)
-    print(f"extracted: netlist {assembled} with {name} from {extracted_path}, which holds "
-          f"{counted(elements[0], 'resistor')} and {counted(elements[1], 'capacitor')}", flush=True)
+    counts = []
+    for name, path in replacements:
+        elements = element_counts(path)
+        counts.append((name, path, elements))
+        print(f"extracted: {name} from {path}, which holds {counted(elements[0], 'resistor')} and "
+              f"{counted(elements[1], 'capacitor')}", flush=True)
+    print(f"extracted: netlist {assembled}", flush=True)
     netlists = {"schematic": schematic, "extracted": read_netlist(assembled)}
 
     # Run both views at every corner, then write the report
     outcomes = run_all(args.jobs, corners, netlists, kit, body, out)
     report = out / REPORT_FILE
-    report.write_text(report_text(command, outcomes, corners, name, extracted_path, elements))
+    report.write_text(report_text(command, outcomes, corners, counts))
     print(f"extracted: report in {report}", flush=True)
     failed = [f"{key[0]} at {key[1]}" for key, outcome in outcomes.items() if outcome.error]
     if failed:

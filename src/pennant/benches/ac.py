@@ -16,10 +16,15 @@ SWEEP_POINTS = round(math.log10(STOP_HZ / START_HZ) * POINTS_PER_DECADE) + 1
 # Files the deck writes into its run folder
 SUPPLY_FILE = "ac_supply.txt"
 GAIN_FILE = "ac_gain.txt"
+COMMON_FILE = "ac_common.txt"
 
 
 def deck(vcm):
-    """ngspice deck that runs op and an AC sweep at all 32 codes in one run."""
+    """ngspice deck that runs op and an AC sweep at all 32 codes in one run.
+
+    The op of each code also gives the output common mode, which goes to a file
+    of its own so that the supply file keeps the two columns of pennant measure ac.
+    """
     codes = 2 ** len(GAIN_BITS)
     lines = header("ac", "AC bench of pga: supply current, gain, peaking and bandwidth at every code")
     lines += [
@@ -37,8 +42,9 @@ def deck(vcm):
         "set wr_singlescale",
         "unset appendwrite",
         "",
-        "* Start the supply file, whose first run truncates it",
+        "* Start the supply and common-mode files, whose first run truncates them",
         f"echo code supply_a > {SUPPLY_FILE}",
+        f"echo code common_v > {COMMON_FILE}",
         "let supply_level = @vsupply[dc]",
         "",
         "* Run every code",
@@ -50,6 +56,10 @@ def deck(vcm):
         "  op",
         "  let supply_a = -i(vsupply)",
         f"  echo $&code $&supply_a >> {SUPPLY_FILE}",
+        "",
+        "  * Output common mode at the operating point",
+        "  let common_v = (v(outp) + v(outn)) / 2",
+        f"  echo $&code $&common_v >> {COMMON_FILE}",
         "",
         "  * Differential gain over frequency",
         f"  ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",

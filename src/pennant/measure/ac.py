@@ -3,7 +3,7 @@
 import math
 
 from pennant import law
-from pennant.benches.ac import GAIN_FILE, START_HZ, STOP_HZ, SUPPLY_FILE, SWEEP_POINTS
+from pennant.benches.ac import COMMON_FILE, GAIN_FILE, START_HZ, STOP_HZ, SUPPLY_FILE, SWEEP_POINTS
 from pennant.measure import MeasureError, check_codes, read_code_records, read_rows, whole_number
 from pennant.operating import CODES, GAIN_FREQUENCY
 
@@ -23,6 +23,20 @@ def read_supply(path):
             raise MeasureError(f"supply file {path} gives code {code} twice")
         currents[code] = current
     return check_codes(currents, CODES, f"supply file {path}")
+
+
+def read_common(path):
+    """Output common mode in V of each code, from the deck's common-mode file.
+
+    pennant measure ac leaves this file alone, so its figures stay those that signoff judges.
+    """
+    voltages = {}
+    for code_value, voltage in read_rows(path, 2, "common-mode", header=("code", "common_v")):
+        code = whole_number(code_value, f"common-mode file {path}")
+        if code in voltages:
+            raise MeasureError(f"common-mode file {path} gives code {code} twice")
+        voltages[code] = voltage
+    return check_codes(voltages, CODES, f"common-mode file {path}")
 
 
 def read_sweeps(path):
