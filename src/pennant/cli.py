@@ -22,6 +22,7 @@ COMMANDS = {
     "mismatch": "pennant.mismatch",
     "wiring": "pennant.wiring",
     "gradient": "pennant.gradient",
+    "commonmode": "pennant.commonmode",
 }
 
 

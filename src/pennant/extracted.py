@@ -7,9 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pennant.benches.ac import COMMON_FILE
 from pennant.kit import KitError, load_corners, spec_kit, spice_init
 from pennant.measure import MeasureError, ac
-from pennant.measure.ac import COMMON_FILE, GAIN_FILE, code_gains, peaking_db, read_common, read_sweeps
+from pennant.measure.ac import GAIN_FILE, code_gains, peaking_db, read_common, read_sweeps
 from pennant.operating import CODES, Launcher, OperatingError, find_ngspice
 from pennant.spread import corner_header, read_deck, read_netlist
 

@@ -27,8 +27,12 @@ def register(subparsers):
     parser.set_defaults(run=run)
 
 
-def corner_header(corner, kit):
-    """Model lines of one corner: process, resistor and capacitor corner, temperature and supply."""
+def corner_header(corner, kit, seed=None):
+    """Model lines of one corner: process, resistor and capacitor corner, temperature and supply.
+
+    With a seed, the lines are those of a mismatch sample as signoff writes them,
+    with mismatch switched on and the seed of ngspice's random draws set.
+    """
     combined = model_library(kit).parent
     if corner.res not in PARAMETER_NAMES or corner.cap not in PARAMETER_NAMES:
         raise KitError(f"corner {corner.name} has res = {corner.res!r} and cap = {corner.cap!r}, "
@@ -49,10 +53,14 @@ def corner_header(corner, kit):
     if missing:
         raise KitError(f"corner {corner.name} needs model files that are missing: {', '.join(missing)}")
 
-    # Switch mismatch and process variation off, since the spread is of nominal corners
-    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    # Switch process variation off, and mismatch too unless a sample is asked for
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise KitError(f"mismatch seed {seed!r} is not a whole number from 1")
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0"]
     lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [f".include {path}" for path in files]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return lines
 

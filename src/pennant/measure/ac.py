@@ -3,7 +3,7 @@
 import math
 
 from pennant import law
-from pennant.benches.ac import COMMON_FILE, GAIN_FILE, START_HZ, STOP_HZ, SUPPLY_FILE, SWEEP_POINTS
+from pennant.benches.ac import GAIN_FILE, START_HZ, STOP_HZ, SUPPLY_FILE, SWEEP_POINTS
 from pennant.measure import MeasureError, check_codes, read_code_records, read_rows, whole_number
 from pennant.operating import CODES, GAIN_FREQUENCY
 
