@@ -8,7 +8,8 @@ LIMITS := signoff/pga.limits.toml
 SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
-.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extract-c extracted-c wiring clean
+.PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extract-c extracted-c \
+  commonmode commonmode-extracted wiring clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -95,6 +96,22 @@ extracted-c: extract-c
 	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
 	  --replace pga_arrays=build/extracted_c/netlists/pga_arrays.spice --out build/extracted_c/ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_arrays.spice
+
+# Output common mode and trim current of each side at tt over mismatch samples with the seeds 1 to N, on the
+# schematic, then with the arrays, loads and CMFB extracted with capacitance alone. The three extracted netlists
+# must be in build/extracted_c/netlists first. Each sample takes seconds on the schematic and under a minute
+# with the arrays extracted.
+COMMONMODE_SAMPLES := 30
+COMMONMODE_CELLS := pga_arrays pga_loads pga_cmfb
+COMMONMODE := $(BIN)/pennant commonmode --limits $(LIMITS) --schematic netlist/pga.spice --sizing $(PGA_SIZING) \
+  --spec specs/pga.toml --samples $(COMMONMODE_SAMPLES) --jobs $(JOBS)
+
+commonmode: $(PGA_SIZING)
+	$(COMMONMODE) --out build/commonmode/schematic
+
+commonmode-extracted: $(PGA_SIZING) $(foreach cell,$(COMMONMODE_CELLS),build/extracted_c/netlists/$(cell).spice)
+	$(COMMONMODE) $(foreach cell,$(COMMONMODE_CELLS),--replace $(cell)=build/extracted_c/netlists/$(cell).spice) \
+	  --out build/extracted_c/commonmode
 
 # Wiring model: the drawn matrix and the matrix at two trial finger lengths, each extracted with
 # capacitance alone, then the fit. Each extraction takes under a minute on one core.

@@ -17,6 +17,7 @@
 | `pga_slice` and `pga_arrays`, each array as its own common-centroid matrix (231 and 63 slices) with its dummy ring and tail-gate switches, the second mirrored about the output axis (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
 | Effective gate-line resistance of the extracted matrices against the hand value of the drawing and the sizing's `gate_line_ohm` (`pennant gateline`) | built, checked by the flow tests in CI, figures in `doc/arrays.rst` |
 | The `ac` bench with the extracted matrices at five corners, and the peaking of every code side by side (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
+| Output common mode and trim current of each side at `tt` over mismatch samples, on the schematic or with extracted cells in place (`pennant commonmode`) | built, run outside CI by `make commonmode` and `make commonmode-extracted`, checked on the schematic by the flow tests in CI |
 | Threshold gradient between the two matrices, in closed form from gm/ID and in ngspice (`pennant gradient`) | built, the simulation checked by the flow tests in CI, figures in `doc/arrays.rst` |
 | Wiring capacitance model of the slice matrices, fitted to the two matrices extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
 | Layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
@@ -63,6 +64,8 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make extracted-ac` | extracts `pga_arrays` with resistance and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes about 20 to 30 minutes on one thread, so it is not part of `make pga` |
 | `make extract-c` | extracts `pga_arrays` with capacitance alone into `build/extracted_c/netlists/`, which the flow tests compare with the extraction with resistance |
 | `make extracted-c` | extracts `pga_arrays` with capacitance alone and runs the `ac` deck with it in place of its schematic at the five corners, with `JOBS` runs at once; each run takes one to two minutes on one thread |
+| `make commonmode` | the operating point at codes 0, 15, 16 and 31 at `tt` without mismatch and for 30 mismatch samples, with the output common mode and the trim current of each side against the trim range of the sizing, in `build/commonmode/schematic/report.md`; the samples take about a minute with `JOBS=3` |
+| `make commonmode-extracted` | the same with `pga_arrays`, `pga_loads` and `pga_cmfb` replaced by their extractions with capacitance alone, which must be in `build/extracted_c/netlists/` first, in `build/extracted_c/commonmode/report.md` |
 | `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrices at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, holding the gate terms that two matrices cannot tell apart from the file it replaces, in about six minutes |
 
 Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
@@ -73,7 +76,7 @@ Schematics, symbols, netlists and testbench decks are generated and committed. `
 
 | Bench | Figures | Method |
 |---|---|---|
-| `ac` | `codes_monotonic`, `span_db`, `gain_error_db`, `peaking_db`, `bw_top_mhz`, `supply_ma` | op and an AC sweep from 100 kHz to 1 GHz at all 32 codes in one run, gain at 1 MHz |
+| `ac` | `codes_monotonic`, `span_db`, `gain_error_db`, `peaking_db`, `bw_top_mhz`, `supply_ma` | op and an AC sweep from 100 kHz to 1 GHz at all 32 codes in one run, gain at 1 MHz; the deck also writes the output common mode of each code to `ac_common.txt`, which `pennant extracted` reports and `pennant measure ac` leaves alone |
 | `spread` | `gain_spread_db` | the `ac` deck at the five corners of the specification |
 | `cmstep` | `overshoot_pct` | a common-mode current step into both outputs at codes 0, 15, 16 and 31 |
 | `noise` | `input_nv_rthz` | ngspice `noise` at code 31, referred to the differential input |
