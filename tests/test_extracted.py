@@ -253,8 +253,8 @@ def test_report_of_two_replacements_names_each_netlist_and_what_it_lacks():
                                                                       ("pga_loads", "l.spice", (0, 2))])
     assert "# AC deck on the schematic and with pga_arrays and pga_loads extracted" in text
     assert ("once with `pga_arrays` replaced by the extracted netlist `a.spice`, which holds 4 resistors and "
-            "1 capacitor and `pga_loads` by the extracted netlist `l.spice`, which holds 0 resistors and "
-            "2 capacitors.") in text
+            "1 capacitor, and with `pga_loads` replaced by the extracted netlist `l.spice`, which holds 0 resistors "
+            "and 2 capacitors.") in text
     assert "The extracted runs therefore leave out the wiring resistance of `pga_loads`." in text
 
 

@@ -337,10 +337,11 @@ def replacement_sentences(replacements):
 
     replacements is [(name, path, (resistors, capacitors))], the counts as element_counts gives them.
     """
-    held = [f"`{name}` {'replaced ' if index == 0 else ''}by the extracted netlist `{path}`, which holds "
+    held = [f"with `{name}` replaced by the extracted netlist `{path}`, which holds "
             f"{counted(resistors, 'resistor')} and {counted(capacitors, 'capacitor')}"
-            for index, (name, path, (resistors, capacitors)) in enumerate(replacements)]
-    sentences = [f"once with {listed(held)}."]
+            for name, path, (resistors, capacitors) in replacements]
+    joined = held[0] if len(held) == 1 else f"{', '.join(held[:-1])}, and {held[-1]}"
+    sentences = [f"once {joined}."]
 
     # Say which wiring parasitics the extracted runs leave out
     missing = []
