@@ -25,6 +25,20 @@ def read_supply(path):
     return check_codes(currents, CODES, f"supply file {path}")
 
 
+def read_common(path):
+    """Output common mode in V of each code, from the deck's common-mode file.
+
+    pennant measure ac leaves this file alone, so its figures stay those that signoff judges.
+    """
+    voltages = {}
+    for code_value, voltage in read_rows(path, 2, "common-mode", header=("code", "common_v")):
+        code = whole_number(code_value, f"common-mode file {path}")
+        if code in voltages:
+            raise MeasureError(f"common-mode file {path} gives code {code} twice")
+        voltages[code] = voltage
+    return check_codes(voltages, CODES, f"common-mode file {path}")
+
+
 def read_sweeps(path):
     """Frequencies and gains in dB of each code, from the deck's gain file."""
     sweeps = {code: tuple(record) for code, record in read_code_records(path, 3, "gain", CODES).items()}
