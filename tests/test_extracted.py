@@ -295,6 +295,44 @@ def test_caps_command_on_a_cut_netlist_fails_in_one_line(capsys):
     assert "wiring capacitance" not in captured.out
 
 
+def test_caps_command_sums_the_pairs_given(capsys):
+    print("pennant extracted --caps on extracted_caps.spice with outp and outn alone")
+    assert cli.main(["extracted", "--caps", str(CASES / "extracted_caps.spice"), "--pair", "outp:outn", "--pair", "outn:outp"]) == 0
+    text = capsys.readouterr().out
+    print(text, end="")
+    assert "outp       1.000     outn       2.300     0.500     3.800" in text
+    assert "outn       1.100     outp       2.300     0.250     3.650" in text
+    assert "g1p" not in text
+
+
+def test_caps_pairs_take_unequal_partners_in_both_orders():
+    print("outp paired with g1p, and g1p with outp")
+    path = CASES / "extracted_caps.spice"
+    sums = extracted.wiring_caps(path, extracted.parse_pairs(["outp:g1p", "g1p:outp"]))
+    assert sums["outp"] == pytest.approx((1.0, 0.5, 2.3), abs=1e-9)
+    assert sums["g1p"] == pytest.approx((0.7, 0.5, 0.4), abs=1e-9)
+
+
+@pytest.mark.parametrize("pairs, says", [(["outp"], "not NET:PARTNER"), (["outp:outp"], "not NET:PARTNER"),
+                                         (["outp:"], "not NET:PARTNER"), (["outp:outn", "outp:g1p"], "net outp twice")])
+def test_garbled_pair_fails(pairs, says):
+    print(f"--pair {pairs}")
+    with pytest.raises(KitError, match=says):
+        extracted.parse_pairs(pairs)
+
+
+def test_pair_without_caps_fails(capsys):
+    print("pennant extracted --pair with no --caps")
+    assert cli.main(["extracted", "--pair", "outp:outn"]) == 1
+    assert "only goes with --caps" in capsys.readouterr().err
+
+
+def test_caps_pair_on_a_net_without_capacitors_fails():
+    print("--pair vcm:outp on the arrays' tiny case, which has no vcm")
+    with pytest.raises(KitError, match="touches net vcm"):
+        extracted.wiring_caps(CASES / "extracted_caps.spice", extracted.parse_pairs(["vcm:outp"]))
+
+
 # Peaking of every code
 
 PEAK_FREQUENCIES = [1e5 * 10 ** (index / 20) for index in range(81)]

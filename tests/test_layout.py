@@ -63,7 +63,7 @@ class StubLaw:
 
 
 def test_both_cells_are_written(built):
-    assert cell_files(built) == ["pga_arrays.gds", "pga_slice.gds"]
+    assert cell_files(built) == ["pga_arrays.gds", "pga_bias.gds", "pga_cmfb.gds", "pga_slice.gds"]
 
 
 @pytest.mark.parametrize("cell, metals", [("pga_slice", SLICE_METALS), ("pga_arrays", ARRAY_METALS)])

@@ -64,6 +64,8 @@ def register(subparsers):
     parser.add_argument("--corners", help="comma-separated corners to run (default: all of the specification)")
     parser.add_argument("--caps", metavar="NETLIST",
                         help="only print the wiring capacitance of each port net of this extracted pga_arrays")
+    parser.add_argument("--pair", action="append", metavar="NET:PARTNER",
+                        help="with --caps, a port net and its partner to sum in place of the arrays' own, once for each net")
     parser.add_argument("--peaking", nargs="+", metavar="FOLDER",
                         help="only print the peaking of every code from the output folders of earlier runs, side by side")
     parser.set_defaults(run=run)
@@ -408,6 +410,19 @@ def wiring_caps(path, partners=CAP_PARTNERS, ground=CAP_GROUND):
     return {net: tuple(parts) for net, parts in sums.items()}
 
 
+def parse_pairs(texts):
+    """{net: partner} of --pair NET:PARTNER arguments."""
+    partners = {}
+    for text in texts:
+        net, colon, partner = text.lower().partition(":")
+        if not colon or not NAME_PATTERN.fullmatch(net) or not NAME_PATTERN.fullmatch(partner) or net == partner:
+            raise KitError(f"--pair {text!r} is not NET:PARTNER of two nets, for example outp:outn")
+        if net in partners:
+            raise KitError(f"--pair gives net {net} twice")
+        partners[net] = partner
+    return partners
+
+
 def caps_text(path, sums, partners=CAP_PARTNERS):
     # One row a port net
     lines = [f"wiring capacitance of the port nets of {path} in fF",
@@ -474,8 +489,11 @@ def peaking_text(folders):
 
 def run(args):
     # Print the capacitance or peaking table alone when asked
+    if args.pair and not args.caps:
+        raise KitError("--pair only goes with --caps")
     if args.caps:
-        print(caps_text(args.caps, wiring_caps(args.caps)), end="")
+        partners = parse_pairs(args.pair) if args.pair else CAP_PARTNERS
+        print(caps_text(args.caps, wiring_caps(args.caps, partners), partners), end="")
         return 0
     if args.peaking:
         print(peaking_text(args.peaking), end="")

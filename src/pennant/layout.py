@@ -7,6 +7,7 @@ from pathlib import Path
 from pennant import placement
 from pennant.cells import load_cells, read_sizing_file
 from pennant.kit import KitError
+from pennant.layout_analog import bias_variants, build_bias, build_cmfb, cmfb_variants
 from pennant.layout_arrays import array_variants, build_arrays
 from pennant.layout_checks import check_port_labels
 from pennant.layout_devices import draw_devices
@@ -21,7 +22,7 @@ RECORD = Path("devices") / "cells.txt"
 PLACEMENT_FILE = "pga_arrays_placement.json"
 REPORT_FILE = "placement.rst"
 
-CELLS = ("pga_slice", "pga_arrays")
+CELLS = ("pga_slice", "pga_arrays", "pga_cmfb", "pga_bias")
 
 
 def register(subparsers):
@@ -88,7 +89,7 @@ def draw_cells(sizing_path, out, report_folder, written):
     out.mkdir(parents=True, exist_ok=True)
 
     # Draw the device variants with Magic
-    variants = list(slice_variants(cells["pga_slice"])) + array_variants(cells)
+    variants = list(slice_variants(cells["pga_slice"])) + array_variants(cells) + cmfb_variants(cells) + bias_variants(cells)
     device_folder = out / "devices"
     draw_devices(variants, device_folder, kit)
 
@@ -119,7 +120,11 @@ def draw_cells(sizing_path, out, report_folder, written):
     placement.write_report(arranged, report_path, "pennant layout")
     written.append(report_path)
 
-    # Write both cells
+    # Draw the CMFB and the bias beside the matrices
+    build_cmfb(layout, cells, device_folder)
+    build_bias(layout, cells, device_folder)
+
+    # Write every cell
     for cell in CELLS:
         path = out / f"{cell}.gds"
         ports = cells[cell]["ports"]

@@ -40,6 +40,11 @@ def read_geometry(layout, path, name):
     layout.read(str(path))
     if not layout.has_cell(name):
         raise KitError(f"device GDS {path} has no cell {name}")
+    return geometry_of(layout, name)
+
+
+def geometry_of(layout, name):
+    # Find the strips, gate pads and gates of a variant already in the layout
     cell = layout.cell(name)
 
     def region(layer):
