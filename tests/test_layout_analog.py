@@ -1,6 +1,7 @@
 """CMFB and bias layout tests."""
 
 import copy
+import itertools
 import json
 import math
 from pathlib import Path
@@ -134,6 +135,36 @@ def test_sense_walk_draws_each_device_its_count_on_ring_strips(cells):
         own = [finger for finger in fingers if finger.device == device["name"]]
         assert len(own) == device["nf"]
         assert all({finger.left, finger.right} == {device["d"], device["s"]} and finger.gate == device["g"] for finger in own)
+
+
+@pytest.mark.parametrize("count", [2, 3])
+def test_sense_walk_reaches_the_least_offset_of_every_strip_choice(cells, count):
+    devices = copy.deepcopy(layout_analog.named_devices(cells["pga_cmfb"], "pga_cmfb", layout_analog.CMFB_SENSE))
+    for device in devices:
+        device["nf"] = count
+    fingers = layout_analog.sense_walk(devices)
+
+    # Try every net on every strip, drains and sources in turn, and keep the walks of the right counts
+    by_ends = {frozenset((device["d"], device["s"])): device["name"] for device in devices}
+    drains = sorted({device["d"] for device in devices})
+    sources = sorted({device["s"] for device in devices})
+    gates = 4 * count
+    least = math.inf
+    for first in (drains, sources):
+        second = sources if first is drains else drains
+        kinds = [first if index % 2 == 0 else second for index in range(gates + 1)]
+        for strips in itertools.product(*kinds):
+            labels = [by_ends[frozenset(pair)] for pair in zip(strips, strips[1:])]
+            if any(labels.count(device["name"]) != count for device in devices):
+                continue
+            spots = {name: [(index, 0) for index, label in enumerate(labels) if label == name] for name in set(labels)}
+            least = min(least, max(abs(dx) for dx, _ in layout_analog.centroid_offsets(spots).values()))
+    spots = {}
+    for index, finger in enumerate(fingers[1:-1]):
+        spots.setdefault(finger.device, []).append((index, 0))
+    found = max(abs(dx) for dx, _ in layout_analog.centroid_offsets(spots).values())
+    print(f"{count} fingers a device: walk {found:.3f} pitch, brute force {least:.3f} pitch", flush=True)
+    assert found == pytest.approx(least, abs=1e-9)
 
 
 def test_sense_walk_refuses_a_row_past_its_limit(cells):

@@ -6,14 +6,28 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from pennant.kit import KitError
-from pennant.layout_cell import INSTANCE_NAME_PROPERTY, LI, LICON, MCON, MET1, MET2, MET3, PSDM, TAP, VIA1, VIA2, geometry_of, read_geometry
+from pennant.layout_cell import (
+    DIFF,
+    INSTANCE_NAME_PROPERTY,
+    LI,
+    LICON,
+    MCON,
+    MET1,
+    MET2,
+    MET3,
+    POLY,
+    PSDM,
+    TAP,
+    VIA1,
+    VIA2,
+    geometry_of,
+    read_geometry,
+)
 from pennant.layout_devices import Variant
-from pennant.layout_slice import MET2_PITCH, MET2_WIDTH, MET3_WIDTH, TAP_CUT, VIA2_SIZE, VIA1_SIZE, WIRE, StackBuilder
+from pennant.layout_slice import MET2_PITCH, MET2_WIDTH, MET3_WIDTH, TAP_CUT, VIA1_SIZE, VIA2_SIZE, WIRE, StackBuilder
 
 NSDM = (93, 44)
 NWELL = (64, 20)
-DIFF = (65, 20)
-POLY = (66, 20)
 
 # Implant and marker layers of a variant, which a tap band must clear
 MARKERS = (NSDM, PSDM, (125, 44), (95, 20))
@@ -106,7 +120,6 @@ class Drawn:
     width: int
     height: int
     rows: list
-    groups: list
     offsets: dict
 
 
@@ -200,7 +213,7 @@ def cmfb_plan(body):
     groups = [Group("sense", sense, [sense_row]), Group("tail", tails, tail_rows, tail_source),
               Group("load", loads, load_rows, load_source)]
 
-    # Stack bottom up: the tail rows face across their gate line, the loads in facing pairs between n-taps
+    # Stack bottom up, with the tail rows across their gate line and the loads in facing pairs between n-taps
     tail_gates = sorted({device["g"] for device in tails})
     load_gates = sorted({device["g"] for device in loads})
     sense_gates = [sense[0]["g"]] + sorted({device["g"] for device in sense} - {sense[0]["g"]}, key=CMFB_COLUMNS.index)
@@ -242,7 +255,7 @@ def bias_plan(body):
 
 
 def common_source(devices, cell):
-    # The one source and bulk net that a row of devices shares
+    # Find the one source and bulk net that a row of devices shares
     sources = {device["s"] for device in devices}
     if len(sources) != 1 or any(device["b"] != device["s"] for device in devices):
         raise KitError(f"{cell}: {', '.join(device['name'] for device in devices)} do not share one source on their bulk")
@@ -250,7 +263,7 @@ def common_source(devices, cell):
 
 
 def sense_ends(devices, cell):
-    # The sense devices must join two drains and two sources in a ring, each pair on its own
+    # Require the sense devices to join two drains and two sources in a ring
     drains = {device["d"] for device in devices}
     sources = {device["s"] for device in devices}
     ends = {(device["d"], device["s"]) for device in devices}
@@ -260,7 +273,7 @@ def sense_ends(devices, cell):
 
 
 def plan_variants(groups):
-    # Each variant once, in the order of the rows
+    # List each variant once, in the order of the rows
     variants = {}
     for group in groups:
         for row in group.rows:
@@ -310,7 +323,7 @@ def sense_walk(devices):
     best = [None, None]
 
     def bound(counts, sums, start):
-        # Least offset each device can still reach with its remaining gates from start on
+        # Bound the offset each device can still reach with its remaining gates
         worst, total = 0.0, 0.0
         for placed, summed in zip(counts, sums):
             left = count - placed
@@ -741,8 +754,8 @@ def build_cell(layout, name, groups, stack, ports, columns, device_folder):
                 tracks.setdefault(net, []).append(y)
         if not isinstance(item, Row):
             continue
-        # Take the channel on the pad side and the tap on the other; two rows that face across one channel
-        # take the left and right ends of their pads, so that their stubs never meet
+        # Take the channel on the pad side and the tap on the other side. Two rows that face across one
+        # channel take the left and right ends of their pads, so that their stubs never meet.
         step = 1 if item.pads_up else -1
         channel, tap = stack[index + step], stack[index - step]
         beyond = index + 2 * step
@@ -799,7 +812,7 @@ def build_cell(layout, name, groups, stack, ports, columns, device_folder):
     offsets = {group.name: centroid_offsets({device["name"]: points[device["name"]] for device in group.devices})
                for group in groups}
     bbox = top.bbox()
-    return Drawn(top, bbox.width(), bbox.height(), rows, groups, offsets)
+    return Drawn(top, bbox.width(), bbox.height(), rows, offsets)
 
 
 def finger_order(row):

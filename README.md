@@ -1,6 +1,6 @@
 # pennant
 
-`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the first finger sizing in `doc/unit_cells.rst`, the block sizing and the finger length study in `doc/pga_sizing.rst`, the two slice matrices of the arrays in `doc/arrays.rst`, and the specification is `signoff/pga.limits.toml`.
+`pennant` sizes analog baseband blocks on the sky130 PDK from gm/ID equations, draws them and proves them in ngspice after extraction. Its first block is the 5-bit all-NMOS reconfigurable programmable gain amplifier (PGA) of "A Binary-Weighted Switching and Reconfiguration-Based Programmable Gain Amplifier" (Section IV), with its own common-mode feedback, on 1.8 V with 0.5 pF across the outputs. The review findings of the plan are in `doc/design_review.rst`, the first finger sizing in `doc/unit_cells.rst`, the block sizing and the finger length study in `doc/pga_sizing.rst`, the two slice matrices of the arrays in `doc/arrays.rst`, the CMFB and bias cells in `doc/cmfb_layout.rst`, and the specification is `signoff/pga.limits.toml`.
 
 ## What is built
 
@@ -15,6 +15,7 @@
 | Operating point of every device at every code and corner, and the gain at `tt` (`pennant operating`) | built |
 | Testbench decks `ac`, `cmstep`, `noise` and `iip3` (`pennant benches`), their measurement (`pennant measure`) and the `spread` command (`pennant spread`) | built, run on the schematic by `signoff run`, with the figures in `doc/pga.rst` |
 | `pga_slice` and `pga_arrays`, each array as its own common-centroid matrix (231 and 63 slices) with its dummy ring and tail-gate switches, the second mirrored about the output axis (`pennant layout`) | layout, with DRC, LVS and extraction with wire resistance passing in `signoff run`, see `doc/arrays.rst` and `doc/placement.rst` |
+| `pga_cmfb` and `pga_bias`, each pair in common centroid with a dummy at every row end, p-taps on `vss` and the PMOS rows in one n-well with n-taps on `vdd` (`pennant layout`) | layout, with DRC, LVS and extraction with capacitance alone passing in `signoff run`, see `doc/cmfb_layout.rst` |
 | Effective gate-line resistance of the extracted matrices against the hand value of the drawing and the sizing's `gate_line_ohm` (`pennant gateline`) | built, checked by the flow tests in CI, figures in `doc/arrays.rst` |
 | The `ac` bench with the extracted matrices at five corners, and the peaking of every code side by side (`pennant extracted`) | built, run outside CI, figures in `doc/arrays.rst` |
 | Threshold gradient between the two matrices, in closed form from gm/ID and in ngspice (`pennant gradient`) | built, the simulation checked by the flow tests in CI, figures in `doc/arrays.rst` |
