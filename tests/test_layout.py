@@ -64,7 +64,7 @@ class StubLaw:
 
 
 def test_every_cell_is_written(built):
-    assert cell_files(built) == ["pga_arrays.gds", "pga_loads.gds", "pga_slice.gds"]
+    assert cell_files(built) == ["pga_arrays.gds", "pga_bias.gds", "pga_cmfb.gds", "pga_loads.gds", "pga_slice.gds"]
 
 
 @pytest.mark.parametrize("cell, metals", [("pga_slice", SLICE_METALS), ("pga_arrays", ARRAY_METALS),

@@ -7,6 +7,7 @@ from pathlib import Path
 from pennant import placement
 from pennant.cells import load_cells, read_sizing_file
 from pennant.kit import KitError
+from pennant.layout_analog import bias_variants, build_bias, build_cmfb, cmfb_variants
 from pennant.layout_arrays import array_variants, build_arrays
 from pennant.layout_checks import check_port_labels
 from pennant.layout_devices import draw_devices
@@ -24,7 +25,7 @@ REPORT_FILE = "placement.rst"
 LOADS_PLACEMENT_FILE = "pga_loads_placement.json"
 LOADS_REPORT_FILE = "loads_placement.rst"
 
-CELLS = ("pga_slice", "pga_arrays", "pga_loads")
+CELLS = ("pga_slice", "pga_arrays", "pga_loads", "pga_cmfb", "pga_bias")
 
 
 def register(subparsers):
@@ -91,7 +92,7 @@ def draw_cells(sizing_path, out, report_folder, written):
     out.mkdir(parents=True, exist_ok=True)
 
     # Draw the device variants with Magic
-    variants = list(slice_variants(cells["pga_slice"])) + array_variants(cells)
+    variants = list(slice_variants(cells["pga_slice"])) + array_variants(cells) + cmfb_variants(cells) + bias_variants(cells)
     variants += [variant for variant in loads_variants(cells) if variant.name not in {drawn.name for drawn in variants}]
     device_folder = out / "devices"
     draw_devices(variants, device_folder, kit)
@@ -125,6 +126,10 @@ def draw_cells(sizing_path, out, report_folder, written):
 
     print(f"layout: pga_arrays: {size[0] / 1000:.3f} um x {size[1] / 1000:.3f} um with collectors and switches", flush=True)
 
+    # Draw the CMFB and the bias beside the matrices
+    build_cmfb(layout, cells, device_folder)
+    build_bias(layout, cells, device_folder)
+
     # Build the load matrix in a layout of its own, since it reads some of the same switch variants
     loads_layout, loads = build_loads(cells, law.bits, device_folder)
     print(f"layout: pga_loads: {loads.size[0] / 1000:.3f} um x {loads.size[1] / 1000:.3f} um with collectors and switches", flush=True)
@@ -135,12 +140,12 @@ def draw_cells(sizing_path, out, report_folder, written):
     placement.write_banded_report(loads.placement, loads.nets, loads_report, "pennant layout")
     written.append(loads_report)
 
-    # Write every cell
-    layouts = {"pga_slice": layout, "pga_arrays": layout, "pga_loads": loads_layout}
+    # Write every cell, the loads from their own layout
+    layouts = {"pga_loads": loads_layout}
     for cell in CELLS:
         path = out / f"{cell}.gds"
         ports = cells[cell]["ports"]
-        write_checked(layouts[cell].cell(cell), path, lambda temporary, cell=cell, ports=ports: check_port_labels(temporary, cell, ports))
+        write_checked(layouts.get(cell, layout).cell(cell), path, lambda temporary, cell=cell, ports=ports: check_port_labels(temporary, cell, ports))
         written.append(path)
         print(f"layout: {cell}: {len(ports)} ports labelled, wrote {path}", flush=True)
 
