@@ -87,31 +87,34 @@ extracted-ac: layout
 	  --replace pga_arrays=build/extracted/pga_arrays.spice --out build/extracted_ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted/pga_arrays.spice
 
-# The arrays extracted with capacitance alone, from a copy of the configuration in build/
+# The arrays, the loads and the CMFB extracted with capacitance alone, from a copy of the configuration in build/
+EXTRACTED_C_CELLS := pga_arrays pga_loads pga_cmfb
+
 extract-c: layout
 	$(BIN)/pennant wiring config --out build/extracted_c/pga_c.toml
-	signoff extract build/extracted_c/pga_c.toml pga_arrays --to build/extracted_c/netlists
+	signoff extract build/extracted_c/pga_c.toml $(EXTRACTED_C_CELLS) --to build/extracted_c/netlists
 
-# The ac deck at every corner with that extraction in place of the arrays' schematic
+# The ac deck at every corner with those extractions in place of their schematics, and the wiring on each output
 extracted-c: extract-c
 	$(BIN)/pennant extracted --limits $(LIMITS) --deck benches/ac.sp --schematic netlist/pga.spice \
-	  --replace pga_arrays=build/extracted_c/netlists/pga_arrays.spice --out build/extracted_c/ac --jobs $(JOBS)
+	  $(foreach cell,$(EXTRACTED_C_CELLS),--replace $(cell)=build/extracted_c/netlists/$(cell).spice) \
+	  --out build/extracted_c/ac --jobs $(JOBS)
 	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_arrays.spice
+	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_loads.spice --pair outp:outn --pair outn:outp
+	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_cmfb.spice --pair outp:outn --pair outn:outp
 
 # Output common mode and trim current of each side at tt over mismatch samples with the seeds 1 to N, on the
-# schematic, then with the arrays, loads and CMFB extracted with capacitance alone. The three extracted netlists
-# must be in build/extracted_c/netlists first. Each sample takes seconds on the schematic and under a minute
-# with the arrays extracted.
+# schematic, then with the arrays, loads and CMFB extracted with capacitance alone. Each sample takes seconds
+# on the schematic and under a minute with the arrays extracted.
 COMMONMODE_SAMPLES := 30
-COMMONMODE_CELLS := pga_arrays pga_loads pga_cmfb
 COMMONMODE := $(BIN)/pennant commonmode --limits $(LIMITS) --schematic netlist/pga.spice --sizing $(PGA_SIZING) \
   --spec specs/pga.toml --samples $(COMMONMODE_SAMPLES) --jobs $(JOBS)
 
 commonmode: $(PGA_SIZING)
 	$(COMMONMODE) --out build/commonmode/schematic
 
-commonmode-extracted: $(PGA_SIZING) $(foreach cell,$(COMMONMODE_CELLS),build/extracted_c/netlists/$(cell).spice)
-	$(COMMONMODE) $(foreach cell,$(COMMONMODE_CELLS),--replace $(cell)=build/extracted_c/netlists/$(cell).spice) \
+commonmode-extracted: extract-c
+	$(COMMONMODE) $(foreach cell,$(EXTRACTED_C_CELLS),--replace $(cell)=build/extracted_c/netlists/$(cell).spice) \
 	  --out build/extracted_c/commonmode
 
 # Wiring model: the drawn matrix and the matrix at two trial finger lengths, each extracted with

@@ -131,12 +131,16 @@ LVS and extraction on ``pga_loads`` as a ``[[cell]]`` of ``signoff/pga.toml``.
    * - Wiring (``pga_loads.wiring_fF``)
      - 5,625 fF
 
-The capacitance-only extraction puts 286.6 fF of wiring on ``outp`` and
-287.8 fF on ``outn``, of which 148.5 fF lies to ``vdd``, 12.3 fF between the two
-outputs and most of the rest to the gate nets, which are AC ground. A single
-slice extracted alone gives 0.70 fF from ``outp`` and 0.76 fF from ``outn`` to
-the gate, of which about 0.44 fF remains with the met3 columns removed, so most
-of the output's wiring comes from the drain strips beside the gates.
+The capacitance-only extraction puts 447.5 fF of wiring on ``outp`` and
+448.7 fF on ``outn`` (``pennant extracted --caps`` with ``--pair outp:outn
+--pair outn:outp``). Of each, 148.5 fF lies to ``vdd``, 12.3 fF between the two
+outputs, about 8 fF to ``vss`` and the rest to the gate nets, which are AC
+ground. A single slice, flattened and extracted alone by Magic, gives 1.25 fF on
+``outp`` and 1.26 fF on ``outn``, so the 294 slices carry about 370 fF of each
+output's figure and the gate lines, column ends and buses of the matrix the
+rest. Of the slice's 0.69 fF from ``outp`` to the gate, 0.42 fF remains with the
+met3 columns removed, so the drain strips beside the gates carry most of the
+output's wiring.
 
 With the loads
 --------------

@@ -217,7 +217,7 @@ def test_missing_device_fails(cells, cell, device):
 
 
 @pytest.mark.parametrize("cell, device, count", [("pga_cmfb", "MC1R", 4), ("pga_cmfb", "MCT2", 27),
-                                                 ("pga_cmfb", "MTRP", 18), ("pga_bias", "MBN", 4)])
+                                                 ("pga_cmfb", "MTRP", 18)])
 def test_wrong_finger_count_fails(cells, cell, device, count):
     variants = layout_analog.cmfb_variants if cell == "pga_cmfb" else layout_analog.bias_variants
     with pytest.raises(KitError, match="differ in nf"):
@@ -225,8 +225,13 @@ def test_wrong_finger_count_fails(cells, cell, device, count):
 
 
 def test_diode_count_that_leaves_rows_unequal_fails(cells):
-    with pytest.raises(KitError, match="do not fill 2 rows"):
+    with pytest.raises(KitError, match="do not fill 6 rows"):
         layout_analog.bias_variants(changed(cells, "pga_bias", "MBP", nf=13))
+
+
+def test_mirror_of_two_lengths_fails(cells):
+    with pytest.raises(KitError, match="differ in l"):
+        layout_analog.bias_variants(changed(cells, "pga_bias", "MBM", l=1.0))
 
 
 def test_mirror_widths_more_than_one_percent_apart_fail(cells):

@@ -173,7 +173,7 @@ CMFB_COLUMNS = ("vss", "c1", "outp", "x", "vcm", "vbn", "y", "outn", "c2", "vdd"
 
 BIAS_MIRROR = ("MBN", "MBM")
 BIAS_DIODE = ("MBP",)
-BIAS_DIODE_ROWS = 2
+BIAS_DIODE_ROWS = 6
 BIAS_COLUMNS = ("vss", "ibias", "vbp", "vdd")
 
 
@@ -230,7 +230,7 @@ def bias_plan(body):
     mirror = named_devices(body, cell, BIAS_MIRROR)
     diode = named_devices(body, cell, BIAS_DIODE)
     first, second = mirror
-    for key in ("model", "l", "nf"):
+    for key in ("model", "l"):
         if first[key] != second[key]:
             raise KitError(f"{cell}: {first['name']} and {second['name']} differ in {key} ({first[key]} and {second[key]}), "
                            f"so they cannot share one row")
@@ -249,8 +249,12 @@ def bias_plan(body):
     diode_rows = [Row(f"diode{index}", diode_variant, index % 2 == 0, [one["d"]], diode_source)
                   for index in range(BIAS_DIODE_ROWS)]
     groups = [Group("mirror", mirror, [mirror_row], mirror_source), Group("diode", diode, diode_rows, diode_source)]
+
+    # Stack the diode rows in facing pairs across their gate line, between n-tap strips
     stack = [Tap(mirror_source, False), mirror_row, Channel(sorted({device["g"] for device in mirror})),
-             Tap(diode_source, True), diode_rows[0], Channel([one["g"]]), diode_rows[1], Tap(diode_source, True)]
+             Tap(diode_source, True)]
+    for index in range(0, BIAS_DIODE_ROWS, 2):
+        stack += [diode_rows[index], Channel([one["g"]]), diode_rows[index + 1], Tap(diode_source, True)]
     return groups, stack
 
 

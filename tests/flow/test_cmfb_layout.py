@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from pennant import extracted
+from pennant import extracted, layout_analog
+from pennant.cells import load_cells
 
 NETLISTS = Path("build/signoff/pga/netlists")
 
@@ -15,8 +16,11 @@ OUTPUTS = {"outp": "outn", "outn": "outp"}
 # gave 54.0 and 55.5 fF (2.7 %), and the same track order on every load row gave 8.4 %.
 OUTPUT_BALANCE = 0.05
 
-# Drawn gates of each cell with its dummies, as the extraction keeps them
-GATES = {"pga_cmfb": 166, "pga_bias": 28}
+SIZING = Path("build/pga/sizing.json")
+
+# Rows of each cell, each with a dummy gate at both ends
+ROWS = {"pga_cmfb": 1 + layout_analog.CMFB_TAIL_ROWS + layout_analog.CMFB_LOAD_ROWS,
+        "pga_bias": 1 + layout_analog.BIAS_DIODE_ROWS}
 
 
 @pytest.fixture(scope="module")
@@ -34,10 +38,11 @@ def test_outputs_carry_matched_wiring(caps):
     assert abs(totals["outp"] - totals["outn"]) <= OUTPUT_BALANCE * max(totals.values())
 
 
-@pytest.mark.parametrize("cell", sorted(GATES))
+@pytest.mark.parametrize("cell", sorted(ROWS))
 def test_extraction_keeps_every_drawn_gate(cell):
     path = NETLISTS / f"{cell}.spice"
     assert path.is_file(), f"{path} does not exist; make pga extracts it in signoff"
     devices = [line for line in path.read_text().splitlines() if line[:1] in "xXmM"]
-    print(f"{cell}: {len(devices)} devices in {path}")
-    assert len(devices) == GATES[cell]
+    fingers = sum(device["nf"] for device in load_cells(SIZING)[cell]["devices"])
+    print(f"{cell}: {len(devices)} devices in {path}, {fingers} fingers and {2 * ROWS[cell]} dummies drawn")
+    assert len(devices) == fingers + 2 * ROWS[cell]
