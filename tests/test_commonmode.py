@@ -69,6 +69,19 @@ def test_renamed_extraction_trims_are_found_by_their_terminals(tmp_path):
     assert probes.mirror_ratio() == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("dummy", ["X8 y y y vdd", "X8 outp y outp vdd"])
+def test_shorted_dummies_on_the_trim_gate_are_left_out(tmp_path, dummy):
+    print(f"Magic-style pga_cmfb with the row-end dummy {dummy}")
+    source = tmp_path / "cmfb.spice"
+    source.write_text(EXTRACTED_CMFB.read_text().replace(
+        "C0 outp vss 1e-15", f"{dummy} sky130_fd_pr__pfet_01v8_lvt ad=0.744 pd=5.44 as=0.744 ps=5.44 w=4.878 l=1\nC0 outp vss 1e-15"))
+    path = tmp_path / "assembled.spice"
+    path.write_text(assemble(SCHEMATIC, [("pga_cmfb", source)], "pennant commonmode (test)"))
+    probes = probes_of(path)
+    assert [device.path for device in probes.trims["outp"]] == ["xdut.xcmfb.x0", "xdut.xcmfb.x1"]
+    assert [device.path for device in probes.diodes] == ["xdut.xcmfb.x4", "xdut.xcmfb.x5"]
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("XMTRN outn y vdd vdd", "XMTRN outq y vdd vdd", "drain or source on outn"),
     ("XMTRP outp y vdd vdd", "XMTRP vdd y vdd vdd", "drain or source on outp"),

@@ -284,7 +284,8 @@ def find_probes(devices, cell=CMFB_CELL, gate=TRIM_GATE):
     source on the net gate and the other on vdd. Holding the other terminal to
     vdd fixes the direction of each current, since ngspice gives a MOSFET's id
     in the direction in which it conducts, so that a device drawn with drain
-    and source swapped reads the same as one that is not.
+    and source swapped reads the same as one that is not. A dummy with its
+    drain and source on one net is left out.
     """
     trims = {side: [] for side in OUTPUTS}
     diodes = []
@@ -292,6 +293,9 @@ def find_probes(devices, cell=CMFB_CELL, gate=TRIM_GATE):
     if not gated:
         raise KitError(f"no device of {cell} has its gate on {gate}")
     for device in gated:
+        # Skip a dummy whose drain and source are one net, since it carries no current
+        if device.nets["d"] == device.nets["s"]:
+            continue
         outputs = [terminal for terminal in "ds" if device.nets[terminal] in OUTPUTS]
         diode = [terminal for terminal in "ds" if device.local[terminal] == gate]
         if len(outputs) == 2:
