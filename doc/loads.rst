@@ -180,3 +180,125 @@ of that (commit 48937be, two runs at once, one thread each).
 
 The loads take about 11 % of the bandwidth at every corner. Span and gain
 error move by at most 0.002 dB.
+
+With the loads and the CMFB
+---------------------------
+
+``make extracted-c`` runs the ac deck at the five corners on the schematic and
+with the arrays, the loads and the CMFB each replaced by its extraction with
+capacitance alone, the rest from the schematic. The figures below come from the
+build of commit eff22ff, with the bias branch at 80 uA
+(``doc/loads_bias_study.rst``), four runs at once on one thread each, in
+``build/extracted_c/ac/report.md``. The common mode is (v(outp) + v(outn)) / 2
+at the operating point of the code, with ``vcm`` at 1.213 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code-31 bandwidth, schematic / extracted
+     - Gain error
+     - Span
+     - Common mode at codes 0, 15, 16, 31, extracted
+   * - tt
+     - 45.62 / 25.66 MHz
+     - 0.513 / 0.514 dB
+     - 43.278 / 43.271 dB
+     - 1.1813, 1.2539, 1.2539, 1.1773 V
+   * - ss_cold
+     - 48.79 / 28.22 MHz
+     - 0.496 / 0.495 dB
+     - 43.233 / 43.228 dB
+     - 1.1476, 1.2254, 1.2255, 1.1355 V
+   * - ss_hot
+     - 39.22 / 22.58 MHz
+     - 0.533 / 0.533 dB
+     - 43.097 / 43.090 dB
+     - 1.1594, 1.2454, 1.2455, 1.1510 V
+   * - ff_cold
+     - 55.40 / 30.69 MHz
+     - 0.497 / 0.497 dB
+     - 43.377 / 43.372 dB
+     - 1.1957, 1.2554, 1.2554, 1.1939 V
+   * - ff_hot
+     - 44.46 / 24.54 MHz
+     - 0.516 / 0.517 dB
+     - 43.303 / 43.295 dB
+     - 1.2017, 1.2749, 1.2750, 1.2005 V
+
+The three extractions leave 2.6 MHz over the 20 MHz of the bandwidth row at
+ss_hot, where the arrays alone left 5.8 MHz. Span and gain error move by at most
+0.008 dB, and every code rises at every corner. The extracted common mode lies
+at most 4.8 mV under the schematic's at any code. Extracted, it sits 11 mV
+(ff_hot) to 78 mV (ss_cold) under ``vcm`` at codes 0 and 31 and 12 to 62 mV over
+it at codes 15 and 16, since the trim moves only with the common-mode error that
+the sense pairs see. An extracted
+run took 152 to 252 s, against 35 to 42 s on the schematic.
+
+The capacitance that each cell's wiring puts on the outputs, from ``pennant
+extracted --caps`` on the same extractions, is in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ``outp``
+     - ``outn``
+   * - ``pga_arrays``
+     - 788
+     - 792
+   * - ``pga_loads``
+     - 447.5
+     - 448.7
+   * - ``pga_cmfb``
+     - 54.0
+     - 55.5
+
+Matching of the loads
+---------------------
+
+``make commonmode-extracted`` runs the operating point at codes 0, 15, 16 and
+31 at tt for 30 mismatch samples with the seeds 1 to 30, under the header of
+signoff's samples, on the netlist of the section above. It reports the output
+common mode and the trim current of each side against the trim range of the
+sizing, 27.67 to 83.02 uA. The figures come from the build of commit eff22ff,
+five runs at once, in ``build/extracted_c/commonmode/report.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Common mode nominal, mean, sigma
+     - Trim of ``outp`` nominal, mean, sigma
+     - Trim of ``outp`` least to greatest
+     - Trim of ``outn`` least to greatest
+   * - 0
+     - 1.1813 V, 1.1775 V, 10.9 mV
+     - 67.63, 69.45, 5.32 uA
+     - 58.93 to 82.47 uA
+     - 59.12 to 83.27 uA
+   * - 15
+     - 1.2539 V, 1.2523 V, 6.1 mV
+     - 36.91, 37.77, 2.74 uA
+     - 33.22 to 43.48 uA
+     - 33.10 to 43.53 uA
+   * - 16
+     - 1.2539 V, 1.2524 V, 6.1 mV
+     - 36.89, 37.74, 2.74 uA
+     - 33.19 to 43.46 uA
+     - 33.08 to 43.51 uA
+   * - 31
+     - 1.1773 V, 1.1728 V, 12.6 mV
+     - 69.29, 71.34, 5.89 uA
+     - 59.50 to 85.98 uA
+     - 59.68 to 86.82 uA
+
+One sample leaves the trim range, and it is a listed miss. Sample 20 needs
+83.27 uA on ``outn`` at code 0, and 85.98 uA on ``outp`` and 86.82 uA on
+``outn`` at code 31, up to 3.80 uA over the top of the range. With the bias
+branch at 10 uA, the schematic alone took the trim out of its range in 11 of
+the 30 samples (``doc/loads_bias_study.rst``). The codes' own needs span 37 to
+69 uA about a centre of 53 uA, under the sizing's 55.35 uA, and the samples'
+mean lies 2 uA over the nominal. The top of the range therefore lies only 2.0
+sigma over the samples' mean at code 31, while the bottom lies 3.7 sigma under
+it at codes 15 and 16.
