@@ -96,14 +96,15 @@ middle of each half (0.80 dB) and largest at its ends (1.76 dB), and its mean is
      - 21.04
 
 The supply current follows the number of conducting units. At ``tt`` it is
-0.620 mA at codes 15 and 16 and 1.075 mA at code 31, reference current
-included, and it changes by about 30 uA a code in between.
+0.689 mA at codes 15 and 16 and 1.144 mA at code 31, reference current
+included, and it changes by about 30 uA a code in between. The bias branch of
+the load segments carries 80 uA of it (``doc/loads_bias_study.rst``).
 
 Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/pga.toml`` at
-commit af5a22e, on the schematic netlist, at the finger of L = 0.8 um that the
+commit ae0ed98, whose netlists are those of commit eff22ff, on the schematic netlist, at the finger of L = 0.8 um that the
 length study of ``doc/pga_sizing.rst`` took. They are read from
 ``build/signoff/pga/spec/values.csv``. The predicted figures are those of
 ``pennant size pga`` in ``build/pga/sizing_report.txt`` of the same build,
@@ -145,7 +146,7 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
      - 42
    * - ``gain_error`` (dB)
      - at most 1.0
-     - 0.516
+     - 0.513
      - 0.496
      - 0.533
      - 0.497
@@ -154,7 +155,7 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
      - 0.54
    * - ``gain_spread`` (dB)
      - at most 2.0
-     - 0.272
+     - 0.273
      -
      -
      -
@@ -181,20 +182,20 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
      - 60
    * - ``supply_current`` (mA)
      - at most 2.0
-     - 1.075
-     - 1.052
-     - 1.070
-     - 1.077
-     - 1.093
-     - 1.103
+     - 1.144
+     - 1.117
+     - 1.138
+     - 1.147
+     - 1.164
+     - 1.173
      - 2.1
    * - ``cm_overshoot`` (%)
      - at most 20
-     - 7.771
-     - 0.038
-     - 0.083
-     - 11.392
-     - 15.709
+     - 9.201
+     - 0.000
+     - 0.000
+     - 12.960
+     - 17.496
      - 0.1 to 2.2
      - not stated
 
@@ -202,8 +203,9 @@ L = 2.5 um, are in this page's history at commit 89f1e7f.
 code's gain over them. The reference gives no corner figure, and its nearest
 one is the gain deviation over 0 to 100 C. The predicted overshoot is that of
 a two-pole loop with the predicted common-mode phase margin, 68.6 to 74.0
-degrees. The bench gives 7.8 % at ``tt``, 11.4 % at ``ff_cold`` and 15.7 % at
-``ff_hot``, under the 20 % row but far above the prediction. At commit
+degrees. The bench gives 9.2 % at ``tt``, 13.0 % at ``ff_cold`` and 17.5 % at
+``ff_hot``, under the 20 % row but far above the prediction. With the bias
+branch at 10 uA (commit af5a22e) it gave 7.8, 11.4 and 15.7 %. At commit
 00495c8, with 2.5 um loads and narrower diode switches, it gave 11.5, 13.9 and
 18.4 %. Which of the two changes lowered it is not traced. At the first
 finger, L = 2.5 um, it gave at most 0.38 %. The model of the common-mode loop
@@ -212,7 +214,7 @@ misses a part of the loop at the shorter finger, and the cause is not traced
 
 The rows ``codes_monotonic`` and ``gain_error`` also hold over 30 mismatch
 samples at ``tt``, with fixed seeds. Every sample has 32 rising codes, and the
-gain error of the samples runs from 0.459 to 0.590 dB.
+gain error of the samples runs from 0.476 to 0.597 dB.
 
 .. list-table:: Stretch rows, compared with the reference
    :header-rows: 1
