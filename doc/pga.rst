@@ -405,14 +405,14 @@ The input noise at ``ss_hot`` is 6.43 nV/rtHz at L = 0.8 um, above the 5.0
 nV/rtHz stretch limit, where the first finger of L = 2.5 um gave 4.87. The
 shorter finger carries 15 % less current and more flicker noise.
 
-The common-mode step overshoots up to 15.7 % at ``ff_hot``, under the 20 %
-row with a margin of 4.3 % of the step.
+The common-mode step overshoots up to 17.5 % at ``ff_hot``, under the 20 %
+row with a margin of 2.5 % of the step. With the bias branch at 10 uA it
+overshot up to 15.7 %.
 
 Not run yet
 -----------
 
 The block as a whole is not extracted. Every row after extraction waits for
-the layout of the PMOS loads, CMFB, bias, decoder, role switches and top cell,
-and so do the planted fault that halves one k unit of array 1, the mismatch
+the layout of the decoder, role switches and top cell, and so do the planted fault that halves one k unit of array 1, the mismatch
 rows on the extracted block and the ``area`` row. ``signoff/pending`` lists
 each of them.
