@@ -199,32 +199,32 @@ at the operating point of the code, with ``vcm`` at 1.213 V.
      - Code-31 bandwidth, schematic / extracted
      - Gain error
      - Span
-     - Common mode at codes 0, 15, 16, 31, extracted
+     - Common mode at codes 0, 15, 16, 31, schematic / extracted
    * - tt
      - 45.62 / 25.66 MHz
      - 0.513 / 0.514 dB
      - 43.278 / 43.271 dB
-     - 1.1813, 1.2539, 1.2539, 1.1773 V
+     - 1.1838, 1.2552, 1.2553, 1.1801 / 1.1813, 1.2539, 1.2539, 1.1773 V
    * - ss_cold
      - 48.79 / 28.22 MHz
      - 0.496 / 0.495 dB
      - 43.233 / 43.228 dB
-     - 1.1476, 1.2254, 1.2255, 1.1355 V
+     - 1.1501, 1.2266, 1.2267, 1.1388 / 1.1476, 1.2254, 1.2255, 1.1355 V
    * - ss_hot
      - 39.22 / 22.58 MHz
      - 0.533 / 0.533 dB
      - 43.097 / 43.090 dB
-     - 1.1594, 1.2454, 1.2455, 1.1510 V
+     - 1.1616, 1.2465, 1.2466, 1.1535 / 1.1594, 1.2454, 1.2455, 1.1510 V
    * - ff_cold
      - 55.40 / 30.69 MHz
      - 0.497 / 0.497 dB
      - 43.377 / 43.372 dB
-     - 1.1957, 1.2554, 1.2554, 1.1939 V
+     - 1.1985, 1.2571, 1.2572, 1.1970 / 1.1957, 1.2554, 1.2554, 1.1939 V
    * - ff_hot
      - 44.46 / 24.54 MHz
      - 0.516 / 0.517 dB
      - 43.303 / 43.295 dB
-     - 1.2017, 1.2749, 1.2750, 1.2005 V
+     - 1.2043, 1.2766, 1.2767, 1.2034 / 1.2017, 1.2749, 1.2750, 1.2005 V
 
 The three extractions leave 2.6 MHz over the 20 MHz of the bandwidth row at
 ss_hot, where the arrays alone left 5.8 MHz. Span and gain error move by at most
