@@ -9,7 +9,7 @@ SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
 .PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extract-c extracted-c \
-  commonmode commonmode-extracted wiring clean
+  commonmode commonmode-extracted wiring wiring-loads clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -133,3 +133,20 @@ wiring: layout
 	  --slice-netlist build/wiring/drawn/pga_slice.spice --placement build/gds/pga_arrays_placement.json \
 	  --sizing $(PGA_SIZING) --hold specs/wiring.toml $(foreach length,$(WIRING_TRIALS),--trial build/wiring/l$(subst .,p,$(length))) \
 	  --out specs/wiring.toml
+
+# Wiring model of the load matrix and the CMFB: the drawn matrix, its slice and the CMFB, and the matrix at
+# trial load fingers (length,width in um), each extracted with capacitance alone, then the fit into the
+# load block of specs/wiring.toml. Each extraction takes seconds on one core.
+comma := ,
+WIRING_LOAD_TRIALS := 2.0,2.37 2.5,2.37 4.0,2.37 3.0,2.2 3.0,2.5
+load_trial_folder = build/wiring_loads/l$(subst .,p,$(subst $(comma),_w,$(1)))
+load_trial_finger = --length $(word 1,$(subst $(comma), ,$(1))) --width $(word 2,$(subst $(comma), ,$(1)))
+
+wiring-loads: layout
+	$(BIN)/pennant wiring loads config --out build/wiring_loads/drawn
+	signoff extract build/wiring_loads/drawn/pga_c.toml pga_loads pga_load_slice pga_cmfb --to build/wiring_loads/drawn/extracted
+	$(foreach trial,$(WIRING_LOAD_TRIALS),$(BIN)/pennant wiring loads trial $(call load_trial_finger,$(trial)) \
+	  --out $(call load_trial_folder,$(trial)) && signoff extract $(call load_trial_folder,$(trial))/pga_c.toml \
+	  pga_loads pga_load_slice --to $(call load_trial_folder,$(trial))/extracted && ) true
+	$(BIN)/pennant wiring loads fit --drawn build/wiring_loads/drawn \
+	  $(foreach trial,$(WIRING_LOAD_TRIALS),--trial $(call load_trial_folder,$(trial))) --out specs/wiring.toml

@@ -1370,6 +1370,10 @@ def register(subparsers):
     outlines.add_argument("--out", default="tests/cases/wiring_outlines.tsv", help="outline table to write")
     outlines.set_defaults(run=run_outlines)
 
+    # Give the load matrix model its own actions
+    from pennant import wiring_loads
+    wiring_loads.register(actions.add_parser("loads", help="wiring capacitance model of the PMOS load matrix"))
+
 
 def build_commit(given):
     # Take the given commit, or ask git for the tree's
@@ -1420,7 +1424,14 @@ def run_fit(args):
     if held is not None:
         sources["held"] = f"{', '.join(HELD)} as fitted to the build of commit {origin}"
     lengths = [sample.geometry.pair_length_um for sample in samples]
+
+    # Carry the load matrix block of the file over, since pennant wiring loads fit writes it apart
+    from pennant.wiring_loads import split_block
+    kept = split_block(Path(args.out).read_text())[1] if Path(args.out).is_file() else ""
     write_coefficients(values, args.out, command, commit, lengths, sources, residuals)
+    if kept:
+        with open(args.out, "a") as handle:
+            handle.write("\n" + kept)
     print(f"wiring: wrote {args.out}", flush=True)
     return 0
 

@@ -22,6 +22,7 @@
 | Output common mode and trim current of each side at `tt` over mismatch samples, on the schematic or with extracted cells in place (`pennant commonmode`) | built, run outside CI by `make commonmode` and `make commonmode-extracted`, checked on the schematic by the flow tests in CI |
 | Threshold gradient between the two matrices, in closed form from gm/ID and in ngspice (`pennant gradient`) | built, the simulation checked by the flow tests in CI, figures in `doc/arrays.rst` |
 | Wiring capacitance model of the slice matrices, fitted to the two matrices extracted with capacitance alone at three finger lengths (`pennant wiring`, `specs/wiring.toml`) | built, fitted outside CI by `make wiring`, figures in `doc/arrays.rst` |
+| Wiring capacitance model of the load matrix, fitted to the matrix extracted with capacitance alone at six load fingers, and the CMFB's wiring on the outputs (`pennant wiring loads`, the load block of `specs/wiring.toml`) | built, fitted outside CI by `make wiring-loads`, not yet counted by the sizing, figures in `doc/loads_wiring.rst` |
 | Layout of the decoder, role switches and top cell, the fault, LDO, retargeting | not built yet, each listed in `signoff/pending` |
 
 ## Set-up on a fresh machine
@@ -69,6 +70,7 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make commonmode` | the operating point at codes 0, 15, 16 and 31 at `tt` without mismatch and for 30 mismatch samples, with the output common mode and the trim current of each side against the trim range of the sizing, in `build/commonmode/schematic/report.md`; the samples take about a minute with `JOBS=3` |
 | `make commonmode-extracted` | the same with `pga_arrays`, `pga_loads` and `pga_cmfb` replaced by their extractions with capacitance alone, which it makes first with `make extract-c`, in `build/extracted_c/commonmode/report.md` |
 | `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrices at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, holding the gate terms that two matrices cannot tell apart from the file it replaces, in about six minutes |
+| `make wiring-loads` | extracts `pga_loads`, the slice cut from it and `pga_cmfb` with capacitance alone, draws and extracts the load matrix at five trial load fingers in `build/wiring_loads/`, and fits the load block of `specs/wiring.toml`, in about a minute and a half once the block is drawn |
 
 Schematics, symbols, netlists and testbench decks are generated and committed. `signoff` compares them with the rebuilt ones, so after a change of the sizing you run `make update-views` and commit the result. GDS, extraction output and waveforms are never committed.
 
