@@ -197,17 +197,93 @@ outputs by about half, but they take under 3 fF of either output.
      - 3.54
      - 59.05
 
+Feeding the sizing
+------------------
+
+The committed sizing does not count the load matrix or the CMFB on the outputs
+yet. ``pennant size pga --loads-wiring`` adds their half-circuit wiring from
+the load block of the wiring model file to every choice it tries, on the
+matrix that ``pennant layout`` would draw for that choice's load finger.
+``make size`` leaves the flag off, and at commit f0f19ea it wrote the same
+``sizing.json`` with the flag in the code as without it. ``pennant wiring loads
+effect`` sizes the chosen finger, load length and unit current of a sizing file
+again, once without and once with the load matrix and the CMFB.
+
+At the committed choice (L = 0.8 um, load L = 3 um, unit current x 1.00) the
+two add 519 fF to each output's 957 fF of modelled wiring, 460 fF from the load
+matrix and 59 fF from the CMFB. The table gives the half-circuit output
+capacitance at code 31 and the code-31 bandwidth, beside the extracted runs of
+``doc/loads.rst`` (section "With the loads and the CMFB", commit eff22ff), which
+have the arrays, the loads and the CMFB extracted with capacitance alone.
+
+.. list-table:: ``pennant wiring loads effect`` at commit f0f19ea
+   :header-rows: 1
+
+   * - Corner
+     - Output capacitance (pF)
+     - Code-31 bandwidth, model (MHz)
+     - Change
+     - Extracted run (MHz)
+   * - ``tt``
+     - 2.826 / 3.345
+     - 29.74 / 26.09
+     - -12.3 %
+     - 25.66
+   * - ``ss_cold``
+     - 2.993 / 3.512
+     - 32.74 / 28.96
+     - -11.6 %
+     - 28.22
+   * - ``ss_hot``
+     - 3.090 / 3.609
+     - 25.50 / 22.56
+     - -11.5 %
+     - 22.58
+   * - ``ff_cold``
+     - 2.722 / 3.242
+     - 35.64 / 31.16
+     - -12.6 %
+     - 30.69
+   * - ``ff_hot``
+     - 2.729 / 3.249
+     - 28.19 / 24.63
+     - -12.7 %
+     - 24.54
+
+With both, the model lies within 2.6 % of the extracted runs at every corner
+and within 0.1 % at ``ss_hot``. The code-31 bandwidth at ``ss_hot`` falls under
+the sizing's target of 25 MHz and stays over the 20 MHz of the row. The role
+switches keep their widths of 72, 12, 35 and 8 um at this choice.
+
+``pennant size pga --loads-wiring`` at commit f0f19ea ran the whole study in
+390 s with two workers. It keeps the array finger at L = 0.8 um and the unit
+current at x 1.00 (1.173 mA), but takes the load length of 2.0 um in place of
+3.0 um, so the load finger narrows from 2.37 um to 1.54 um. The bandwidth then
+binds, at 25.2 MHz at ``ss_hot`` and a least margin of 0.258, where the
+committed sizing has 25.5 MHz and a margin of 0.272 on the gain error with
+mismatch. The load matrix and the CMFB add 399 fF to each output there. The next load lengths at L = 0.8 um give 23.8 MHz
+(2.5 um) and 22.6 MHz (3.0 um). The diode switch of array 1 widens from 72 to
+73 um, and the other switches keep their widths. L = 1.5 um falls to a margin of
+0.256 and loses the tie on its 1.673 mA.
+
 Limits
 ------
 
-- ``pga_loads`` cannot be drawn at a narrow load finger today. The ``outp`` bus
-  starts 2.8 um under the top of the top ring row, and each ring dummy's met3
-  tap pad ends 0.535 um over its bottom, so a slice under 3.335 um tall joins
-  them. A trial drawn with w = 2.0 um (3.33 um) or 1.5 um (3.01 um) fails LVS
-  with ``outp`` shorted to ``vdd``, and w = 2.1 um (3.43 um) passes. Under about
+- The study's load length of 2.0 um narrows the load finger to 1.54 um (two
+  fingers of 3.076 um a slice side). That lies outside the fitted widths, so
+  its 339 fF in the load matrix is extrapolated.
+- ``pga_loads`` cannot be drawn at that finger today. The ``outp`` bus starts
+  2.8 um under the top of the top ring row, and each ring dummy's met3 tap pad
+  ends 0.535 um over its bottom, so a slice under 3.335 um tall joins them. A
+  trial drawn with w = 2.0 um (3.33 um) or 1.5 um (3.01 um) fails LVS with
+  ``outp`` shorted to ``vdd``, and w = 2.1 um (3.43 um) passes. Under about
   3.64 um, which w = 2.31 um gives, the gap is also narrower than the 0.3 um
   met3 spacing of the kit. By that arithmetic the trial at w = 2.2 um of the
   fit has a gap of 0.195 um. No DRC ran on any trial.
 - A load segment of an odd finger count cannot be drawn, since each slice takes
-  two fingers a side, and the model cannot place it either.
-- The CMFB figure holds for the drawn cell.
+  two fingers a side. With the load wiring counted, the study rejects such
+  candidates at every array finger. The committed study's L = 0.5 um row takes
+  a load length of 4 um, whose segments have 33 fingers in the array 1 bit 0
+  group at the base current.
+- The CMFB figure holds for the drawn cell. The study keeps it at every choice,
+  though the CMFB's devices follow the current.

@@ -523,3 +523,52 @@ def test_predicted_lengths_are_finite(coefficients):
         parts = wiring_loads.predict(coefficients, geometry_at(length, 2.37))
         assert all(math.isfinite(parts[output][key]) and parts[output][key] > 0
                    for output in wiring_loads.OUTPUTS for key in ("ground_ff", "half_ff"))
+
+
+# Sizing
+
+def sizing_choice(load_width, load_length):
+    # The test sizing's finger and law with a load of the given width a slice side
+    from pennant import pga
+    law = pga.Law(bits=4, k=6, fingers=(22, 6), codes=32)
+    return pga.Choice(law=law, length=0.8, gm_id=17.0, width=1.02, tail_gm_id=11.0, tail_width=0.51, scale=1.0, vcm=1.213,
+                      load_length=load_length, load_width=load_width, nominal_vdd=1.8)
+
+
+def test_choice_wiring_is_the_planned_matrix_with_the_cmfb(coefficients):
+    found = wiring_loads.choice_wiring(coefficients, sizing_choice(4.74, 3.0))
+    print(f"load matrix and CMFB at the committed load: {found:.1f} fF")
+    assert found == pytest.approx(wiring_loads.output_wiring(coefficients, geometry_at(3.0, 2.37)))
+
+
+@pytest.mark.parametrize("load_width,passes", [(5.0, True), (5.01, False)])
+def test_choice_wiring_needs_two_fingers_a_side(coefficients, load_width, passes):
+    # Take the widest load of two fingers a side, and one whose three fingers no slice can hold
+    choice = sizing_choice(load_width, 3.0)
+    if passes:
+        assert wiring_loads.choice_wiring(coefficients, choice) > 0
+    else:
+        with pytest.raises(KitError, match="not a whole number of slices"):
+            wiring_loads.choice_wiring(coefficients, choice)
+
+
+def test_sizing_adds_the_loads_only_when_asked(coefficients):
+    from pennant import pga
+    design = pga.load_pga_design(REPOSITORY / "specs" / "pga.toml")
+    choice = sizing_choice(4.74, 3.0)
+    plain = pga.wiring_of(choice, design)
+    design["loads_wiring"] = coefficients
+    loaded = pga.wiring_of(choice, design)
+    print(f"output wiring {plain['output_ff']:.1f} fF, with the loads {loaded['output_ff']:.1f} fF")
+    assert "loads_output_ff" not in plain
+    assert loaded["arrays_output_ff"] == plain["output_ff"]
+    assert loaded["output_ff"] == pytest.approx(plain["output_ff"] + wiring_loads.choice_wiring(coefficients, choice))
+
+
+def test_effect_of_a_sizing_without_a_choice_fails(tmp_path):
+    path = tmp_path / "sizing.json"
+    data = json.loads(SIZING.read_text())
+    data.pop("choice", None)
+    path.write_text(json.dumps(data))
+    with pytest.raises(KitError, match="no readable choice"):
+        run_loads(["effect", "--sizing", str(path)])

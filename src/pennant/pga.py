@@ -916,13 +916,21 @@ def wiring_of(choice, design):
                                       group_slices=wiring.group_slices(law_.k, law_.bits, law_.slices), matrices=matrices)
     half = wiring.half_circuit(wiring.predict(design["wiring"], geometry))
     area = sum(matrix.columns * matrix.rows for matrix in geometry.matrices) * geometry.pitch_x_um * geometry.pitch_y_um
-    return {
+    found = {
         "output_ff": half["output_ff"],
         "gate_ff": list(half["gate_ff"]),
         "slice_um": list(outline),
         "matrix_area_um2": area,
         "matrices": matrices,
     }
+
+    # Add the load matrix and the CMFB to the outputs only where pennant size pga --loads-wiring asks for them
+    if design.get("loads_wiring") is not None:
+        from pennant import wiring_loads
+        found["arrays_output_ff"] = found["output_ff"]
+        found["loads_output_ff"] = wiring_loads.choice_wiring(design["loads_wiring"], choice)
+        found["output_ff"] += found["loads_output_ff"]
+    return found
 
 
 def settle(tables, corners, choice, design):
@@ -1238,9 +1246,11 @@ def report_text(result, design):
         f"  CMFB: {choice.cmfb['tail_current'] * 1e6:.1f} uA a pair, trim {choice.cmfb['trim_current'] * 1e6:.1f} uA a side, "
         f"trim to CMFB load ratio {choice.cmfb['trim_width'] / choice.cmfb['diode_width']:.2f}, "
         f"the trim moves {choice.cmfb['swing']:.0%} of the CMFB current between codes",
-        f"  wiring model: {choice.wiring['output_ff']:.0f} fF on each output, {choice.wiring['gate_ff'][0]:.0f} and "
-        f"{choice.wiring['gate_ff'][1]:.0f} fF on the array 1 and array 2 gate lines, slice "
-        f"{choice.wiring['slice_um'][0]:.2f} x {choice.wiring['slice_um'][1]:.2f} um",
+        f"  wiring model: {choice.wiring['output_ff']:.0f} fF on each output"
+        + (f" ({choice.wiring['arrays_output_ff']:.0f} fF in the arrays, {choice.wiring['loads_output_ff']:.0f} fF in the "
+           "load matrix and the CMFB)" if "loads_output_ff" in choice.wiring else "")
+        + f", {choice.wiring['gate_ff'][0]:.0f} and {choice.wiring['gate_ff'][1]:.0f} fF on the array 1 and array 2 gate "
+        f"lines, slice {choice.wiring['slice_um'][0]:.2f} x {choice.wiring['slice_um'][1]:.2f} um",
         "",
         "Predicted figures",
         f"{'corner':8} {'span':>6} {'error':>6} {'mono':>4} {'peak':>5} {'BW31':>6} {'supply':>6} {'share':>5} {'PM':>5} {'over':>5} {'Cout':>5}",
@@ -1308,6 +1318,9 @@ def register(kinds):
     parser.add_argument("--tables", default="build/gmid", help="folder of gm/ID tables")
     parser.add_argument("--out", default="build/pga/sizing.json", help="sizing file to write")
     parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs")
+    parser.add_argument("--loads-wiring", action="store_true",
+                        help="add the modelled wiring of the load matrix and the CMFB to the outputs, from the [loads] "
+                             "and [cmfb] tables of the wiring model file")
     parser.set_defaults(run=run)
 
 
@@ -1320,6 +1333,9 @@ def run(args):
 
     # Read targets and corners, and screen the bandwidth against the supply budget
     design = load_pga_design(args.spec)
+    if args.loads_wiring:
+        from pennant import wiring_loads
+        design["loads_wiring"] = wiring_loads.load_coefficients(design["pga"]["wiring_model"])
     corners = load_corners(design["limits"])
     screen(design)
     tables = {}

@@ -538,6 +538,15 @@ def cmfb_prediction(coefficients):
     return found
 
 
+def choice_wiring(coefficients, choice):
+    """Half-circuit wiring in fF of the load matrix and the CMFB for a sizing choice of pennant size pga."""
+    from pennant.pga_cells import load_finger, loads_cell
+
+    width, _ = load_finger(choice)
+    geometry = planned_geometry({"pga_loads": loads_cell(choice)}, choice.law.bits, round(width, 3), choice.load_length)
+    return output_wiring(coefficients, geometry)
+
+
 def output_wiring(coefficients, geometry):
     """Larger half-circuit wiring of the two outputs in the load matrix and the CMFB together, in fF."""
     matrix, cmfb = predict(coefficients, geometry), cmfb_prediction(coefficients)
@@ -945,6 +954,13 @@ def register(parser):
     table.add_argument("--nets-out", help="table of each output's ground, partner and half-circuit part to write as well")
     table.set_defaults(run=run_table)
 
+    effect = actions.add_parser("effect", help="size the chosen finger of a sizing file again with the load matrix and the "
+                                "CMFB on the outputs, and print both")
+    effect.add_argument("--spec", default="specs/pga.toml", help="design targets")
+    effect.add_argument("--tables", default="build/gmid", help="folder of gm/ID tables")
+    effect.add_argument("--sizing", default="build/pga/sizing.json", help="sizing file whose choice to size again")
+    effect.set_defaults(run=run_effect)
+
     outlines = actions.add_parser("outlines", help="draw the load device variants with Magic and tabulate their outlines")
     outlines.add_argument("--folder", default="build/wiring_loads/outlines", help="folder for the drawn variants")
     outlines.add_argument("--out", default="tests/cases/wiring_load_outlines.tsv", help="outline table to write")
@@ -1113,3 +1129,52 @@ def run_outlines(args):
         worst = max(worst, *(abs(a - b) for a, b in zip(vars(outline).values(), vars(formula).values())))
     print(f"wiring loads: wrote {args.out}, {len(found)} variants, largest difference from the formula {worst} nm", flush=True)
     return 0
+
+
+def effect_of(design, tables, corners, switches, length, load_length, factor):
+    """Result of pga.trial_at at one array finger, load length and unit current, as pennant size pga sizes it."""
+    from dataclasses import replace
+
+    from pennant import pga
+
+    nominal = corners[0]
+    base = pga.base_choice(design, tables, nominal.name, nominal.vdd, length)
+    choice = replace(base, load_length=load_length, nominal=dict(base.nominal))
+    return pga.trial_at(tables, corners, choice, base, design, switches, factor)
+
+
+def run_effect(args):
+    from pennant import pga
+    from pennant.kit import load_corners
+
+    # Read the choice of the sizing file, then the design with and without the load model
+    data = read_sizing_file(args.sizing)
+    try:
+        chosen = data["choice"]
+        length, load_length, factor = (float(chosen[key]) for key in ("pair_length_um", "load_length_um", "scale"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"sizing file {args.sizing} has no readable choice: {error}") from error
+    design = pga.load_pga_design(args.spec)
+    coefficients = load_coefficients(design["pga"]["wiring_model"])
+    corners = load_corners(design["limits"])
+    tables = {device: pga.load_tables(args.tables, device) for device in (pga.NFET, pga.PFET, pga.PFET_LVT)}
+    switches = pga.Switches(lambda node_of: pga.characterise(corners, "sky130", node_of, 1), design["pga"]["switch_node_drop_v"])
+    print(f"wiring loads: sizing L = {length:g} um, load L = {load_length:g} um, unit current x {factor:.2f} of "
+          f"{args.sizing} again, without and with the load matrix and the CMFB", flush=True)
+    plain = effect_of(design, tables, corners, switches, length, load_length, factor)
+    design["loads_wiring"] = coefficients
+    loaded = effect_of(design, tables, corners, switches, length, load_length, factor)
+
+    # One line a corner, then the switch widths
+    print(f"output wiring {plain['choice'].wiring['output_ff']:.0f} fF, with the loads "
+          f"{loaded['choice'].wiring['output_ff']:.0f} fF ({loaded['choice'].wiring['loads_output_ff']:.0f} fF in the load "
+          f"matrix and the CMFB)")
+    print(f"{'corner':8} {'Cout pF':>8} {'with':>6} {'BW31 MHz':>9} {'with':>6} {'change %':>9}")
+    for name, figures in plain["prediction"].items():
+        other = loaded["prediction"][name]
+        print(f"{name:8} {figures['c_output_pf']:8.3f} {other['c_output_pf']:6.3f} {figures['bw_top_mhz']:9.2f} "
+              f"{other['bw_top_mhz']:6.2f} {percent(other['bw_top_mhz'], figures['bw_top_mhz']):9.2f}")
+    for key in sorted(plain["choice"].switch_width):
+        print(f"switch {key}: {plain['choice'].switch_width[key]:.0f} um, with the loads {loaded['choice'].switch_width[key]:.0f} um")
+    return 0
+
