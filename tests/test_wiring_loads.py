@@ -300,11 +300,58 @@ def test_fit_takes_each_finger_once(samples, kit_tech):
         wiring_loads.fit([], kit_tech)
 
 
+@pytest.mark.parametrize("value,passes", [(0.0, True), (-1e-9, False)])
+def test_fit_takes_no_negative_site_term(samples, kit_tech, monkeypatch, value, passes):
+    # Give the slice alone a gate term of the value on its first drain
+    plain = wiring_loads.slice_values
+    monkeypatch.setattr(wiring_loads, "slice_values", lambda extraction: dict(plain(extraction), site_gate_first_ff=value))
+    if passes:
+        assert wiring_loads.fit(samples[:1], kit_tech)["site_gate_first_ff"] == value
+    else:
+        with pytest.raises(KitError, match="negative coefficients at l3_w2p37: site_gate_first_ff"):
+            wiring_loads.fit(samples[:1], kit_tech)
+
+
+def test_matrix_without_slices_fails(samples, kit_tech):
+    empty = replace(samples[0].geometry, nets=tuple((None,) * samples[0].geometry.columns for _ in samples[0].geometry.nets))
+    with pytest.raises(KitError, match="cannot determine crossing_ff"):
+        wiring_loads.fit([replace(samples[0], geometry=empty)], kit_tech)
+
+
 def test_far_finger_with_negative_terms_fails(coefficients):
     # Take the gate site term of the first drain below zero, far under the fitted fingers
     geometry = replace(geometry_at(3.0, 2.37), length_um=0.5, width_um=0.1)
     with pytest.raises(KitError, match="negative terms \\(site_gate_first_ff"):
         wiring_loads.predict(coefficients, geometry)
+
+
+@pytest.mark.parametrize("offset,passes", [(0.0, True), (-1e-6, False)])
+def test_partner_part_may_not_fall_under_zero(coefficients, offset, passes):
+    # Leave the outputs only their column ends at l = 4 um, past the sidewall's halo, and set those to the offset
+    values = dict(coefficients.values, pair_end_ff=offset, pair_end_ff_per_length=0.0, pair_end_ff_per_width=0.0)
+    geometry = geometry_at(4.0, 2.37)
+    if passes:
+        assert wiring_loads.predict(values, geometry)["outp"]["partner_ff"] == 0.0
+    else:
+        with pytest.raises(KitError, match="outp to outn -0.00 fF"):
+            wiring_loads.predict(values, geometry)
+
+
+@pytest.mark.parametrize("margin,passes", [(1e-6, True), (-1e-6, False)])
+def test_ground_part_must_stay_positive(coefficients, margin, passes):
+    # Take the column term down until the smaller ground part of the two lies the margin over zero
+    geometry = geometry_at(3.0, 2.37)
+    values = dict(coefficients.values, column_ff_per_um=0.0, column_ff_per_um_per_length=0.0, column_ff_per_um_per_width=0.0)
+    run = wiring_loads.output_terms(geometry, "outp")[wiring_loads.SUPPLY]["column_ff_per_um"]
+    least = min(parts["ground_ff"] for parts in wiring_loads.predict(values, geometry).values())
+    values["column_ff_per_um"] = (margin - least) / run
+    print(f"column term {values['column_ff_per_um']:.6f} fF/um over {run:.1f} um")
+    if passes:
+        found = wiring_loads.predict(values, geometry)
+        assert min(parts["ground_ff"] for parts in found.values()) == pytest.approx(margin, abs=1e-9)
+    else:
+        with pytest.raises(KitError, match="ground part"):
+            wiring_loads.predict(values, geometry)
 
 
 @pytest.mark.parametrize("larger", ["outp", "outn"])

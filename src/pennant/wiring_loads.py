@@ -18,7 +18,6 @@ from pennant.layout_cell import PSDM
 from pennant.layout_slice import MET3_WIDTH
 from pennant.pga_cells import FIXED, load_net
 from pennant.wiring import (
-    DRAWN_GRID,
     FINGER_EXTRA,
     build_commit,
     drawn_nm,
@@ -26,16 +25,16 @@ from pennant.wiring import (
     percent,
     read_capacitances,
     read_tech,
-    sidewall_ff_per_um,
     wire_ff_per_um,
 )
 
 # Outline of the kit's pfet generator at four fingers with the gate contacts on top, in nm, from
 # the drawings in tests/cases/wiring_load_outlines.tsv. The diffusion is 4 l + 5 FINGER_EXTRA wide
-# and sits DIFFUSION_DROP under the device origin. The implant grows it by IMPLANT_GROWTH, the
-# outline reaches WELL_SIDE past its ends, WELL_BOTTOM under it and WELL_TOP over it. Each gate pad
-# starts PAD_INSET past its finger's left strip and is l - PAD_SHORTFALL wide, PAD_LOW to PAD_HIGH
-# over the diffusion, and each strip starts STRIP_INSET past its finger pitch.
+# and sits DIFFUSION_DROP under the device origin. The implant grows it by IMPLANT_GROWTH, and the
+# outline reaches WELL_SIDE past its ends, WELL_BOTTOM under it and WELL_TOP over it. The first gate
+# pad starts PAD_INSET past the diffusion's left end, is l - PAD_SHORTFALL wide and lies PAD_LOW to
+# PAD_HIGH over the diffusion. The first strip starts STRIP_INSET past that end, and the pads and the
+# strips repeat on the finger pitch.
 DIFFUSION_DROP = 180
 IMPLANT_GROWTH = 125
 WELL_SIDE = 180
@@ -63,7 +62,6 @@ OUTLINE_COLUMNS = ("w", "l", "left", "bottom", "right", "top", "diffusion_bottom
 # drain is the left one, which pga_load_slice puts on outn and a swapped column on outp.
 OUTPUTS = ("outp", "outn")
 PARTNER = {"outp": "outn", "outn": "outp"}
-POSITIONS = ("first", "second")
 SLICE_DRAINS = {"first": "outn", "second": "outp"}
 SLICE_NETS = ["outp", "outn", "g", "vdd"]
 
@@ -100,6 +98,7 @@ CMFB_TERMS = {
     "outn_ground_ff": "outn to every net of pga_cmfb but outp, from its extraction",
     "pair_ff": "outp to outn in pga_cmfb, from its extraction",
 }
+
 
 # Device outline and slice frame
 
@@ -188,7 +187,7 @@ CMFB = "pga_cmfb"
 
 
 def slice_cell(cells):
-    """Cell of one active load slice, as pga_load_slice draws it: two fingers on each output."""
+    """Cell of one active load slice, with two fingers on each output, as pga_load_slice draws it."""
     variant = loads.slice_variant(cells)
     pair = loads.SLICE_FINGERS // 2
     devices = [{"name": name, "model": variant.model, "w": variant.w, "l": variant.l, "nf": pair,
@@ -223,6 +222,7 @@ def write_drawn(sizing_path, gds_folder, netlist_folder, folder):
     """Folder that extracts the drawn load matrix of a build, the slice cut from it and the CMFB."""
     from pennant.views import write_views
 
+    # Require the drawn cells, the placement and the schematics
     cells = load_cells(sizing_path)
     folder = Path(folder)
     gds_folder, netlist_folder = Path(gds_folder), Path(netlist_folder)
@@ -256,9 +256,9 @@ def write_trial(sizing_path, length, width, folder):
     from pennant.layout_devices import draw_devices
     from pennant.views import write_views
 
-    # Copy the sizing with every load segment at the trial finger
-    data = read_sizing_file(sizing_path)
+    # Check the sizing's cells, then copy it with every load segment at the trial finger
     load_cells(sizing_path)
+    data = read_sizing_file(sizing_path)
     segments = [device for device in data["cells"]["pga_loads"]["devices"] if device["role"] == "load"]
     if not segments:
         raise KitError(f"sizing file {sizing_path} has no load segment")
