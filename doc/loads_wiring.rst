@@ -22,7 +22,8 @@ The coefficients are the load block at the end of ``specs/wiring.toml``, which
 when it rewrites the arrays' part. ``make wiring-loads`` draws, extracts and
 fits everything in about a minute and a half, and in eight minutes when it must
 size and draw the block again first. The figures of this note come from the build of commit
-f0f19ea, which ``make wiring-loads`` extracted with capacitance alone.
+f0f19ea, which ``make wiring-loads`` extracted with capacitance alone and
+fitted with the code of commit 531f232.
 
 Terms
 -----
@@ -95,7 +96,7 @@ where the columns end.
      -
      - kit
 
-At the drawn matrix the slices give 354 fF of each output's 436 fF ground
+At the drawn matrix the slices give 354 fF of each output's 435 fF ground
 part, the gate lines 68 fF and the bus 15 fF. The column term corrects the
 slice alone, whose column ends couple to the substrate outside its well where
 the matrix runs the columns on. It may be negative, and so may the term at the
@@ -204,8 +205,8 @@ The committed sizing does not count the load matrix or the CMFB on the outputs
 yet. ``pennant size pga --loads-wiring`` adds their half-circuit wiring from
 the load block of the wiring model file to every choice it tries, on the
 matrix that ``pennant layout`` would draw for that choice's load finger.
-``make size`` leaves the flag off, and at commit f0f19ea it wrote the same
-``sizing.json`` with the flag in the code as without it. ``pennant wiring loads
+``make size`` leaves the flag off, and with the code of commit b8daa7f it wrote
+the same ``sizing.json`` as at commit f0f19ea. ``pennant wiring loads
 effect`` sizes the chosen finger, load length and unit current of a sizing file
 again, once without and once with the load matrix and the CMFB.
 
@@ -216,7 +217,7 @@ capacitance at code 31 and the code-31 bandwidth, beside the extracted runs of
 ``doc/loads.rst`` (section "With the loads and the CMFB", commit eff22ff), which
 have the arrays, the loads and the CMFB extracted with capacitance alone.
 
-.. list-table:: ``pennant wiring loads effect`` at commit f0f19ea
+.. list-table:: ``pennant wiring loads effect`` of commit b8daa7f on the build of commit f0f19ea
    :header-rows: 1
 
    * - Corner
@@ -255,8 +256,8 @@ and within 0.1 % at ``ss_hot``. The code-31 bandwidth at ``ss_hot`` falls under
 the sizing's target of 25 MHz and stays over the 20 MHz of the row. The role
 switches keep their widths of 72, 12, 35 and 8 um at this choice.
 
-``pennant size pga --loads-wiring`` at commit f0f19ea ran the whole study in
-390 s with two workers. It keeps the array finger at L = 0.8 um and the unit
+``pennant size pga --loads-wiring --jobs 2`` of commit b8daa7f ran the whole
+study on the build of commit f0f19ea in 390 s. It keeps the array finger at L = 0.8 um and the unit
 current at x 1.00 (1.173 mA), but takes the load length of 2.0 um in place of
 3.0 um, so the load finger narrows from 2.37 um to 1.54 um. The bandwidth then
 binds, at 25.2 MHz at ``ss_hot`` and a least margin of 0.258, where the
