@@ -9,7 +9,7 @@ SIZING := build/pga/unit.json
 PGA_SIZING := build/pga/sizing.json
 
 .PHONY: install gmid size views layout operating signoff pga test update-views update-layout extracted-ac extract-c extracted-c \
-  commonmode commonmode-extracted wiring wiring-loads clean
+  commonmode commonmode-extracted cmstep-extracted wiring wiring-loads clean
 
 # Python package and its dependencies
 install: $(VENV)/installed
@@ -102,6 +102,12 @@ extracted-c: extract-c
 	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_arrays.spice
 	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_loads.spice --pair outp:outn --pair outn:outp
 	$(BIN)/pennant extracted --caps build/extracted_c/netlists/pga_cmfb.spice --pair outp:outn --pair outn:outp
+
+# Common-mode step at tt, ff_cold and ff_hot on the schematic and with the three extracted cells, a study
+# outside CI; each extracted run takes about ten minutes on one thread
+cmstep-extracted: extracted-c
+	$(BIN)/python studies/cmstep_extracted.py $(JOBS)
+	for folder in build/study_cmstep/*/*; do echo $$folder; $(BIN)/pennant measure cmstep --folder $$folder || exit 1; done
 
 # Output common mode and trim current of each side at tt over mismatch samples with the seeds 1 to N, on the
 # schematic, then with the arrays, loads and CMFB extracted with capacitance alone. Each sample takes seconds

@@ -254,6 +254,40 @@ extracted --caps`` on the same extractions, is in fF:
      - 54.0
      - 55.5
 
+Common-mode step
+----------------
+
+``make cmstep-extracted`` runs the ``cmstep`` deck (``studies/cmstep_extracted.py``)
+at the three corners where the schematic overshoots, on the schematic and on
+the netlist of the section above, one thread a run. It ran outside CI on the
+build of commit 3d09071, and the schematic's runs reproduce the figures of
+``signoff run`` to the fourth digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overshoot, schematic
+     - Overshoot, extracted
+     - Predicted by the two-pole model
+   * - tt
+     - 9.20 % (code 16)
+     - 3.73 % (code 0)
+     - 0.9 %
+   * - ff_cold
+     - 12.96 % (code 16)
+     - 5.29 % (code 0)
+     - 1.6 %
+   * - ff_hot
+     - 17.50 % (code 16)
+     - 4.36 % (code 0)
+     - 2.2 %
+
+The wiring of the three cells slows the output pole of the common-mode loop,
+which leaves more margin to the poles inside the CMFB, and the overshoot falls
+to a third of the schematic's. The model counts the arrays' wiring and so lies
+closer to the extracted figure, but it still predicts 2 to 4 points less.
+
 Matching of the loads
 ---------------------
 

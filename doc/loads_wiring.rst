@@ -273,14 +273,16 @@ Limits
 - The study's load length of 2.0 um narrows the load finger to 1.54 um (two
   fingers of 3.076 um a slice side). That lies outside the fitted widths, so
   its 339 fF in the load matrix is extrapolated.
-- ``pga_loads`` cannot be drawn at that finger today. The ``outp`` bus starts
-  2.8 um under the top of the top ring row, and each ring dummy's met3 tap pad
-  ends 0.535 um over its bottom, so a slice under 3.335 um tall joins them. A
-  trial drawn with w = 2.0 um (3.33 um) or 1.5 um (3.01 um) fails LVS with
-  ``outp`` shorted to ``vdd``, and w = 2.1 um (3.43 um) passes. Under about
-  3.64 um, which w = 2.31 um gives, the gap is also narrower than the 0.3 um
-  met3 spacing of the kit. By that arithmetic the trial at w = 2.2 um of the
-  fit has a gap of 0.195 um. No DRC ran on any trial.
+- The trials of the fit were drawn with a 1.8 um ``outp`` bus that starts
+  2.8 um under the top of the top ring row, while each ring dummy's met3 tap pad
+  ends 0.535 um over its bottom. A slice under 3.335 um tall joined them, so a
+  trial drawn with w = 2.0 um (3.33 um) or 1.5 um (3.01 um) failed LVS with
+  ``outp`` shorted to ``vdd``, and under about 3.64 um the gap was narrower than
+  the kit's 0.3 um met3 spacing. The trial at w = 2.2 um of the fit had a gap
+  of 0.195 um, and no DRC ran on any trial. ``pennant layout`` now narrows both
+  buses in a low slice so that they keep the spacing, and refuses a slice under
+  2.835 um tall, whose bus would be under 1 um (``bus_width`` of
+  ``src/pennant/layout_loads.py``). The trials were not drawn again with it.
 - A load segment of an odd finger count cannot be drawn, since each slice takes
   two fingers a side. With the load wiring counted, the study rejects such
   candidates at every array finger. The committed study's L = 0.5 um row takes

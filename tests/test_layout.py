@@ -322,3 +322,24 @@ def test_load_segment_of_another_finger_fails(sizing):
 def test_sizing_without_the_load_cell_fails():
     with pytest.raises(KitError, match="no load cell"):
         layout_loads.load_devices({"pga_slice": {}})
+
+
+def test_output_bus_keeps_its_width_in_the_drawn_slice():
+    assert layout_loads.bus_width(3700) == layout_loads.OUTPUT_BUS
+
+
+def test_output_bus_narrows_in_a_lower_slice_and_clears_the_supply_pads():
+    height = 3335
+    width = layout_loads.bus_width(height)
+    pad_top = layout_slice.TAP_Y + layout_slice.MET3_PAD[1] // 2
+    print(f"slice {height} nm: bus {width} nm, {height - layout_loads.OUTPUT_BUS_EDGE - width - pad_top} nm over the pads")
+    assert width < layout_loads.OUTPUT_BUS
+    assert height - layout_loads.OUTPUT_BUS_EDGE - width - pad_top >= layout_loads.MET3_SPACING
+
+
+def test_slice_just_too_low_for_the_bus_fails():
+    least = layout_loads.OUTPUT_BUS_EDGE + layout_slice.TAP_Y + layout_slice.MET3_PAD[1] // 2 \
+        + layout_loads.MET3_SPACING + layout_loads.OUTPUT_BUS_LEAST
+    assert layout_loads.bus_width(least) == layout_loads.OUTPUT_BUS_LEAST
+    with pytest.raises(KitError, match="for the outp bus"):
+        layout_loads.bus_width(least - 5)

@@ -15,6 +15,7 @@ from pennant.layout_cell import INSTANCE_NAME_PROPERTY, LI, LICON, MCON, MET1, M
 from pennant.layout_devices import Variant
 from pennant.layout_slice import (
     MET1_PAD,
+    MET3_PAD,
     MET2_PAD,
     MET2_PITCH,
     MET2_WIDTH,
@@ -72,7 +73,11 @@ COLLECTOR_GAP = 1400
 # the outp bus as far under the top of the top ring row.
 OUTPUT_BUS_EDGE = 1000
 OUTPUT_BUS = 1800
+OUTPUT_BUS_LEAST = 1000
 BUS_EXIT = 2000
+
+# Spacing of two met3 shapes (m3.2), in nm
+MET3_SPACING = 300
 
 # Supply buses on met4 at the outer edge of the ring rows, narrow enough to clear the output buses
 SUPPLY_BUS = 600
@@ -289,6 +294,21 @@ def draw_load_slice(layout, name, device, frame, dummy):
     return top
 
 
+def bus_width(height):
+    """Width in nm of the output buses in a ring row of the given height.
+
+    The outp bus ends OUTPUT_BUS_EDGE under the top of the top ring row, whose dummies hold
+    their met3 supply pads at the bottom, so a low row leaves the bus less room. Fails when
+    the room is under OUTPUT_BUS_LEAST, rather than short the bus to those pads.
+    """
+    pad_top = TAP_Y + MET3_PAD[1] // 2
+    room = height - OUTPUT_BUS_EDGE - pad_top - MET3_SPACING
+    if room < OUTPUT_BUS_LEAST:
+        raise KitError(f"a load slice of {height / 1000:.3f} um leaves {room / 1000:.3f} um for the outp bus over the ring "
+                       f"dummies' supply pads, under the {OUTPUT_BUS_LEAST / 1000:.3f} um a bus needs")
+    return min(OUTPUT_BUS, room)
+
+
 def swapped_column(column):
     """Whether the slices of an inner site column put their first drain on outp.
 
@@ -389,10 +409,11 @@ def draw_matrix(layout, frame, matrix, cells, nets, device_folder):
 
     # Output columns of every inner site column, outp up to its bus over the top ring row and outn down to
     # its bus over the bottom one, both buses mirrored about the matrix's middle row and out past its right edge
-    outp_y = top_edge - OUTPUT_BUS_EDGE - OUTPUT_BUS
+    bus = bus_width(height)
+    outp_y = top_edge - OUTPUT_BUS_EDGE - bus
     outn_y = OUTPUT_BUS_EDGE
-    outp = db.Box(width, outp_y, right_edge + BUS_EXIT, outp_y + OUTPUT_BUS)
-    outn = db.Box(width, outn_y, right_edge + BUS_EXIT, outn_y + OUTPUT_BUS)
+    outp = db.Box(width, outp_y, right_edge + BUS_EXIT, outp_y + bus)
+    outn = db.Box(width, outn_y, right_edge + BUS_EXIT, outn_y + bus)
     low, high = min(interior) * height, (max(interior) + 1) * height
     for column in range(1, columns - 1):
         x0 = column * width
