@@ -257,11 +257,11 @@ extracted --caps`` on the same extractions, is in fF:
 Common-mode step
 ----------------
 
-``make cmstep-extracted`` runs the ``cmstep`` deck (``studies/cmstep_extracted.py``)
-at the three corners where the schematic overshoots, on the schematic and on
-the netlist of the section above, one thread a run. It ran outside CI on the
-build of commit 3d09071, and the schematic's runs reproduce the figures of
-``signoff run`` to the fourth digit.
+``studies/cmstep_extracted.py`` runs the ``cmstep`` deck at the three corners
+where the schematic overshoots, on the schematic and on the netlist of the
+section above, one thread a run, and ``make cmstep-extracted`` runs it after
+``make extracted-c``. It ran outside CI on the build of commit d18f518, and the
+schematic's runs reproduce the figures of ``signoff run`` to the fourth digit.
 
 .. list-table::
    :header-rows: 1
@@ -283,9 +283,10 @@ build of commit 3d09071, and the schematic's runs reproduce the figures of
      - 4.36 % (code 0)
      - 2.2 %
 
-The wiring of the three cells slows the output pole of the common-mode loop,
-which leaves more margin to the poles inside the CMFB, and the overshoot falls
-to a third of the schematic's. The model counts the arrays' wiring and so lies
+With the three cells extracted the overshoot falls to between a quarter and
+two fifths of the schematic's. The likely cause is that their wiring slows the
+output pole of the common-mode loop and leaves more margin to the poles inside
+the CMFB, which no loop analysis has checked yet. The model counts the arrays' wiring and so lies
 closer to the extracted figure, but it still predicts 2 to 4 points less.
 
 Matching of the loads

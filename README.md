@@ -69,6 +69,7 @@ Set `JOBS` to the number of parallel ngspice runs of the gm/ID sweep, for exampl
 | `make extracted-c` | extracts `pga_arrays`, `pga_loads` and `pga_cmfb` with capacitance alone and runs the `ac` deck with them in place of their schematics at the five corners, with `JOBS` runs at once, then prints each one's wiring on its port nets; each run takes three to six minutes on one thread |
 | `make commonmode` | the operating point at codes 0, 15, 16 and 31 at `tt` without mismatch and for 30 mismatch samples, with the output common mode and the trim current of each side against the trim range of the sizing, in `build/commonmode/schematic/report.md`; the samples take about a minute with `JOBS=3` |
 | `make commonmode-extracted` | the same with `pga_arrays`, `pga_loads` and `pga_cmfb` replaced by their extractions with capacitance alone, which it makes first with `make extract-c`, in `build/extracted_c/commonmode/report.md` |
+| `make cmstep-extracted` | after `make extracted-c`, the `cmstep` deck at `tt`, `ff_cold` and `ff_hot` on the schematic and with the three extracted cells, by `studies/cmstep_extracted.py`, in `build/study_cmstep/`; each extracted run takes about ten minutes on one thread |
 | `make wiring` | extracts `pga_slice` and `pga_arrays` with capacitance alone, draws and extracts the matrices at finger lengths of 1.0 um and 0.5 um in `build/wiring/`, and fits `specs/wiring.toml`, holding the gate terms that two matrices cannot tell apart from the file it replaces, in about six minutes |
 | `make wiring-loads` | extracts `pga_loads`, the slice cut from it and `pga_cmfb` with capacitance alone, draws and extracts the load matrix at five trial load fingers in `build/wiring_loads/`, and fits the load block of `specs/wiring.toml`, in about a minute and a half once the block is drawn |
 
