@@ -26,8 +26,9 @@ Study
 ``pennant commonmode`` ran the operating point at codes 0, 15, 16 and 31 at tt
 for 30 mismatch samples with the seeds 1 to 30, on the schematic, with the bias
 cell of the schematic of commit 2cbb8d7 changed as the table says and nothing
-else. Each changed netlist is in ``build/study_bias/``, written by hand for the
-study and not committed. The last row adds 150 uA of ideal reference inside the
+else. Each changed netlist is ``netlist/pga.spice`` of that commit with the
+``mult`` and ``m`` of the named devices multiplied, kept in ``build/study_bias/``
+and not committed. The last row adds 150 uA of ideal reference inside the
 bias cell for the study alone, so that all three bias devices are sixteen times
 larger at the same density.
 

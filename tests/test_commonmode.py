@@ -8,7 +8,7 @@ import pytest
 
 from pennant import cli, commonmode
 from pennant.extracted import assemble
-from pennant.kit import Corner, KitError
+from pennant.kit import Corner, KitError, kit_root
 from pennant.measure import MeasureError
 from pennant.spread import corner_header
 
@@ -303,6 +303,10 @@ def test_probe_check_catches_a_factor_of_two(quotient, holds):
 def test_sample_header_is_that_of_signoff():
     print("header of seed 1 at tt against the first lines of signoff's tt_sample_1 deck")
     fixture = [line.rstrip() for line in (FIXTURES / "signoff_tt_sample_1_header.sp").read_text().splitlines()[1:]]
+
+    # Map the kit folder of the machine that wrote the fixture to this machine's
+    written = next(line.split()[1] for line in fixture if line.startswith(".include")).split("/libs.tech/")[0]
+    fixture = [line.replace(written, str(kit_root("sky130"))) for line in fixture]
     assert corner_header(TT, "sky130", 1) == fixture
 
 
