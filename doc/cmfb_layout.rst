@@ -30,9 +30,10 @@ The other strips reach met2 tracks that run along the row, and the gate contacts
 reach met2 tracks beyond them. Met3 columns join each net's tracks from row to
 row and carry the port labels.
 
-The figures of this note come from commit c731ffa, with the sizing that
-``pennant size pga`` writes at that commit (finger L = 0.8 um), by these
-commands::
+The figures of ``pga_cmfb`` in this note come from commit c731ffa, with the
+sizing that ``pennant size pga`` writes at that commit (finger L = 0.8 um), and
+those of ``pga_bias`` from commit eff22ff, whose sizing runs the bias branch at
+80 uA (``doc/loads_bias_study.rst``), by these commands::
 
     pennant layout --sizing build/pga/sizing.json --out build/gds --report build/layout
     signoff run signoff/pga.toml --only drc,lvs,pex
@@ -58,11 +59,11 @@ Cells
      - 14
      - 7
    * - ``pga_bias``
-     - 28.97 um x 10.93 um
-     - 316.5 um2
-     - 22
-     - 6
-     - 3
+     - 61.87 um x 25.37 um
+     - 1569.3 um2
+     - 141
+     - 14
+     - 7
 
 Rows of ``pga_cmfb``
 --------------------
@@ -148,8 +149,9 @@ Rows of ``pga_bias``
 --------------------
 
 From the bottom, the cell holds a p-tap strip, the mirror row with its
-``ibias`` gate track above it, and then the n-well with the two diode rows
-facing each other across the ``vbp`` track between two n-tap strips.
+``ibias`` gate track above it, and then the n-well with six diode rows, in
+three pairs that face each other across a ``vbp`` track, with an n-tap strip
+under, between and over the pairs.
 
 .. list-table::
    :header-rows: 1
@@ -160,21 +162,22 @@ facing each other across the ``vbp`` track between two n-tap strips.
      - Gates with dummies
      - Finger order
    * - ``mirror``
-     - ``MBN``, ``MBM`` (5 fingers each)
+     - ``MBN`` (5 fingers), ``MBM`` (40 fingers)
      - ``nfet_01v8``, 0.52 um x 0.8 um
-     - 12
-     - D MBN MBM MBM MBN MBN MBM MBM MBN MBN MBM D
-   * - ``diode0``, ``diode1``
-     - ``MBP`` (12 fingers)
+     - 47
+     - D, 4 MBM, 2 MBN, 22 MBM, 2 MBN, 14 MBM, MBN, D
+   * - ``diode0`` to ``diode5``
+     - ``MBP`` (96 fingers)
      - ``pfet_01v8``, 2.37 um x 3 um
-     - 8 a row
-     - D MBP MBP MBP MBP MBP MBP D
+     - 18 a row
+     - D, 16 MBP, D
 
 The two mirror devices share one variant. The sizing gives ``MBN`` 0.522 um
 and ``MBM`` 0.520 um, and the 5 nm grid draws both at 0.520 um, which LVS holds
-within its 1 %. ``MBN`` and ``MBM`` lie 0.109 um to either side of their common
-centroid, which is 0.1 finger pitch. The row's dummies sit on ``ibias`` and
-``vbp``. ``MBP`` takes the load segments' own finger, and its two rows share one
+within its 1 %. The search puts the centroids of ``MBN`` and ``MBM`` on one
+point, but the five ``MBN`` fingers spread unevenly along the row, two left of
+its middle and three right of it, one of them at the row's end. The row's dummies sit on ``ibias`` and
+``vbp``. ``MBP`` takes the load segments' own finger, and its six rows share one
 centroid.
 
 Ports
@@ -238,7 +241,7 @@ Sign-off
      - 3 devices and 4 ports match
    * - Extraction, capacitance alone
      - 380.0 fF of wiring
-     - 59.6 fF of wiring
+     - 309.0 fF of wiring
 
 The farthest diffusion edge lies 5.41 um from the centre line of its tap strip,
 and Magic's latch-up rules LU.2 and LU.3 allow 15 um.
