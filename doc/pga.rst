@@ -104,7 +104,7 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/pga.toml`` at
-commit ae0ed98, whose netlists are those of commit eff22ff, on the schematic netlist, at the finger of L = 0.8 um that the
+commit f0f19ea, whose netlists are those of commit eff22ff, on the schematic netlist, at the finger of L = 0.8 um that the
 length study of ``doc/pga_sizing.rst`` took. They are read from
 ``build/signoff/pga/spec/values.csv``. The predicted figures are those of
 ``pennant size pga`` in ``build/pga/sizing_report.txt`` of the same build,
