@@ -838,22 +838,21 @@ def report(drawn, name):
         print(f"layout: {name}: {group} centroids (dx dy um) {text}, worst {worst / 1000:.3f} um", flush=True)
 
 
-def draw_cmfb(layout, cells, device_folder):
-    """Draw pga_cmfb and return what the report gives of it."""
-    body = cell_body(cells, "pga_cmfb")
-    groups, stack = cmfb_plan(body)
-    drawn = build_cell(layout, "pga_cmfb", groups, stack, body["ports"], CMFB_COLUMNS, device_folder)
-    report(drawn, "pga_cmfb")
+def draw_planned(layout, cells, device_folder, name, plan, columns):
+    """Draw one cell from its plan and return what the report gives of it."""
+    body = cell_body(cells, name)
+    groups, stack = plan(body)
+    drawn = build_cell(layout, name, groups, stack, body["ports"], columns, device_folder)
+    report(drawn, name)
     return drawn
+
+
+def draw_cmfb(layout, cells, device_folder):
+    return draw_planned(layout, cells, device_folder, "pga_cmfb", cmfb_plan, CMFB_COLUMNS)
 
 
 def draw_bias(layout, cells, device_folder):
-    """Draw pga_bias and return what the report gives of it."""
-    body = cell_body(cells, "pga_bias")
-    groups, stack = bias_plan(body)
-    drawn = build_cell(layout, "pga_bias", groups, stack, body["ports"], BIAS_COLUMNS, device_folder)
-    report(drawn, "pga_bias")
-    return drawn
+    return draw_planned(layout, cells, device_folder, "pga_bias", bias_plan, BIAS_COLUMNS)
 
 
 def build_cmfb(layout, cells, device_folder):

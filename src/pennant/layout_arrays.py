@@ -402,14 +402,7 @@ def draw_switches(builder, layout, devices, device_folder, tail_x, frame, interi
     left, right = start - 1000, row_right + 500
     centre = tap_y
     builder.box(PSDM, left, centre - 345, right, centre + 345)
-    builder.box(TAP, left, centre - 205, right, centre + 205)
-    builder.box(LI, left, centre - 205, right, centre + 205)
-    builder.box(MET1, left, centre - 250, right, centre + 250)
-    x = left + 345
-    while x <= right - 345:
-        builder.cut(LICON, x, centre, TAP_CUT)
-        builder.cut(MCON, x, centre, TAP_CUT)
-        x += TAP_PITCH
+    tap_strip(builder, left, right, centre)
     # Tie the strip to the first slice strap over it, so that no new met4 runs beside an output column
     column = max(0, -(-(left + 345 - frame.width // 2) // frame.width))
     strap_x = column * frame.width + frame.width // 2
@@ -419,3 +412,15 @@ def draw_switches(builder, layout, devices, device_folder, tail_x, frame, interi
     strap = db.Box(strap_x - MET4_WIDTH // 2, centre - MET4_WIDTH // 2, strap_x + MET4_WIDTH // 2, SUPPLY_BUS)
     builder.box(MET4, strap.left, strap.bottom, strap.right, strap.top)
     return lines, strap, centre - 345
+
+
+def tap_strip(builder, left, right, centre):
+    """Draw a contacted tap strip with its first metal, cut at the tap pitch; the caller adds the implant."""
+    builder.box(TAP, left, centre - 205, right, centre + 205)
+    builder.box(LI, left, centre - 205, right, centre + 205)
+    builder.box(MET1, left, centre - 250, right, centre + 250)
+    x = left + 345
+    while x <= right - 345:
+        builder.cut(LICON, x, centre, TAP_CUT)
+        builder.cut(MCON, x, centre, TAP_CUT)
+        x += TAP_PITCH

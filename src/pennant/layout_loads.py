@@ -9,7 +9,7 @@ from pennant.kit import KitError
 from pennant.layout_arrays import (
     SWITCH_PITCH,
     switch_variant,
-    via_array,
+    tap_strip,
 )
 from pennant.layout_cell import INSTANCE_NAME_PROPERTY, LI, LICON, MCON, MET1, MET2, MET3, PSDM, TAP, VIA1, VIA2, read_geometry
 from pennant.layout_devices import Variant
@@ -29,7 +29,6 @@ from pennant.layout_slice import (
     TAP_INSET,
     TAP_MET1_INSET,
     TAP_MET1_WIDTH,
-    TAP_PITCH,
     TAP_WIDTH,
     TAP_Y,
     VIA1_SIZE,
@@ -551,15 +550,3 @@ def draw_switches(builder, layout, devices, device_folder, collector_x, tops):
     builder.stack(strap_x, centre, 4)
     builder.box(MET4, strap_x - MET4_WIDTH // 2, centre - MET4_WIDTH // 2, strap_x + MET4_WIDTH // 2, SUPPLY_BUS)
     return ports
-
-
-def tap_strip(builder, left, right, centre):
-    # Contacted tap with its first metal, cut at the tap pitch
-    builder.box(TAP, left, centre - 205, right, centre + 205)
-    builder.box(LI, left, centre - 205, right, centre + 205)
-    builder.box(MET1, left, centre - 250, right, centre + 250)
-    x = left + 345
-    while x <= right - 345:
-        builder.cut(LICON, x, centre, TAP_CUT)
-        builder.cut(MCON, x, centre, TAP_CUT)
-        x += TAP_PITCH

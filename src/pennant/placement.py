@@ -276,7 +276,15 @@ def place(groups, pitch_x_um, pitch_y_um, aspect_max=1.5):
         placed[site] = ("slice", key[0], key[1], first)
         placed[partner] = ("slice", key[0], key[1], second)
 
-    # Build the matrix with its ring, row by row from the bottom
+    return ringed(placed, columns, rows, pitch_x_um, pitch_y_um)
+
+
+def ringed(placed, columns, rows, pitch_x_um, pitch_y_um):
+    """Matrix of an interior with its ring, row by row from the bottom.
+
+    placed maps interior sites (column, row) to (kind, array, group, name), and every
+    other interior site is a spare dummy.
+    """
     sites = []
     for row in range(rows + 2):
         for column in range(columns + 2):
@@ -781,18 +789,9 @@ def place_banded(groups, columns, rows, pitch_x_um, pitch_y_um, nets, most_nets)
                            f"more than the {most_nets} that a row carries")
 
     # Build the matrix with its ring
-    sites = []
-    for row in range(rows + 2):
-        for column in range(columns + 2):
-            if row in (0, rows + 1) or column in (0, columns + 1):
-                sites.append(Site(column, row, "ring", None, None, None))
-                continue
-            kind, key, name = placed.get((column - 1, row - 1), ("dummy", None, None))
-            if kind == "slice":
-                sites.append(Site(column, row, "slice", key[0], key[1], name))
-            else:
-                sites.append(Site(column, row, "dummy", None, None, None))
-    return Placement(columns + 2, rows + 2, pitch_x_um, pitch_y_um, sites)
+    entries = {site: (kind, key[0], key[1], name) if kind == "slice" else ("dummy", None, None, None)
+               for site, (kind, key, name) in placed.items()}
+    return ringed(entries, columns, rows, pitch_x_um, pitch_y_um)
 
 
 def banded_size(groups, pitch_x_um, pitch_y_um, aspect_max=1.5):
