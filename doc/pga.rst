@@ -34,7 +34,8 @@ Ports
      - 1.8 V nominal, 1.62 V to 1.98 V
    * - ``inp``, ``inn``
      - input
-     - differential input, common mode at ``vcm``
+     - differential input, common mode at ``vcm``, driven from a
+       low-impedance source
    * - ``outp``, ``outn``
      - output
      - differential output, common mode held near ``vcm`` by the CMFB
@@ -48,8 +49,12 @@ Ports
      - input
      - 10 uA reference current sunk into the block
 
-The testbenches drive ``vcm`` and ``ibias`` from ideal sources, which stand for
-the bias generator of the chip. No ideal element is inside the block.
+The testbenches drive ``inp``, ``inn``, ``vcm`` and ``ibias`` from ideal
+sources, which stand for the driver and the bias generator of the chip. The
+inputs load their driver with the gate capacitance of the input array through
+the role switches, so a source resistance lowers the code-31 bandwidth, and the
+bandwidth figures hold only for a low-impedance driver. No ideal element is
+inside the block.
 
 Normal operation
 ----------------
@@ -57,9 +62,14 @@ Normal operation
 You set the gain with the 5-bit word. The gain rises with the word across all
 32 codes, from -22.23 dB at code 0 to 21.04 dB at code 31 at ``tt``. Codes 0 to
 15 are the lower half, where array 2 is the input, and codes 16 to 31 the upper
-half, where array 1 is the input. The step is not uniform. It is smallest in the
-middle of each half (0.80 dB) and largest at its ends (1.76 dB), and its mean is
+half, where array 1 is the input. The step is not uniform. It is smallest
+between the halves, from code 15 to code 16 (0.80 dB), and inside each half it
+is largest at the ends (1.76 dB) and smallest in the middle. Its mean is
 1.396 dB at ``tt``.
+
+A change of the gain word moves the output common mode until the gates of the
+newly switched PMOS load segments settle at ``vbp``. This settling is not
+characterised, so change the gain word while no signal passes.
 
 .. list-table:: Gain at 1 MHz of selected codes, dB
    :header-rows: 1

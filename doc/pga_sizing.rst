@@ -72,7 +72,7 @@ Ports
      - gain word at CMOS levels, ``g4`` is the MSB
    * - ``vcm``
      - input
-     - common-mode reference, 1.268 V from the sizing
+     - common-mode reference, 1.213 V from the sizing
    * - ``ibias``
      - input
      - 10 uA sunk into the block
