@@ -27,11 +27,12 @@ Slice
 
 The slice is 14.21 um wide and 3.70 um tall (52.6 um2). From the bottom it
 holds a contacted n-tap strip on ``vdd``, which abuts into a rail along the
-row, and the device with its gate contacts up. Each drain strip has a met3
-output column right over it, so no drain bar runs along the row. A met1 stub
-runs from the gate contact bar down over the first finger gap, and the matrix
-sets a via where it crosses the slice's gate line. A met4 strap on ``vdd`` runs
-up the slice centre.
+row, and the device with its gate contacts up. As in the NMOS slice, the tap
+diffusion stops 0.135 um short of each side, inside the n-implant. Each drain
+strip has a met3 output column right over it, so no drain bar runs along the
+row. A met1 stub runs from the gate contact bar down over the first finger
+gap, and the matrix sets a via where it crosses the slice's gate line. A met4
+strap on ``vdd`` runs up the slice centre.
 
 .. list-table::
    :header-rows: 1

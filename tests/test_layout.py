@@ -10,7 +10,7 @@ import pytest
 from pennant import cli, gateline, layout, layout_loads, layout_slice, placement, wiring
 from pennant.kit import KitError
 from pennant.layout_cell import INSTANCE_NAME_PROPERTY, LABEL_PURPOSE, LICON, MET3, PIN_PURPOSE, read_geometry
-from pennant.layout_checks import check_port_labels
+from pennant.layout_checks import check_port_labels, implant_faults
 from pennant.layout_devices import Variant, draw_devices
 from pennant.pga_cells import slice_names
 
@@ -75,6 +75,13 @@ def test_ports_are_labelled_on_metal(built, sizing, cell, metals):
     print(f"{cell}: labels {labels}", flush=True)
     for port in ports:
         assert labels[port] == {metals.get(port, SWITCH_GATE_METAL)}
+
+
+@pytest.mark.parametrize("cell", ["pga_slice", "pga_arrays", "pga_loads", "pga_cmfb", "pga_bias"])
+def test_implants_enclose_diffusion_and_tap(built, cell):
+    faults = implant_faults(built / f"{cell}.gds", cell)
+    print(f"{cell}: implant faults {faults}", flush=True)
+    assert faults == {}
 
 
 def test_missing_label_fails(built, sizing, tmp_path):

@@ -9,7 +9,7 @@ from pennant.cells import load_cells, read_sizing_file
 from pennant.kit import KitError
 from pennant.layout_analog import bias_variants, build_bias, build_cmfb, cmfb_variants
 from pennant.layout_arrays import array_variants, build_arrays
-from pennant.layout_checks import check_port_labels
+from pennant.layout_checks import check_implants, check_port_labels
 from pennant.layout_devices import draw_devices
 from pennant.layout_loads import build_loads, loads_variants
 from pennant.layout_slice import build_slices, slice_variants
@@ -145,9 +145,15 @@ def draw_cells(sizing_path, out, report_folder, written):
     for cell in CELLS:
         path = out / f"{cell}.gds"
         ports = cells[cell]["ports"]
-        write_checked(layouts.get(cell, layout).cell(cell), path, lambda temporary, cell=cell, ports=ports: check_port_labels(temporary, cell, ports))
+        write_checked(layouts.get(cell, layout).cell(cell), path, lambda temporary, cell=cell, ports=ports: check_cell(temporary, cell, ports))
         written.append(path)
-        print(f"layout: {cell}: {len(ports)} ports labelled, wrote {path}", flush=True)
+        print(f"layout: {cell}: {len(ports)} ports labelled, implants enclose diffusion and tap, wrote {path}", flush=True)
+
+
+def check_cell(path, cell, ports):
+    # Check the port labels and the implants of a cell before it is kept
+    check_port_labels(path, cell, ports)
+    check_implants(path, cell)
 
 
 def write_checked(cell, path, check):

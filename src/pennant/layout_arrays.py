@@ -17,6 +17,7 @@ from pennant.layout_slice import (
     MET4_WIDTH,
     TAIL_TRACKS,
     TAP_CUT,
+    TAP_END,
     TAP_PITCH,
     VIA1_SIZE,
     VIA2_SIZE,
@@ -416,7 +417,8 @@ def draw_switches(builder, layout, devices, device_folder, tail_x, frame, interi
 
 def tap_strip(builder, left, right, centre):
     """Draw a contacted tap strip with its first metal, cut at the tap pitch; the caller adds the implant."""
-    builder.box(TAP, left, centre - 205, right, centre + 205)
+    # Stop the tap short of the ends, inside the caller's implant over left to right
+    builder.box(TAP, left + TAP_END, centre - 205, right - TAP_END, centre + 205)
     builder.box(LI, left, centre - 205, right, centre + 205)
     builder.box(MET1, left, centre - 250, right, centre + 250)
     x = left + 345

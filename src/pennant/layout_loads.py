@@ -26,6 +26,7 @@ from pennant.layout_slice import (
     SPACING,
     TAP_BAND,
     TAP_CUT,
+    TAP_END,
     TAP_INSET,
     TAP_MET1_INSET,
     TAP_MET1_WIDTH,
@@ -220,7 +221,9 @@ def plan_frame(layout, device, track_count=ROW_GATE_NETS):
 def draw_ntap(builder, width):
     # Contacted n-tap strip along the bottom edge, which abuts into a rail
     builder.box(NSDM, 0, 0, width, TAP_BAND)
-    builder.box(TAP, 0, TAP_INSET, width, TAP_INSET + TAP_WIDTH)
+
+    # Stop the tap short of the slice's sides, so that the implant encloses it at the ends of a row too
+    builder.box(TAP, TAP_END, TAP_INSET, width - TAP_END, TAP_INSET + TAP_WIDTH)
     builder.box(LI, 0, TAP_INSET, width, TAP_INSET + TAP_WIDTH)
     builder.box(MET1, 0, TAP_MET1_INSET, width, TAP_MET1_INSET + TAP_MET1_WIDTH)
     for x in tap_cuts(width):

@@ -53,6 +53,10 @@ TAP_CUT = 170
 TAP_PITCH = 12000
 TAP_Y = 345
 
+# Gap from a slice side to the end of its tap, in nm. The implant then encloses the tap by the 0.125 um of
+# psd.5a and nsd.5a, and the taps of two abutting slices keep the 0.27 um of difftap.3 between them.
+TAP_END = 135
+
 # Gap between the two device rows and around the pair, in nm
 ROW_GAP = 500
 SIDE_GAP = 400
@@ -136,7 +140,9 @@ class StackBuilder(Builder):
 def draw_tap(builder, width):
     # Contacted p-tap strip along the bottom edge, which abuts into a rail
     builder.box(PSDM, 0, 0, width, TAP_BAND)
-    builder.box(TAP, 0, TAP_INSET, width, TAP_INSET + TAP_WIDTH)
+
+    # Stop the tap short of the slice's sides, so that the implant encloses it at the ends of a row too
+    builder.box(TAP, TAP_END, TAP_INSET, width - TAP_END, TAP_INSET + TAP_WIDTH)
     builder.box(LI, 0, TAP_INSET, width, TAP_INSET + TAP_WIDTH)
     builder.box(MET1, 0, TAP_MET1_INSET, width, TAP_MET1_INSET + TAP_MET1_WIDTH)
     for x in tap_cuts(width):
