@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from pennant.kit import KitError
-from pennant.layout_cell import DIFF, PSDM, TAP
-from pennant.layout_checks import NSDM, check_implants, implant_faults
+from pennant.layout_cell import DIFF, NSDM, PSDM, TAP
+from pennant.layout_checks import check_implants, implant_faults
 
 CELL = "probe"
 
@@ -60,6 +60,15 @@ def test_butting_edge_is_exempt_in_either_order(tmp_path, tap_first):
     diffusion = [(DIFF, (1000, 0, 3000, 410)), (NSDM, (1000, -125, 3125, 535))]
     shapes = tap + diffusion if tap_first else diffusion + tap
     assert implant_faults(write_cell(tmp_path, shapes), CELL) == {}
+
+
+def test_both_implants_short_are_both_named(tmp_path):
+    print("p-tap short at the right end, n-diffusion short at the left end")
+    shapes = enclosed(TAP, PSDM, (0, 0, 2000, 410), (125, 125, 120, 125))
+    shapes += enclosed(DIFF, NSDM, (0, 2000, 2000, 2650), (120, 125, 125, 125))
+    with pytest.raises(ValueError, match=r"nsd\.5a: 1 at \(-0\.123, 2\.325\); psd\.5a: 1 at \(2\.122, 0\.205\)") as error:
+        check_implants(write_cell(tmp_path, shapes), CELL)
+    print(error.value)
 
 
 def test_diffusion_under_no_implant_fails(tmp_path):

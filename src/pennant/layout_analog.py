@@ -15,6 +15,7 @@ from pennant.layout_cell import (
     MET1,
     MET2,
     MET3,
+    NSDM,
     POLY,
     PSDM,
     TAP,
@@ -26,7 +27,6 @@ from pennant.layout_cell import (
 from pennant.layout_devices import Variant
 from pennant.layout_slice import MET2_PITCH, MET2_WIDTH, MET3_WIDTH, TAP_CUT, VIA1_SIZE, VIA2_SIZE, WIRE, StackBuilder
 
-NSDM = (93, 44)
 NWELL = (64, 20)
 
 # Implant and marker layers of a variant, which a tap band must clear

@@ -19,6 +19,7 @@ MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 PSDM = (94, 20)
+NSDM = (93, 44)
 LABEL_PURPOSE = 5
 PIN_PURPOSE = 16
 
@@ -43,15 +44,20 @@ def read_geometry(layout, path, name):
     return geometry_of(layout, name)
 
 
+def merged_region(layout, cell, layer):
+    # Merge one layer of a cell and everything under it
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
 def geometry_of(layout, name):
     # Find the strips, gate pads and gates of a variant already in the layout
     cell = layout.cell(name)
 
     def region(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(cell.begin_shapes_rec(index)).merged()
+        return merged_region(layout, cell, layer)
 
     diff = region(DIFF)
     if diff.is_empty():

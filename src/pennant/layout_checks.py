@@ -2,14 +2,13 @@
 
 import klayout.db as db
 
-from pennant.layout_cell import DIFF, LABEL_PURPOSE, PIN_PURPOSE, PSDM, TAP
+from pennant.layout_cell import DIFF, LABEL_PURPOSE, NSDM, PIN_PURPOSE, PSDM, TAP, merged_region
 from pennant.layout_devices import read_cell
 
 # Metal layers that may carry a port label
 METALS = (67, 68, 69, 70, 71, 72)
 
-# N+ implant layer, and the enclosure of diffusion and tap by either implant, in nm
-NSDM = (93, 44)
+# Enclosure of diffusion and tap by either implant, in nm
 IMPLANT_ENCLOSURE = 125
 
 # Markers listed in a failure
@@ -49,14 +48,6 @@ def check_port_labels(path, cell, ports):
     return labels
 
 
-def flat_region(layout, top, layer):
-    # Merge one layer of a cell and everything under it
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
 def implant_faults(path, cell):
     """Name the places where diffusion or tap lacks its implant, by rule, as centres in nm.
 
@@ -65,9 +56,9 @@ def implant_faults(path, cell):
     which is stricter than the kit's euclidean measure and costs nothing on rectangular implants.
     """
     layout, top = read_cell(path, cell)
-    active = flat_region(layout, top, DIFF) + flat_region(layout, top, TAP)
-    psdm = flat_region(layout, top, PSDM)
-    nsdm = flat_region(layout, top, NSDM)
+    active = merged_region(layout, top, DIFF) + merged_region(layout, top, TAP)
+    psdm = merged_region(layout, top, PSDM)
+    nsdm = merged_region(layout, top, NSDM)
     faults = {}
 
     # Enclosure of each implant's own diffusion and tap, away from butting edges

@@ -11,7 +11,7 @@ from pennant.layout_arrays import (
     switch_variant,
     tap_strip,
 )
-from pennant.layout_cell import INSTANCE_NAME_PROPERTY, LI, LICON, MCON, MET1, MET2, MET3, PSDM, TAP, VIA1, VIA2, read_geometry
+from pennant.layout_cell import INSTANCE_NAME_PROPERTY, MET1, MET2, MET3, NSDM, PSDM, VIA1, VIA2, read_geometry
 from pennant.layout_devices import Variant
 from pennant.layout_slice import (
     MET1_PAD,
@@ -25,8 +25,6 @@ from pennant.layout_slice import (
     SIDE_GAP,
     SPACING,
     TAP_BAND,
-    TAP_CUT,
-    TAP_END,
     TAP_INSET,
     TAP_MET1_INSET,
     TAP_MET1_WIDTH,
@@ -36,13 +34,12 @@ from pennant.layout_slice import (
     VIA2_SIZE,
     WIRE,
     StackBuilder,
+    draw_tap,
     round_up,
-    tap_cuts,
 )
 from pennant.pga_cells import FIXED, group_units, groups, load_net, on_signal
 
 NWELL = (64, 20)
-NSDM = (93, 44)
 
 # Fingers of one load slice, two a side drawn A A B B on one gate, so that each side has one
 # drain strip with its output column right over it and no drain bar runs along the row
@@ -218,19 +215,6 @@ def plan_frame(layout, device, track_count=ROW_GATE_NETS):
     )
 
 
-def draw_ntap(builder, width):
-    # Contacted n-tap strip along the bottom edge, which abuts into a rail
-    builder.box(NSDM, 0, 0, width, TAP_BAND)
-
-    # Stop the tap short of the slice's sides, so that the implant encloses it at the ends of a row too
-    builder.box(TAP, TAP_END, TAP_INSET, width - TAP_END, TAP_INSET + TAP_WIDTH)
-    builder.box(LI, 0, TAP_INSET, width, TAP_INSET + TAP_WIDTH)
-    builder.box(MET1, 0, TAP_MET1_INSET, width, TAP_MET1_INSET + TAP_MET1_WIDTH)
-    for x in tap_cuts(width):
-        builder.cut(LICON, x, TAP_Y, TAP_CUT)
-        builder.cut(MCON, x, TAP_Y, TAP_CUT)
-
-
 def draw_load_slice(layout, name, device, frame, dummy):
     """Draw an active load slice, or a dummy with every terminal on vdd."""
     top = layout.create_cell(name)
@@ -250,7 +234,7 @@ def draw_load_slice(layout, name, device, frame, dummy):
         raise KitError(f"load slice {name}: the device has {len(strips)} strips and {len(pads)} gate pads")
 
     # Tap strip and the vdd strap on met4
-    draw_ntap(builder, width)
+    draw_tap(builder, width, NSDM)
     builder.stack(centre, TAP_Y, 4)
     strap = db.Box(centre - MET4_WIDTH // 2, 0, centre + MET4_WIDTH // 2, height)
     builder.box(MET4, strap.left, strap.bottom, strap.right, strap.top)

@@ -137,9 +137,9 @@ class StackBuilder(Builder):
         self.shapes((metal, LABEL_PURPOSE)).insert(db.Text(net, db.Trans(shape.center().x, shape.center().y)))
 
 
-def draw_tap(builder, width):
-    # Contacted p-tap strip along the bottom edge, which abuts into a rail
-    builder.box(PSDM, 0, 0, width, TAP_BAND)
+def draw_tap(builder, width, implant=PSDM):
+    # Contacted tap strip along the bottom edge, which abuts into a rail
+    builder.box(implant, 0, 0, width, TAP_BAND)
 
     # Stop the tap short of the slice's sides, so that the implant encloses it at the ends of a row too
     builder.box(TAP, TAP_END, TAP_INSET, width - TAP_END, TAP_INSET + TAP_WIDTH)
